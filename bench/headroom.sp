@@ -1,0 +1,81 @@
+Input pair headroom at the trip
+.include spice/pixel_core.spice
+.include spice/bias.spice
+.include bench/bias_pins.inc
+
+* Bench settings
+.param vaz=0.76 fd_drop=0
+
+* Supply and bias
+Vdd VDD 0 {vsup}
+Xbias VDD 0 VDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN_TAIL VBN_SS IMON bias
+
+* Pixel core held in conversion
+Vfd FDS 0 {vaz-fd_drop}
+Rfd FDS FD 1k
+Vramp RAMPS 0 {vaz-fd_drop}
+Rramp RAMPS RAMP 1k
+Vaz AZS 0 0
+Raz AZS AZ 1k
+Vazb AZBS 0 {vsup}
+Razb AZBS AZB 1k
+Xcore VDD 0 FD RAMP AZ AZB VBN_TAIL VBN_SS OUT1 OUT2 pixel_core
+
+* Trip level and thermal voltage
+Vhalf HALF 0 {vsup/2}
+Bthermal UT 0 V=8.617333e-5*(temper+273.15)
+
+.control
+set num_threads=1
+let margin = 1
+let trips = 0
+foreach drop 0 0.3
+  alterparam fd_drop=$drop
+  reset
+
+  * sweep RAMP across FD and find OUT2 at VDD/2
+  op
+  let fd_level = v(fd)
+  set fd_text = $&fd_level
+  let start = fd_level - 0.1
+  let stop = fd_level + 0.1
+  dc Vramp $&start $&stop 0.5m
+  let trip = -999
+  meas dc trip find v(ramp) when v(out2)=v(half)
+  set trip_text = $&trip
+  if trip > -998
+    let trips = trips + 1
+
+    * settle at the trip and read both input devices
+    alter Vramp dc=$&trip
+    op
+    let sat1 = @n.xcore.xcomparator.xm1.nsg13_lv_nmos[vdss]
+    let sat2 = @n.xcore.xcomparator.xm2.nsg13_lv_nmos[vdss]
+    let floor = 4*v(ut)
+    if sat1 < floor
+      let sat1 = floor
+    end
+    if sat2 < floor
+      let sat2 = floor
+    end
+    let m1 = @n.xcore.xcomparator.xm1.nsg13_lv_nmos[vds] - sat1
+    let m2 = @n.xcore.xcomparator.xm2.nsg13_lv_nmos[vds] - sat2
+    echo "FD $fd_text V: trip at RAMP $trip_text V, M1 $&m1 V and M2 $&m2 V above saturation"
+    if m1 < margin
+      let margin = m1
+    end
+    if m2 < margin
+      let margin = m2
+    end
+  else
+    echo "FD $fd_text V: no trip found"
+  end
+end
+
+* report only when both trips were found
+if trips = 2
+  let margin_mv = margin*1000
+  echo "sat_margin_mv = $&margin_mv"
+end
+.endc
+.end

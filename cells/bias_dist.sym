@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+L 4 -80 -40 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 20 -60 20 {}
+L 4 -80 40 -60 40 {}
+L 4 60 -40 80 -40 {}
+L 4 60 -20 80 -20 {}
+L 4 60 0 80 0 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=VDD dir=inout}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=VSS dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=EN dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=VBP dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=VBPC dir=in}
+B 5 77.5 -42.5 82.5 -37.5 {name=VBN_TAIL dir=out}
+B 5 77.5 -22.5 82.5 -17.5 {name=VBN_SS dir=out}
+B 5 77.5 -2.5 82.5 2.5 {name=IMON dir=out}
+T {VDD} -55 -46 0 0 0.15 0.15 {}
+T {VSS} -55 -26 0 0 0.15 0.15 {}
+T {EN} -55 -6 0 0 0.15 0.15 {}
+T {VBP} -55 14 0 0 0.15 0.15 {}
+T {VBPC} -55 34 0 0 0.15 0.15 {}
+T {VBN_TAIL} 55 -46 0 1 0.15 0.15 {}
+T {VBN_SS} 55 -26 0 1 0.15 0.15 {}
+T {IMON} 55 -6 0 1 0.15 0.15 {}
+T {@symname} -30 40 0 0 0.2 0.2 {}
+T {@name} -30 -80 0 0 0.2 0.2 {}

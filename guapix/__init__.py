@@ -1,0 +1,1 @@
+"""Guapix trim procedure, bench runner and measurements."""

@@ -1,0 +1,106 @@
+"""Channel bench."""
+
+import argparse
+import os
+import resource
+import sys
+from pathlib import Path
+
+from guapix import bench
+from guapix.measure import (MeasureError, cds_error, gray_to_binary, read_bits,
+                            signal_first_code, window_code, word)
+from guapix.scale import ScaleError, scale
+from guapix.trim import TrimError
+
+DECK = bench.ROOT / "bench/channel.sp"
+LEVELS = [bench.ROOT / "spice/pixel_core.spice", bench.ROOT / "spice/pixel.spice"]
+COLUMN_PIXELS = 399
+CLOCK_SECONDS = 231.5e-9
+RESET_EDGE = 50
+
+# conversion gain from the FD step at rest to the step the comparator sees
+GAIN = 1.0
+
+NEEDED = ["t_trip_reset", "fd_trip_reset", "fd_before", "fd_after", "lsb_v", "vdd_run"]
+
+
+def require(found, names, run):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{run} run gave no {', '.join(missing)}")
+
+
+def write_column_equivalent(netlist, folder):
+    text = netlist.read_text() + "".join(level.read_text() for level in LEVELS)
+    (folder / "column_equivalent.spice").write_text(scale(text, COLUMN_PIXELS, f"_x{COLUMN_PIXELS}"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the channel bench behind the production trim.")
+    parser.add_argument("--deck", default=str(DECK))
+    args = parser.parse_args(argv)
+
+    try:
+        folder, header, netlist = bench.environment()
+        bench.write_spiceinit(folder)
+        write_column_equivalent(netlist, folder)
+        code, pad_na = bench.choose_code(args.deck, header, netlist, folder)
+        params = bench.corner_params()
+        params["trim_code"] = code
+
+        # locate the reset trip and the FD step
+        bench.log("locating the trips")
+        params["locate"] = 1
+        located = bench.figures(bench.run(bench.compose(args.deck, header, netlist, params), folder, "locate"))
+        require(located, NEEDED, "locate")
+        lsb = located["lsb_v"]
+        reset_start = RESET_EDGE * CLOCK_SECONDS
+        reset_guess = int((located["t_trip_reset"] - reset_start) // CLOCK_SECONDS)
+        step_rest = located["fd_before"] - located["fd_after"]
+        first = signal_first_code(reset_guess, GAIN * step_rest, lsb)
+        bench.log(f"reset trip near code {reset_guess}, FD step {step_rest * 1e3:.2f} mV, "
+                  f"signal window from code {first}")
+
+        # convert
+        params["locate"] = 0
+        params["sig_first"] = first
+        found = bench.figures(bench.run(bench.compose(args.deck, header, netlist, params), folder, "measure"))
+        require(found, NEEDED + ["fd_trip_signal", "pixel_power_nw", "bias_power_uw"]
+                + [f"rbl_{bit}" for bit in range(20)], "measure")
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+        bits = read_bits([found[f"rbl_{bit}"] for bit in range(20)], found["vdd_run"])
+        reset_code = gray_to_binary(word(bits, 0))
+        signal_code = gray_to_binary(word(bits, 10))
+        step_rest = found["fd_before"] - found["fd_after"]
+        step_trip = found["fd_trip_reset"] - found["fd_trip_signal"]
+        bench.log(f"reset code {reset_code}, signal code {signal_code} (window from {first}), "
+                  f"FD step {step_rest * 1e3:.3f} mV at rest, {step_trip * 1e3:.3f} mV at the trips")
+        window_code(reset_code, 0, "reset")
+        window_code(signal_code, first, "signal")
+        error, difference = cds_error(reset_code, signal_code, step_rest, found["lsb_v"], GAIN)
+        trip_error, _ = cds_error(reset_code, signal_code, step_trip, found["lsb_v"])
+    except (bench.BenchError, TrimError, MeasureError, ScaleError, OSError) as failure:
+        bench.log(f"failed: {failure}")
+        return 1
+
+    print(f"cds_error_lsb = {error:.3f}")
+    print(f"cds_trip_error_lsb = {trip_error:.3f}")
+    print(f"cds_code = {difference}")
+    print(f"reset_code = {reset_code}")
+    print(f"signal_code = {signal_code}")
+    print(f"signal_first_code = {first}")
+    print(f"step_rest_mv = {step_rest * 1e3:.3f}")
+    print(f"step_trip_mv = {step_trip * 1e3:.3f}")
+    print(f"gain_ratio = {step_trip / step_rest:.5f}")
+    print(f"pixel_power_nw = {found['pixel_power_nw']:.3f}")
+    print(f"bias_power_uw = {found['bias_power_uw']:.4f}")
+    print(f"trim_code = {code}")
+    if pad_na is not None:
+        print(f"imon_na = {pad_na:.3f}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
