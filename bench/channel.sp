@@ -1,7 +1,11 @@
 Guapix channel
-* The measured pixel and a column-equivalent pixel (every device m = 399) sit
-* at the far end of a 2 mm column. column_equivalent.spice is written into the
-* run folder by guapix.channel from the run's own cell netlists.
+* The measured pixel and a column-equivalent pixel sit at the far end of a 2 mm
+* column. The column-equivalent pixel is the run's own pixel core with every
+* device at m = 399, written into the run folder as column_equivalent.spice by
+* guapix.channel. Its 399 latch banks are kept as the loads they put on the
+* shared lines: the count-bus inputs and the unselected read ports, each port
+* holding the leakier stored 1. Simulating their latches as well tripled the
+* run time.
 
 .include bench/bias_pins.inc
 .include spice/bias.spice
@@ -12,8 +16,12 @@ Guapix channel
 .include sg13g2_stdcell.spice
 
 * Conversion settings
-.param step_mv=150 eq_step_mv=150 vaz=0.76 top_mv=32 sig_first=64
-.param cfd_nominal=155f transfer_width=1u tg_low=-0.5
+* Latch nodes hold about 1 fC, below the default chgtol, so without this option
+* held latches flip on long timesteps.
+.option chgtol=1e-16
+
+.param step_mv=150 eq_step_mv=150 vaz=0.76 top_mv=32 sig_first=64 locate=0
+.param cfd_nominal=155f transfer_width=1u
 .param tclk=231.5n slope=2161 lsb={slope*tclk}
 .param vtop={vaz+top_mv*1m}
 .param k_reset=50 k_back=182 k_hold=205
@@ -47,14 +55,15 @@ Rramp RAMP_SRC RAMP_NEAR 1k
 Xramp_wire RAMP_NEAR RAMP column_wire
 
 * Row controls
-Vaz AZ_SRC 0 PWL(0 0 0.2u 0 0.205u {vsup} 5u {vsup} 5.005u 0)
-Vazb AZB_SRC 0 PWL(0 {vsup} 0.2u {vsup} 0.205u 0 5u 0 5.005u {vsup})
+* Auto-zero and the transfer gates are closed at the operating point, so FD and
+* the photodiodes start from a defined level.
+Vaz AZ_SRC 0 PWL(0 {vsup} 5u {vsup} 5.005u 0)
+Vazb AZB_SRC 0 PWL(0 0 5u 0 5.005u {vsup})
 Vwen_rst WEN_RST_SRC 0 PWL(0 0 {(k_reset-0.5)*tclk} 0 {(k_reset-0.5)*tclk+5n} {vsup}
 + {(k_reset+127.5)*tclk} {vsup} {(k_reset+127.5)*tclk+5n} 0)
 Vwen_sig WEN_SIG_SRC 0 PWL(0 0 {(k_signal-0.5)*tclk} 0 {(k_signal-0.5)*tclk+5n} {vsup}
 + {(k_signal+127.5)*tclk} {vsup} {(k_signal+127.5)*tclk+5n} 0)
 Vrsel RSEL_SRC 0 PWL(0 0 {k_read*tclk+20n} 0 {k_read*tclk+25n} {vsup})
-Vrsel_off RSEL_OFF 0 0
 Xaz_wire AZ_SRC AZ column_wire
 Xazb_wire AZB_SRC AZB column_wire
 Xwen_rst_wire WEN_RST_SRC WEN_RST column_wire
@@ -62,14 +71,15 @@ Xwen_sig_wire WEN_SIG_SRC WEN_SIG column_wire
 Xrsel_wire RSEL_SRC RSEL column_wire
 
 * Photodiodes and transfer gates
-* The gates rest below ground, because a kit NMOS at V_GS = 0 leaks nanoamperes out of FD.
-Vtg TG_SRC 0 PWL(0 {tg_low} {t_transfer} {tg_low} {t_transfer+5n} {vsup} {t_transfer+transfer_width} {vsup}
-+ {t_transfer+transfer_width+5n} {tg_low})
+* The transfer gates are also pulsed through auto-zero, so each photodiode starts
+* at its FD level. A photodiode left at another level leaks through its gate.
+Vtg TG_SRC 0 PWL(0 {vsup} 4.5u {vsup} 4.505u 0
++ {t_transfer} 0 {t_transfer+5n} {vsup} {t_transfer+transfer_width} {vsup} {t_transfer+transfer_width+5n} 0)
 Rtg TG_SRC TG 1k
-XTG FD PD TG VSS_COL sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
+XTG FD TG PD VSS_COL sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
 XCPD PD VSS_COL cap_cmim w=1.2u l=1.2u m=1
 Iph PD VSS_COL PULSE(0 {iph} {t_transfer+50n} 5n 5n {transfer_width-100n} 1)
-XTG_EQ FD_EQ PD_EQ TG VSS_COL sg13_lv_nmos w=0.5u l=0.3u ng=1 m=399
+XTG_EQ FD_EQ TG PD_EQ VSS_COL sg13_lv_nmos w=0.5u l=0.3u ng=1 m=399
 XCPD_EQ PD_EQ VSS_COL cap_cmim w=1.2u l=1.2u m=399
 Iph_eq PD_EQ VSS_COL PULSE(0 {iph_eq} {t_transfer+50n} 5n 5n {transfer_width-100n} 1)
 
@@ -78,17 +88,67 @@ Xpixel VDD_PIX VSS_COL FD RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR WEN_RST WEN_SIG
 + GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0 RSEL
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
 + RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 pixel
-Xequivalent VDD_EQ VSS_COL FD_EQ RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR WEN_RST WEN_SIG
-+ GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0 RSEL_OFF
+Xequivalent VDD_EQ VSS_COL FD_EQ RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR OUT1_EQ OUT2_EQ pixel_core_x399
+Xequivalent_bank VDD_EQ VSS_COL GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
-+ RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 pixel_x399
++ RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 column_bank_load
+
+* Loads of 399 latch banks: two latch inputs on each bus line, one read port on each read line
+.subckt bus_load GRAY VDD VSS
+XMP VDD GRAY VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=798
+XMN VSS GRAY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=798
+.ends bus_load
+.subckt port_load RBL VDD VSS
+XMS RBL VSS INNER VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=399
+XMR INNER VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=399
+.ends port_load
+.subckt column_bank_load VDD VSS GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0
++ RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
++ RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0
+Xbus9 GRAY9 VDD VSS bus_load
+Xbus8 GRAY8 VDD VSS bus_load
+Xbus7 GRAY7 VDD VSS bus_load
+Xbus6 GRAY6 VDD VSS bus_load
+Xbus5 GRAY5 VDD VSS bus_load
+Xbus4 GRAY4 VDD VSS bus_load
+Xbus3 GRAY3 VDD VSS bus_load
+Xbus2 GRAY2 VDD VSS bus_load
+Xbus1 GRAY1 VDD VSS bus_load
+Xbus0 GRAY0 VDD VSS bus_load
+Xport19 RBL19 VDD VSS port_load
+Xport18 RBL18 VDD VSS port_load
+Xport17 RBL17 VDD VSS port_load
+Xport16 RBL16 VDD VSS port_load
+Xport15 RBL15 VDD VSS port_load
+Xport14 RBL14 VDD VSS port_load
+Xport13 RBL13 VDD VSS port_load
+Xport12 RBL12 VDD VSS port_load
+Xport11 RBL11 VDD VSS port_load
+Xport10 RBL10 VDD VSS port_load
+Xport9 RBL9 VDD VSS port_load
+Xport8 RBL8 VDD VSS port_load
+Xport7 RBL7 VDD VSS port_load
+Xport6 RBL6 VDD VSS port_load
+Xport5 RBL5 VDD VSS port_load
+Xport4 RBL4 VDD VSS port_load
+Xport3 RBL3 VDD VSS port_load
+Xport2 RBL2 VDD VSS port_load
+Xport1 RBL1 VDD VSS port_load
+Xport0 RBL0 VDD VSS port_load
+.ends column_bank_load
+
+* Start the measured bank's latches from a defined state; at the operating point
+* they can otherwise rest halfway and draw milliamperes.
+.nodeset v(xpixel.xbank.xbit0.x)=0 v(xpixel.xbank.xbit1.x)=0 v(xpixel.xbank.xbit2.x)=0 v(xpixel.xbank.xbit3.x)=0 v(xpixel.xbank.xbit4.x)=0 v(xpixel.xbank.xbit5.x)=0 v(xpixel.xbank.xbit6.x)=0 v(xpixel.xbank.xbit7.x)=0 v(xpixel.xbank.xbit8.x)=0 v(xpixel.xbank.xbit9.x)=0
+.nodeset v(xpixel.xbank.xbit10.x)=0 v(xpixel.xbank.xbit11.x)=0 v(xpixel.xbank.xbit12.x)=0 v(xpixel.xbank.xbit13.x)=0 v(xpixel.xbank.xbit14.x)=0 v(xpixel.xbank.xbit15.x)=0 v(xpixel.xbank.xbit16.x)=0 v(xpixel.xbank.xbit17.x)=0 v(xpixel.xbank.xbit18.x)=0 v(xpixel.xbank.xbit19.x)=0
 
 * Count clock and counter controls
-* The clock is an XSPICE oscillator, so its edges cost no analog timesteps.
-Vclock_control CLOCK_CONTROL 0 1
-Aclock %v(CLOCK_CONTROL) clk clock
-.model clock d_osc cntl_array=[0 2] freq_array=[{1/tclk} {1/tclk}] duty_cycle=0.5 init_phase=0
-+ rise_delay=10p fall_delay=10p
+* The clock runs only through the two windows, so the long holds cost no
+* timesteps. The locate pass needs no codes and runs with no clock.
+.param clock_delay={locate*1}
+Vclock_reset CLK_A CLK_MID PULSE(0 {vsup} {(k_reset-1)*tclk+clock_delay} 1n 1n {tclk/2-1n} {tclk} 130)
+Vclock_signal CLK_MID 0 PULSE(0 {vsup} {(k_signal-1)*tclk+clock_delay} 1n 1n {tclk/2-1n} {tclk} 130)
+Aclock [CLK_A] [clk] to_digital
 Vrst RST_A 0 PWL(0 {vsup} 10n {vsup} 12n 0 50n 0 52n {vsup})
 Vload LOAD_A 0 PWL(0 0 {(k_reset-0.75)*tclk} 0 {(k_reset-0.75)*tclk+1n} {vsup}
 + {(k_reset+0.5)*tclk} {vsup} {(k_reset+0.5)*tclk+1n} 0
@@ -175,7 +235,6 @@ Xread0 RBL0 RBL0_COL PCH VDDS read_line
 .csparam t_before={t_before} t_after={t_after} t_locate={k_hold*tclk}
 .csparam t_reset_start={k_reset*tclk} t_reset_end={(k_reset+128)*tclk}
 .csparam t_signal_start={k_signal*tclk} t_signal_end={(k_signal+128)*tclk}
-.param locate=0
 .csparam locate_only={locate}
 
 .control

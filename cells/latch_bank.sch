@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {Latch bank} 0 -420 0 0 0.4 0.4 {}
+T {Bits 0 to 9 hold the reset word (WEN_RST), bits 10 to 19 the signal word (WEN_SIG)} 0 -380 0 0 0.2 0.2 {}
+T {A stored 1 pulls its RBL low while RSEL is high} 0 -350 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -380 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -340 0 0 {name=p3 lab=OUT2}

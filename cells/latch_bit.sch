@@ -16,7 +16,7 @@ T {W/L 0.15/0.13: keeper gate, off while writing} 1180 -130 0 0 0.15 0.15 {}
 T {W/L 0.15/0.13: keeper gate, off while writing} 1180 10 0 0 0.15 0.15 {}
 T {W/L 0.15/0.13: clocked keeper, never fights the write} 1180 150 0 0 0.15 0.15 {}
 T {W/L 0.15/0.13: L minimum, longer NMOS leak more here} 1740 -130 0 0 0.15 0.15 {}
-T {W/L 0.15/0.13: discharges 0.6 pF in tens of ns at ss_cold} 1740 10 0 0 0.15 0.15 {}
+T {W/L 0.15/0.13: pulls RBL fully low within 0.3 us at every corner} 1740 10 0 0 0.15 0.15 {}
 C {iopin.sym} -300 -380 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -340 0 0 {name=p3 lab=D}

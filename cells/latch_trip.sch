@@ -9,12 +9,12 @@ T {W/L 0.15/0.13: enable NOR, switches once a window} 60 -270 0 0 0.15 0.15 {}
 T {W/L 0.15/0.13: enable NOR} 60 -130 0 0 0.15 0.15 {}
 T {W/L 0.15/0.13: enable NOR} 60 10 0 0 0.15 0.15 {}
 T {W/L 0.15/0.13: enable NOR} 60 150 0 0 0.15 0.15 {}
-T {W/L 0.15/10: cuts the stage while both WEN are low, and starves it} 620 -270 0 0 0.15 0.15 {}
-T {W/L 0.15/10: starves the crowbar while OUT2 crosses mid-rail} 620 -130 0 0 0.15 0.15 {}
-T {W/L 0.15/10: starves the crowbar while OUT2 crosses mid-rail} 620 10 0 0 0.15 0.15 {}
-T {W/L 0.15/1: sets the rising threshold} 620 150 0 0 0.15 0.15 {}
-T {W/L 0.15/1: sets the rising threshold} 620 290 0 0 0.15 0.15 {}
-T {W/L 0.15/2: hysteresis feedback} 1180 -130 0 0 0.15 0.15 {}
+T {W/L 0.15/10: cuts the stage while both WEN are low, no crowbar in auto-zero} 620 -270 0 0 0.15 0.15 {}
+T {W/L 0.15/10: 12 nA with OUT2 at mid-rail, ss_cold} 620 -130 0 0 0.15 0.15 {}
+T {W/L 0.15/10: 12 nA with OUT2 at mid-rail, ss_cold} 620 10 0 0 0.15 0.15 {}
+T {W/L 0.15/1: trips at 0.22 to 0.39 V of rising OUT2} 620 150 0 0 0.15 0.15 {}
+T {W/L 0.15/1: trips at 0.22 to 0.39 V of rising OUT2} 620 290 0 0 0.15 0.15 {}
+T {W/L 0.15/2: hysteresis of 0.10 to 0.18 V} 1180 -130 0 0 0.15 0.15 {}
 T {W/L 0.15/0.13: holds the tripped state while idle} 1180 150 0 0 0.15 0.15 {}
 T {W/L 0.15/0.13: squares the slow edge of Y} 1740 -130 0 0 0.15 0.15 {}
 T {W/L 0.15/0.13: squares the slow edge of Y} 1740 10 0 0 0.15 0.15 {}
