@@ -1,18 +1,15 @@
 Guapix channel
-* The measured pixel and a column-equivalent pixel sit at the far end of a 2 mm
-* column. The column-equivalent pixel is the run's own pixel core with every
-* device at m = 399, written into the run folder as column_equivalent.spice by
-* guapix.channel. Its 399 latch banks are kept as the loads they put on the
-* shared lines: the count-bus inputs and the unselected read ports, each port
-* holding the leakier stored 1. Simulating their latches as well tripled the
-* run time.
+* The measured pixel and the column-equivalent pixel sit at the far end of a
+* 2 mm column. guapix.channel writes the run's own cells with every device at
+* m = 399 into the run folder as column_x399.spice.
 
 .include bench/bias_pins.inc
 .include spice/bias.spice
 .include spice/column_wire.spice
 .include spice/pixel_core.spice
 .include spice/pixel.spice
-.include column_equivalent.spice
+.include column_x399.spice
+.include spice/column_equivalent.spice
 .include sg13g2_stdcell.spice
 
 * Conversion settings
@@ -20,7 +17,7 @@ Guapix channel
 * held latches flip on long timesteps.
 .option chgtol=1e-16
 
-.param step_mv=150 eq_step_mv=150 vaz=0.76 top_mv=32 sig_first=64 locate=0
+.param step_mv=150 eq_step_mv=150 vaz=0.76 top_mv=32 sig_first=64 locate=0 range_case=0
 .param cfd_nominal=155f transfer_width=1u
 .param tclk=231.5n slope=2161 lsb={slope*tclk}
 .param vtop={vaz+top_mv*1m}
@@ -88,54 +85,11 @@ Xpixel VDD_PIX VSS_COL FD RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR WEN_RST WEN_SIG
 + GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0 RSEL
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
 + RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 pixel
-Xequivalent VDD_EQ VSS_COL FD_EQ RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR OUT1_EQ OUT2_EQ pixel_core_x399
-Xequivalent_bank VDD_EQ VSS_COL GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0
+Xequivalent VDD_EQ VSS_COL FD_EQ RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR
++ GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
-+ RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 column_bank_load
++ RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 column_equivalent
 
-* Loads of 399 latch banks: two latch inputs on each bus line, one read port on each read line
-.subckt bus_load GRAY VDD VSS
-XMP VDD GRAY VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=798
-XMN VSS GRAY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=798
-.ends bus_load
-.subckt port_load RBL VDD VSS
-XMS RBL VSS INNER VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=399
-XMR INNER VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=399
-.ends port_load
-.subckt column_bank_load VDD VSS GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0
-+ RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
-+ RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0
-Xbus9 GRAY9 VDD VSS bus_load
-Xbus8 GRAY8 VDD VSS bus_load
-Xbus7 GRAY7 VDD VSS bus_load
-Xbus6 GRAY6 VDD VSS bus_load
-Xbus5 GRAY5 VDD VSS bus_load
-Xbus4 GRAY4 VDD VSS bus_load
-Xbus3 GRAY3 VDD VSS bus_load
-Xbus2 GRAY2 VDD VSS bus_load
-Xbus1 GRAY1 VDD VSS bus_load
-Xbus0 GRAY0 VDD VSS bus_load
-Xport19 RBL19 VDD VSS port_load
-Xport18 RBL18 VDD VSS port_load
-Xport17 RBL17 VDD VSS port_load
-Xport16 RBL16 VDD VSS port_load
-Xport15 RBL15 VDD VSS port_load
-Xport14 RBL14 VDD VSS port_load
-Xport13 RBL13 VDD VSS port_load
-Xport12 RBL12 VDD VSS port_load
-Xport11 RBL11 VDD VSS port_load
-Xport10 RBL10 VDD VSS port_load
-Xport9 RBL9 VDD VSS port_load
-Xport8 RBL8 VDD VSS port_load
-Xport7 RBL7 VDD VSS port_load
-Xport6 RBL6 VDD VSS port_load
-Xport5 RBL5 VDD VSS port_load
-Xport4 RBL4 VDD VSS port_load
-Xport3 RBL3 VDD VSS port_load
-Xport2 RBL2 VDD VSS port_load
-Xport1 RBL1 VDD VSS port_load
-Xport0 RBL0 VDD VSS port_load
-.ends column_bank_load
 
 * Start the measured bank's latches from a defined state; at the operating point
 * they can otherwise rest halfway and draw milliamperes.
@@ -235,7 +189,7 @@ Xread0 RBL0 RBL0_COL PCH VDDS read_line
 .csparam t_before={t_before} t_after={t_after} t_locate={k_hold*tclk}
 .csparam t_reset_start={k_reset*tclk} t_reset_end={(k_reset+128)*tclk}
 .csparam t_signal_start={k_signal*tclk} t_signal_end={(k_signal+128)*tclk}
-.csparam locate_only={locate}
+.csparam locate_only={locate} range_only={range_case}
 
 .control
 set num_threads=1
@@ -246,24 +200,27 @@ else
 end
 
 * Trips and FD samples
-meas tran t_trip_reset when v(xpixel.out2)=$&half rise=1 from=$&t_reset_start to=$&t_reset_end
-meas tran fd_trip_reset find v(fd) when v(xpixel.out2)=$&half rise=1 from=$&t_reset_start to=$&t_reset_end
-meas tran ramp_trip_reset find v(ramp) when v(xpixel.out2)=$&half rise=1 from=$&t_reset_start to=$&t_reset_end
+* The under- and over-range case has no trip inside its windows.
+if $&range_only = 0
+  meas tran t_trip_reset when v(xpixel.out2)=$&half rise=1 from=$&t_reset_start to=$&t_reset_end
+  meas tran fd_trip_reset find v(fd) when v(xpixel.out2)=$&half rise=1 from=$&t_reset_start to=$&t_reset_end
+  echo "t_trip_reset = $&t_trip_reset"
+  echo "fd_trip_reset = $&fd_trip_reset"
+end
 meas tran fd_before find v(fd) at=$&t_before
 meas tran fd_after find v(fd) at=$&t_after
-echo "t_trip_reset = $&t_trip_reset"
-echo "fd_trip_reset = $&fd_trip_reset"
-echo "ramp_trip_reset = $&ramp_trip_reset"
 echo "fd_before = $&fd_before"
 echo "fd_after = $&fd_after"
 echo "lsb_v = $&lsb_v"
 echo "vdd_run = $&vdd_run"
 
 if $&locate_only = 0
-  meas tran t_trip_signal when v(xpixel.out2)=$&half rise=1 from=$&t_signal_start to=$&t_signal_end
-  meas tran fd_trip_signal find v(fd) when v(xpixel.out2)=$&half rise=1 from=$&t_signal_start to=$&t_signal_end
-  echo "t_trip_signal = $&t_trip_signal"
-  echo "fd_trip_signal = $&fd_trip_signal"
+  if $&range_only = 0
+    meas tran t_trip_signal when v(xpixel.out2)=$&half rise=1 from=$&t_signal_start to=$&t_signal_end
+    meas tran fd_trip_signal find v(fd) when v(xpixel.out2)=$&half rise=1 from=$&t_signal_start to=$&t_signal_end
+    echo "t_trip_signal = $&t_trip_signal"
+    echo "fd_trip_signal = $&fd_trip_signal"
+  end
 
   * Power over the frame
   meas tran pixel_current avg i(vpixel_sense) from=0 to=$&t_stop

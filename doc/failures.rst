@@ -102,3 +102,42 @@ With the transfer gate held off from the operating point, the photodiode node
 floated at about 80 mV and the gate leaked tens of picoamperes out of FD. The
 bench now closes the transfer gates together with auto-zero, so each
 photodiode starts at its FD level.
+
+Held latches flipping in the simulator
+--------------------------------------
+
+In the channel bench at tt, two bits of the reset word read 0 where the bank
+had closed on a 1, and the signal bank stayed transparent to its window's end.
+A latch node holds about 1 fC, below ngspice's default charge tolerance of
+10 fC, so the truncation-error control ignored those nodes and a held latch
+could jump in one long timestep. The latch_pattern and channel benches set
+``chgtol=1e-16``. The flips were a simulator artefact: they went away with
+0.1 ns steps.
+
+Latches halfway at the operating point
+--------------------------------------
+
+In the channel bench's operating point the latches could rest halfway between
+their states. In the column-equivalent bank (m = 399) they drew 6.8 mA, which
+lifted the far-end VSS by 136 mV and starved every tail until the latches
+settled 4.5 us into the run. The measured bank's latch nodes get a ``.nodeset``.
+
+Channel run time
+----------------
+
+The first channel runs took more than 15 minutes each. A clock running through
+the whole frame cost about 170 timesteps a microsecond, and the
+column-equivalent pixel's 399 latch banks doubled both the device count and
+the timesteps while counting. The clock now runs only through the two windows,
+the locate pass runs with no clock, and the column-equivalent pixel keeps its
+banks only as the loads they put on the bus and read lines. An XSPICE
+oscillator as the clock cost no timesteps, but the Icarus co-simulation then
+reported time reversals whenever ngspice rejected a step and the run aborted,
+so the clock is an analog source read through an ADC bridge.
+
+Open IMON pad
+-------------
+
+With the IMON pad open through 1 Tohm, the pad node was a floating drain and the
+transient stopped with a timestep too small on IMON. The open pad is now 1 Gohm
+with the pad's own 1 pF.

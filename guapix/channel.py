@@ -21,6 +21,9 @@ RESET_EDGE = 50
 # conversion gain from the FD step at rest to the step the comparator sees
 GAIN = 1.0
 
+# an under-range reset window starts below FD, so the bank must load its first count
+UNDER_TOP_MV = -20
+
 NEEDED = ["t_trip_reset", "fd_trip_reset", "fd_before", "fd_after", "lsb_v", "vdd_run"]
 
 
@@ -32,13 +35,17 @@ def require(found, names, run):
 
 def write_column_equivalent(netlist, folder):
     text = netlist.read_text() + "".join(level.read_text() for level in LEVELS)
-    (folder / "column_equivalent.spice").write_text(scale(text, COLUMN_PIXELS, f"_x{COLUMN_PIXELS}"))
+    (folder / "column_x399.spice").write_text(scale(text, COLUMN_PIXELS, f"_x{COLUMN_PIXELS}"))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the channel bench behind the production trim.")
     parser.add_argument("--deck", default=str(DECK))
+    parser.add_argument("--range-cases", action="store_true",
+                        help="start the reset window below FD and place the signal window above it")
     args = parser.parse_args(argv)
+    if args.range_cases:
+        return range_cases(args.deck)
 
     try:
         folder, header, netlist = bench.environment()
@@ -99,6 +106,30 @@ def main(argv=None):
     if pad_na is not None:
         print(f"imon_na = {pad_na:.3f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
+    return 0
+
+
+def range_cases(deck):
+    """Run the under-range reset window and the over-range signal window."""
+    try:
+        folder, header, netlist = bench.environment()
+        bench.write_spiceinit(folder)
+        write_column_equivalent(netlist, folder)
+        code, _ = bench.choose_code(deck, header, netlist, folder)
+        params = bench.corner_params()
+        params.update({"trim_code": code, "range_case": 1, "top_mv": UNDER_TOP_MV, "sig_first": 0})
+        bench.log(f"window top {UNDER_TOP_MV} mV from V_AZ, signal window from code 0")
+        found = bench.figures(bench.run(bench.compose(deck, header, netlist, params), folder, "measure"))
+        require(found, ["vdd_run"] + [f"rbl_{bit}" for bit in range(20)], "measure")
+        bits = read_bits([found[f"rbl_{bit}"] for bit in range(20)], found["vdd_run"])
+        reset_code = gray_to_binary(word(bits, 0))
+        signal_code = gray_to_binary(word(bits, 10))
+    except (bench.BenchError, TrimError, MeasureError, ScaleError, OSError) as failure:
+        bench.log(f"failed: {failure}")
+        return 1
+    bench.log(f"reset word {reset_code}, signal word {signal_code}")
+    print(f"under_range_code = {reset_code}")
+    print(f"over_range_code = {signal_code}")
     return 0
 
 

@@ -1,0 +1,55 @@
+* Column-equivalent pixel
+* The other 399 pixels of a column as one instance: the pixel core with every
+* device at m = 399 (pixel_core_x399, written from the run's own netlists), and
+* the loads of their latch banks on the shared lines. Those are two latch inputs
+* on each count-bus line and one unselected read port on each read line, each
+* port holding the leakier stored 1. The banks' latches themselves are left out,
+* because simulating them tripled the channel run time.
+.subckt column_equivalent VDD VSS FD RAMP AZ AZB VBN_TAIL VBN_SS
++ GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0
++ RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
++ RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0
+Xcore VDD VSS FD RAMP AZ AZB VBN_TAIL VBN_SS OUT1 OUT2 pixel_core_x399
+Xbus9 GRAY9 VDD VSS bus_load
+Xbus8 GRAY8 VDD VSS bus_load
+Xbus7 GRAY7 VDD VSS bus_load
+Xbus6 GRAY6 VDD VSS bus_load
+Xbus5 GRAY5 VDD VSS bus_load
+Xbus4 GRAY4 VDD VSS bus_load
+Xbus3 GRAY3 VDD VSS bus_load
+Xbus2 GRAY2 VDD VSS bus_load
+Xbus1 GRAY1 VDD VSS bus_load
+Xbus0 GRAY0 VDD VSS bus_load
+Xport19 RBL19 VDD VSS port_load
+Xport18 RBL18 VDD VSS port_load
+Xport17 RBL17 VDD VSS port_load
+Xport16 RBL16 VDD VSS port_load
+Xport15 RBL15 VDD VSS port_load
+Xport14 RBL14 VDD VSS port_load
+Xport13 RBL13 VDD VSS port_load
+Xport12 RBL12 VDD VSS port_load
+Xport11 RBL11 VDD VSS port_load
+Xport10 RBL10 VDD VSS port_load
+Xport9 RBL9 VDD VSS port_load
+Xport8 RBL8 VDD VSS port_load
+Xport7 RBL7 VDD VSS port_load
+Xport6 RBL6 VDD VSS port_load
+Xport5 RBL5 VDD VSS port_load
+Xport4 RBL4 VDD VSS port_load
+Xport3 RBL3 VDD VSS port_load
+Xport2 RBL2 VDD VSS port_load
+Xport1 RBL1 VDD VSS port_load
+Xport0 RBL0 VDD VSS port_load
+.ends column_equivalent
+
+* Two latch inputs of 399 banks
+.subckt bus_load GRAY VDD VSS
+XMP VDD GRAY VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=798
+XMN VSS GRAY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=798
+.ends bus_load
+
+* Read ports of 399 banks, unselected
+.subckt port_load RBL VDD VSS
+XMS RBL VSS INNER VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=399
+XMR INNER VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=399
+.ends port_load
