@@ -26,7 +26,29 @@ Every figure below comes from the schematic (no block is drawn yet), from
 production trim procedure. The noise figures are estimates from `.noise` at
 the trip point.
 
-RESULTS_TABLE
+| Row (specification limit) | Figure | Corners | Run |
+|---|---|---|---|
+| CDS code error at typical (2 LSB) | 0.33 to 0.47 LSB at 30, 150 and 270 mV | tt | channel bench, schematic |
+| CDS code error at every corner (4 LSB) | at most 0.85 LSB at tt, ss_cold, ff_hot and sf_cold; missed at fs_hot with 3.44, 4.16 and 5.08 LSB | every corner | channel bench, schematic |
+| CDS code error at trim codes 0 and 31 (4 LSB) | 0.31 to 0.67 LSB | tt | channel bench, schematic |
+| Noise after CDS at 70 C (500 uV) | 249 to 266 uV, t_d 3.17 to 3.68 us | every corner | noise bench, schematic, estimate |
+| Noise at 27 C (stretch, 350 uV) | 243 to 254 uV | every corner | noise bench, schematic, estimate |
+| Tail current at 27 C (23 to 27 nA) | 23.7 to 24.7 nA | every corner | tail bench, schematic |
+| Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 21.4 to 29.1 nA | every corner | tail bench, schematic |
+| Tail current sigma (8 %) | 2.8 to 3.8 % over 16 comparators, 5 seeds | tt | tail_mismatch bench, schematic |
+| Reference start-up error 100 us after the ramp (2 %) | at most 0.002 % | every corner | startup bench, schematic |
+| Pixel power (100 nW) | 41 to 53 nW | tt | channel bench, schematic |
+| Master and distribution power (2.5 uW) | 1.06 uW | tt | channel bench, schematic |
+| Input pair saturation margin (0 mV) | 53 mV | ss_cold | headroom bench, schematic |
+| Auto-zero loop phase margin (45 deg) | 83.5 to 91.7 deg | every corner | az_loop bench, schematic |
+| Latch bank bit errors (0) and bits read (80) | 0 errors, 120 bits | every corner | latch_pattern bench, schematic |
+| Under-range reset word, over-range signal word (project rows) | first count 0, last count 127 | tt | channel_range bench, schematic |
+
+The CDS error is the code difference less the FD step that the transfer puts on
+FD, sampled before and after the transfer pulse with RAMP at the top, in LSB
+(0.5003 mV). The channel bench also prints the error against FD sampled at the
+two trips (cds_trip_error_lsb, at most 1.6 LSB) and their ratio (gain_ratio,
+1.0014 to 1.023). The model, logic, flow and layout rows are not built yet.
 
 Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
