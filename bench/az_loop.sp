@@ -13,11 +13,9 @@ Xbias VDD 0 VDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN_TAIL VBN_SS IMON bias
 * Pixel core in auto-zero, RAMP at V_AZ
 Vramp RAMPS 0 {vaz}
 Rramp RAMPS RAMP 1k
-Vazb AZBS 0 0
-Razb AZBS AZB 1k
 Vaz AZS 0 0
 Raz AZS AZ 1k
-Xcore VDD 0 FD RAMP AZ AZB VBN_TAIL VBN_SS OUT1 OUT2 pixel_core
+Xcore VDD 0 FD RAMP AZ VBN_TAIL VBN_SS OUT1 OUT2 pixel_core
 
 * The core's own switch has no node outside the cell between it and M1's
 * gate, so it is held open and the loop closes through a copy of it (same

@@ -55,14 +55,12 @@ Xramp_wire RAMP_NEAR RAMP column_wire
 * Auto-zero and the transfer gates are closed at the operating point, so FD and
 * the photodiodes start from a defined level.
 Vaz AZ_SRC 0 PWL(0 {vsup} 5u {vsup} 5.005u 0)
-Vazb AZB_SRC 0 PWL(0 0 5u 0 5.005u {vsup})
 Vwen_rst WEN_RST_SRC 0 PWL(0 0 {(k_reset-0.5)*tclk} 0 {(k_reset-0.5)*tclk+5n} {vsup}
 + {(k_reset+127.5)*tclk} {vsup} {(k_reset+127.5)*tclk+5n} 0)
 Vwen_sig WEN_SIG_SRC 0 PWL(0 0 {(k_signal-0.5)*tclk} 0 {(k_signal-0.5)*tclk+5n} {vsup}
 + {(k_signal+127.5)*tclk} {vsup} {(k_signal+127.5)*tclk+5n} 0)
 Vrsel RSEL_SRC 0 PWL(0 0 {k_read*tclk+20n} 0 {k_read*tclk+25n} {vsup})
 Xaz_wire AZ_SRC AZ column_wire
-Xazb_wire AZB_SRC AZB column_wire
 Xwen_rst_wire WEN_RST_SRC WEN_RST column_wire
 Xwen_sig_wire WEN_SIG_SRC WEN_SIG column_wire
 Xrsel_wire RSEL_SRC RSEL column_wire
@@ -81,11 +79,11 @@ XCPD_EQ PD_EQ VSS_COL cap_cmim w=1.2u l=1.2u m=399
 Iph_eq PD_EQ VSS_COL PULSE(0 {iph_eq} {t_transfer+50n} 5n 5n {transfer_width-100n} 1)
 
 * Pixels at the far end
-Xpixel VDD_PIX VSS_COL FD RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR WEN_RST WEN_SIG
+Xpixel VDD_PIX VSS_COL FD RAMP AZ VBN_TAIL_FAR VBN_SS_FAR WEN_RST WEN_SIG
 + GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0 RSEL
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
 + RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 pixel
-Xequivalent VDD_EQ VSS_COL FD_EQ RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR
+Xequivalent VDD_EQ VSS_COL FD_EQ RAMP AZ VBN_TAIL_FAR VBN_SS_FAR
 + GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
 + RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 column_equivalent

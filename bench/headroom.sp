@@ -17,9 +17,7 @@ Vramp RAMPS 0 {vaz-fd_drop}
 Rramp RAMPS RAMP 1k
 Vaz AZS 0 0
 Raz AZS AZ 1k
-Vazb AZBS 0 {vsup}
-Razb AZBS AZB 1k
-Xcore VDD 0 FD RAMP AZ AZB VBN_TAIL VBN_SS OUT1 OUT2 pixel_core
+Xcore VDD 0 FD RAMP AZ VBN_TAIL VBN_SS OUT1 OUT2 pixel_core
 
 * Trip level and thermal voltage
 Vhalf HALF 0 {vsup/2}

@@ -31,10 +31,9 @@ Lfd FD_SRC FD 1e9
 Vramp RAMP_SRC 0 DC {vaz} AC 1 PWL(0 {vaz+40m} {t_start} {vaz+40m} {t_start+t_fall} {vaz+40m-slope*t_fall})
 Rramp RAMP_SRC RAMP 1k
 Vaz AZ 0 0
-Vazb AZB 0 {vsup}
 
 * Pixel core and the trip buffer's gate
-Xcore VDD VSS_COL FD RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR OUT1 OUT2 pixel_core
+Xcore VDD VSS_COL FD RAMP AZ VBN_TAIL_FAR VBN_SS_FAR OUT1 OUT2 pixel_core
 XCBUF OUT2 VSS_COL cparasitic c=1f
 
 .csparam half={vsup/2} vaz_run={vaz} t_end={t_start+t_fall}

@@ -25,9 +25,8 @@ XMSINKS VDD VBN_SS_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=399
 Vramp RAMP_SRC 0 {vaz}
 Rramp RAMP_SRC RAMP 1k
 Vaz AZ 0 {vsup}
-Vazb AZB 0 0
 Vtail_sense VSS_COL VSS_CMP 0
-Xcomparator VDD VSS_CMP FD RAMP AZ AZB VBN_TAIL_FAR OUT1 comparator
+Xcomparator VDD VSS_CMP FD RAMP AZ VBN_TAIL_FAR OUT1 comparator
 Xsecond VDD VSS_COL OUT1 VBN_SS_FAR OUT2 second_stage
 
 .control

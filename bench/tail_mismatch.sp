@@ -23,31 +23,30 @@ XMSINKS VDD VBN_SS_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=384
 Vramp RAMP_SRC 0 {vaz}
 Rramp RAMP_SRC RAMP 1k
 Vaz AZ 0 {vsup}
-Vazb AZB 0 0
 
 * One comparator with its sense source
-.subckt sampled VDD VSS_COL RAMP AZ AZB VBN_TAIL VBN_SS
+.subckt sampled VDD VSS_COL RAMP AZ VBN_TAIL VBN_SS
 Vsense VSS_COL VSS_CMP 0
-Xcomparator VDD VSS_CMP FD RAMP AZ AZB VBN_TAIL OUT1 comparator
+Xcomparator VDD VSS_CMP FD RAMP AZ VBN_TAIL OUT1 comparator
 Xsecond VDD VSS_COL OUT1 VBN_SS OUT2 second_stage
 .ends sampled
 
-X1 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X2 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X3 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X4 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X5 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X6 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X7 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X8 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X9 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X10 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X11 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X12 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X13 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X14 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X15 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
-X16 VDD VSS_COL RAMP AZ AZB VBN_TAIL_FAR VBN_SS_FAR sampled
+X1 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X2 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X3 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X4 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X5 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X6 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X7 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X8 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X9 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X10 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X11 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X12 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X13 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X14 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X15 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
+X16 VDD VSS_COL RAMP AZ VBN_TAIL_FAR VBN_SS_FAR sampled
 
 .control
 set num_threads=1

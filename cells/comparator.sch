@@ -10,8 +10,6 @@ C {iopin.sym} -600 -460 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -600 -440 0 0 {name=p3 lab=FD}
 C {ipin.sym} -600 -420 0 0 {name=p4 lab=RAMP}
 C {ipin.sym} -600 -400 0 0 {name=p5 lab=AZ}
-C {ipin.sym} -600 -380 0 0 {name=p6 lab=AZB}
-T {AZB has no load inside the cell} -560 -387 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -360 0 0 {name=p7 lab=VBN_TAIL}
 C {opin.sym} -600 -340 0 0 {name=p8 lab=OUT1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

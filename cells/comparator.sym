@@ -16,7 +16,6 @@ L 4 -80 -60 -60 -60 {}
 L 4 -80 -20 -60 -20 {}
 L 4 -80 0 -60 0 {}
 L 4 -80 20 -60 20 {}
-L 4 -80 40 -60 40 {}
 L 4 -80 80 -60 80 {}
 L 4 60 -20 80 -20 {}
 B 5 -82.5 -82.5 -77.5 -77.5 {name=VDD dir=inout}
@@ -24,7 +23,6 @@ B 5 -82.5 -62.5 -77.5 -57.5 {name=VSS dir=inout}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=FD dir=inout}
 B 5 -82.5 -2.5 -77.5 2.5 {name=RAMP dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=AZ dir=in}
-B 5 -82.5 37.5 -77.5 42.5 {name=AZB dir=in}
 B 5 -82.5 77.5 -77.5 82.5 {name=VBN_TAIL dir=in}
 B 5 77.5 -22.5 82.5 -17.5 {name=OUT1 dir=out}
 T {VDD} -55 -86 0 0 0.15 0.15 {}
@@ -32,7 +30,6 @@ T {VSS} -55 -66 0 0 0.15 0.15 {}
 T {FD} -55 -26 0 0 0.15 0.15 {}
 T {RAMP} -55 -6 0 0 0.15 0.15 {}
 T {AZ} -55 14 0 0 0.15 0.15 {}
-T {AZB} -55 34 0 0 0.15 0.15 {}
 T {VBN_TAIL} -55 74 0 0 0.15 0.15 {}
 T {OUT1} 25 -26 0 0 0.15 0.15 {}
 T {@symname} -30 60 0 0 0.2 0.2 {}

@@ -5,11 +5,11 @@
 * on each count-bus line and one unselected read port on each read line, each
 * port holding the leakier stored 1. The banks' latches themselves are left out,
 * because simulating them tripled the channel run time.
-.subckt column_equivalent VDD VSS FD RAMP AZ AZB VBN_TAIL VBN_SS
+.subckt column_equivalent VDD VSS FD RAMP AZ VBN_TAIL VBN_SS
 + GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
 + RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0
-Xcore VDD VSS FD RAMP AZ AZB VBN_TAIL VBN_SS OUT1 OUT2 pixel_core_x399
+Xcore VDD VSS FD RAMP AZ VBN_TAIL VBN_SS OUT1 OUT2 pixel_core_x399
 Xbus9 GRAY9 VDD VSS bus_load
 Xbus8 GRAY8 VDD VSS bus_load
 Xbus7 GRAY7 VDD VSS bus_load

@@ -1,6 +1,6 @@
 * Pixel core
-.subckt pixel_core VDD VSS FD RAMP AZ AZB VBN_TAIL VBN_SS OUT1 OUT2
-Xcomparator VDD VSS FD RAMP AZ AZB VBN_TAIL OUT1 comparator
+.subckt pixel_core VDD VSS FD RAMP AZ VBN_TAIL VBN_SS OUT1 OUT2
+Xcomparator VDD VSS FD RAMP AZ VBN_TAIL OUT1 comparator
 Xsecond VDD VSS OUT1 VBN_SS OUT2 second_stage
 
 * Estimated wire loads until the core is drawn
