@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias_ref bias_dist comparator second_stage latch_bank
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists rtl check test signoff channel clean
+.PHONY: all netlists rtl check test signoff channel mismatch crossings clean
 
 all: netlists rtl
 
@@ -35,17 +35,37 @@ build/rtl/gray_counter.vvp: rtl/gray_counter.sv
 test:
 	$(PYTHON) -m pytest -q tests
 
+# every sign-off configuration, the locked limits files aside
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/guapix.toml
+	@set -e; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config; done
 
 # the test command
 check: all test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# the main job: one channel run at tt
+# the main job: one conversion at tt
 channel: all
-	signoff sim signoff/guapix.toml channel --corner tt --at step_mv=150
+	signoff sim bench/conversion.toml conversion --corner tt --samples 0 --at step_mv=150
+
+# the channel at tt with three fixed mismatch seeds
+mismatch: all
+	signoff sim bench/conversion.toml conversion --corner tt --samples 3 --out build/signoff/mismatch
+
+# each block's shortest bench at the crossings of the supply, temperature and
+# passive ranges, each at its own crossing's temperature
+CROSSINGS := ss_cold_fastpass:0 ff_hot_low:70 ff_cold_high:0 tt_reswcs_capbcs:27 tt_resbcs_capwcs:27
+CROSSING_BENCHES := startup tail headroom az_loop latch_pattern noise
+
+crossings: all
+	@for pair in $(CROSSINGS); do corner=$${pair%%:*}; temp=$${pair##*:}; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench at $$corner, $$temp C"; \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner --samples 0 --at temp=$$temp \
+	      --out build/signoff/crossings/$$corner.$$bench || echo "== $$bench at $$corner did not finish"; \
+	  done; done
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -162,32 +163,45 @@ def corner_params():
     return params
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run a bench deck behind the production trim.")
-    parser.add_argument("deck")
-    args = parser.parse_args(argv)
-
-    try:
-        folder, header, netlist = environment()
-        write_spiceinit(folder)
-        code, pad_na = choose_code(args.deck, header, netlist, folder)
-        params = corner_params()
-        params["trim_code"] = code
-        log(f"running {args.deck} at {os.environ.get('SIGNOFF_CORNER', '?')} with code {code}")
-        output = run(compose(args.deck, header, netlist, params), folder, "measure")
-    except (BenchError, TrimError) as failure:
-        log(f"failed: {failure}")
-        return 1
-
-    found = figures(output, echoed(args.deck))
+def run_deck(deck):
+    """Trim, run one deck at the corner, and return the code, pad reading and figures."""
+    folder, header, netlist = environment()
+    write_spiceinit(folder)
+    code, pad_na = choose_code(deck, header, netlist, folder)
+    params = corner_params()
+    params["trim_code"] = code
+    log(f"running {deck} at {os.environ.get('SIGNOFF_CORNER', '?')} with code {code}")
+    output = run(compose(deck, header, netlist, params), folder, "measure")
+    found = figures(output, echoed(deck))
     if not found:
-        log("the deck printed no figure")
-        return 1
+        raise BenchError("the deck printed no figure")
+    return code, pad_na, found
+
+
+def report(code, pad_na, found):
     print(f"trim_code = {code}")
     if pad_na is not None:
         print(f"imon_na = {pad_na:.3f}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
+def cpu_seconds():
+    """Return the CPU time of every simulation this bench ran."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run a bench deck behind the production trim.")
+    parser.add_argument("deck")
+    args = parser.parse_args(argv)
+    try:
+        report(*run_deck(args.deck))
+    except (BenchError, TrimError) as failure:
+        log(f"failed: {failure}")
+        return 1
     return 0
 
 

@@ -59,13 +59,14 @@ def window_code(code, first_code, name):
     return inside
 
 
-def signal_first_code(reset_code, step_volts, lsb_volts):
-    """Place the signal window so the expected trip lands at its middle code."""
-    if lsb_volts <= 0:
-        raise MeasureError(f"bad LSB {lsb_volts!r}")
-    expected = reset_code + round(step_volts / lsb_volts)
-    first = expected - WINDOW_CODES // 2
-    return max(0, min(first, (1 << WORD_BITS) - WINDOW_CODES))
+def farthest(values, target):
+    """Return the value farthest from the target; the first of equals wins."""
+    if not values:
+        raise MeasureError("no values to choose from")
+    for value in values:
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"bad value {value!r}")
+    return max(values, key=lambda value: abs(value - target))
 
 
 def cds_error(reset_code, signal_code, step_volts, lsb_volts, gain=1.0):

@@ -3,7 +3,7 @@
 import pytest
 
 from guapix.measure import (MeasureError, cds_error, gray_to_binary, read_bits,
-                            signal_first_code, window_code, word)
+                            farthest, window_code, word)
 
 
 def binary_to_gray(value):
@@ -59,13 +59,6 @@ def test_window_edges():
         window_code(421, 300, "signal")
 
 
-def test_signal_window_is_centred():
-    # 150 mV at 0.5 mV a code puts the trip 300 codes after the reset trip
-    assert signal_first_code(40, 0.150, 0.0005) == 40 + 300 - 64
-    assert signal_first_code(40, 0.0, 0.0005) == 0
-    assert signal_first_code(100, 0.6, 0.0005) == 1024 - 128
-
-
 def test_cds_error_known_answer():
     error, difference = cds_error(40, 341, 0.150, 0.0005)
     assert difference == 301
@@ -81,3 +74,25 @@ def test_cds_error_sign_of_step():
 def test_cds_error_gain():
     error, _ = cds_error(40, 340, 0.150, 0.0005, gain=1.02)
     assert error == pytest.approx(6.0)
+
+
+def test_farthest_picks_either_order():
+    assert farthest([24.2, 21.6], 25.0) == 21.6
+    assert farthest([21.6, 24.2], 25.0) == 21.6
+    assert farthest([26.9, 23.5], 25.0) == 26.9
+    assert farthest([23.5, 26.9], 25.0) == 26.9
+
+
+def test_farthest_above_and_below():
+    # 27.5 is 2.5 nA off and 23.0 only 2.0, so the high one is reported
+    assert farthest([23.0, 27.5], 25.0) == 27.5
+    assert farthest([27.5, 23.0], 25.0) == 27.5
+
+
+def test_farthest_missing_fails():
+    with pytest.raises(MeasureError):
+        farthest([], 25.0)
+    with pytest.raises(MeasureError):
+        farthest([24.0, None], 25.0)
+    with pytest.raises(MeasureError):
+        farthest([24.0, float("nan")], 25.0)
