@@ -49,3 +49,22 @@ channel: all
 
 clean:
 	rm -rf build
+
+# Pixel core layout
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := build/layout/comparator.gds build/layout/second_stage.gds build/layout/pixel_core.gds
+
+.PHONY: layout picture
+
+layout: $(LAYOUT_GDS)
+
+# draw the core in batch Magic
+$(LAYOUT_GDS) &: layout/pixel_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel_core.tcl < /dev/null
+	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "Magic wrote no $$gds"; exit 1; }; done
+
+# render the drawn core for the documents
+picture: build/layout/pixel_core.gds
+	$(PYTHON_EXE) layout/render.py build/layout/pixel_core.gds doc/pixel_core.png
