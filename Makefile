@@ -52,6 +52,7 @@ clean:
 
 # Pixel core layout
 
+PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS := build/layout/comparator.gds build/layout/second_stage.gds build/layout/pixel_core.gds
 

@@ -1,6 +1,6 @@
 # Guapix pixel core layout
 
-# device sizes in um, as in the comparator and second_stage schematics
+# device sizes in um, as in the schematics
 set size(pair)   {w 0.5 l 2}
 set size(load)   {w 0.5 l 2}
 set size(tail)   {w 1 l 10}
@@ -11,12 +11,14 @@ set size(cfd)    {w 10 l 10}
 set size(cbl)    {w 4.75 l 4.75}
 set size(cdec)   {w 5 l 5}
 
-# The pair and the mirror are split into this many parallel units each and
-# placed ABBA between dummies. Set 1 when their width reaches 0.3 um, because
-# a unit under 0.15 um has no model.
-set units 2
+# The pair and the mirror are each drawn as this many parallel units, in
+# ABBA order between dummies (with 1, as A B between dummies). Keep 1 while
+# the schematics draw them as one finger: a 0.25 um unit is a narrow device
+# whose threshold and output conductance differ from one 0.5 um finger, and
+# two of them gave the comparator 40 V/V of gain at tt against 29 V/V.
+set units 1
 
-# layout grid
+# grid
 set gap 0.6
 set pitch 0.6
 set track_w 0.2
@@ -29,11 +31,13 @@ drc off
 
 proc um {v} {return "${v}um"}
 
+# paint one rectangle in um
 proc paint_rect {layer x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
+# drop a via with its landing pads
 proc via1 {x y} {
     paint_rect metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     paint_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -46,7 +50,7 @@ proc via2 {x y} {
     paint_rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# metal5 down to a metal3 strap at x, the cuts stepped along the strap
+# step from metal5 down to a metal3 strap
 proc down_from_m5 {x y} {
     paint_rect metal5 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     paint_rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
@@ -55,8 +59,7 @@ proc down_from_m5 {x y} {
     paint_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.75}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
-# Make one kit device and find its contacts, relative to the row line
-# through its source and drain contacts
+# make one kit device and measure its contacts
 proc device {model params side} {
     global devices
     set key [list $model $params $side]
@@ -89,7 +92,7 @@ proc device {model params side} {
     return $devices($key)
 }
 
-# extent of a row below and above its line, the gate side first
+# find how far a row reaches below and above its line
 proc row_extent {side entries} {
     set below 0
     set above 0
@@ -102,8 +105,7 @@ proc row_extent {side entries} {
     return [list $below $above]
 }
 
-# Place a row of devices from x0 with its line at y. Each entry is
-# {model params left gate right}. Pins are kept for the channels.
+# place a row of {model params left gate right} entries
 proc row {name y side entries x0} {
     global gap pins rowend
     set x $x0
@@ -122,9 +124,9 @@ proc row {name y side entries x0} {
     set rowend($name) $x
 }
 
-# Draw a channel of metal2 tracks beside its row, one track per group of
-# nets from y0 outwards, and drop a metal1 stub and via from every pin. A
-# track runs only as far as its pins and the straps and taps in reach.
+# Draw a channel of metal2 tracks, one for each group of nets from y0
+# outwards, with a metal1 stub from every pin. A track runs only as far as
+# its pins and the points in reach, to keep FD and OUT1 short.
 proc channel {name y0 dir nets} {
     global pins pitch track_w track reach
     set i 0
@@ -132,7 +134,10 @@ proc channel {name y0 dir nets} {
         set yt [expr {$y0 + $dir * $i * $pitch}]
         foreach net $group {
             set track($name,$net) $yt
-            set xs $reach($net)
+            set xs {}
+            if {[info exists reach($net)]} {
+                set xs $reach($net)
+            }
             foreach pin $pins($name) {
                 if {[lindex $pin 0] eq $net} {
                     lappend xs [lindex $pin 1]
@@ -152,7 +157,7 @@ proc channel {name y0 dir nets} {
     }
 }
 
-# Join the tracks of one net with a metal3 strap at x and label it
+# join the tracks of one net with a metal3 strap
 proc strap {net x channels {label 1} {ys {}}} {
     global track
     foreach ch $channels {
@@ -167,11 +172,9 @@ proc strap {net x channels {label 1} {ys {}}} {
         label $net c metal3
         port make
     }
-    return [list $y1 $y2]
 }
 
-# substrate or well tap column on metal1, tied to tracks given as
-# channel and net pairs
+# draw a tap column tied to {channel net} tracks
 proc tap {type x y1 y2 tracks} {
     global track
     if {$type eq "p"} {
@@ -191,15 +194,14 @@ proc tap {type x y1 y2 tracks} {
     paint_rect metal1 [expr {$x - 0.15}] $ylo [expr {$x + 0.15}] $yhi
 }
 
-# A cap_cmim with its centre at x y. The top plate leaves on TopMetal1 to a
-# metal5 island at xt, and both plates come down to metal3 at the given points.
+# place a cap_cmim and bring both plates down to their straps
 proc mim {params x y top_x bottom_x bottom_y} {
     dict with params {}
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l doports 0]
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0
 
-    # top plate out on TopMetal1 to an island on the strap at top_x
+    # top plate out on TopMetal1
     set dx [expr {$top_x > $x ? 0.6 : -0.6}]
     paint_rect metal6 [expr {min($x, $top_x + $dx) - 0.82}] [expr {$y - 0.82}] [expr {max($x, $top_x + $dx) + 0.82}] [expr {$y + 0.82}]
     set inner [expr {$top_x - 0.15 * $dx / abs($dx)}]
@@ -216,7 +218,7 @@ proc mim {params x y top_x bottom_x bottom_y} {
     }
 }
 
-# ABBA units of a matched pair, each {left gate right} for A and B
+# list the ABBA units of a matched pair
 proc matched {model params a b} {
     global units
     set unit [dict replace $params w [expr {[dict get $params w] / $units}]]
@@ -237,11 +239,13 @@ proc matched {model params a b} {
     return $list
 }
 
+# height of a channel
 proc track_span {nets} {
     global pitch
     return [expr {([llength $nets] - 1) * $pitch}]
 }
 
+# start an empty cell
 proc new_cell {name} {
     global pins track rowend reach
     array unset pins
@@ -253,19 +257,22 @@ proc new_cell {name} {
     box values 0 0 0 0
 }
 
+# write a cell and its devices
 proc finish {cell} {
+    global extent
     select top cell
     port renumber
     writeall force $cell {*}[cellname list children $cell]
     gds write $cell
     lassign [box values] x1 y1 x2 y2
-    puts "$cell: [expr {$x2 - $x1}] x [expr {$y2 - $y1}] um"
+    set extent($cell) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    puts "$cell: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um"
 }
 
 file mkdir $out
 cd $out
 
-# Comparator
+# comparator
 new_cell comparator
 set x0 2.2
 set dummy_p [list sg13_lv_pmos [dict replace $size(load) w [expr {[dict get $size(load) w] / $units}]] VDD VDD VDD]
@@ -286,7 +293,7 @@ set nets(n_sd) {TAIL MIR OUT1 {VSS_L VSS_R}}
 set nets(p_sd) {VDD MIR OUT1}
 set nets(p_gate) {MIR VDD}
 
-# rows and channels from the bottom up
+# stack rows and channels from the bottom
 lassign [row_extent up $row_t] t_below t_above
 lassign [row_extent down $row_n] n_below n_above
 lassign [row_extent up $row_p] p_below p_above
@@ -327,19 +334,19 @@ channel n_sd $y_n_sd 1 $nets(n_sd)
 channel p_sd $y_p_sd -1 $nets(p_sd)
 channel p_gate $y_p_gate 1 $nets(p_gate)
 
-# taps at both ends of the rows
+# tap both ends of the rows
 foreach x $x_taps side {VSS_L VSS_R} {
     tap p $x [expr {$y_t - 0.5}] [expr {$y_n + 0.5}] [list t_sd VSS n_gate VSS n_sd $side]
     tap n $x [expr {$y_p - 0.5}] [expr {$y_p + 0.5}] {p_sd VDD p_gate VDD}
 }
 paint_rect nwell -0.2 [expr {$y_p_sd + 0.2}] [expr {$x_end + 1.4}] [expr {$y_p_gate - 0.2}]
 
-# C_FD over the devices, bottom plate on VSS
-set cap_half [expr {[dict get $size(cfd) w] / 2.0 + 0.6}]
+# C_FD over the devices
 set cap_x [expr {$x_strap(VSS) - 1.0 - [dict get $size(cfd) w] / 2.0}]
 set cap_y [expr {($y_t_sd + $y_p_gate) / 2.0}]
 mim $size(cfd) $cap_x $cap_y $x_strap(FD) $x_strap(VSS) $cap_y
 
+# join and label the nets
 strap VSS $x_strap(VSS) {t_sd n_gate} 1 $cap_y
 set track(t_sd,VSS_SHIELD) $track(t_sd,VSS)
 set track(n_gate,VSS_SHIELD) $track(n_gate,VSS)
@@ -354,7 +361,7 @@ strap OUT1 $x_strap(OUT1) {t_sd n_sd p_sd}
 strap FD $x_strap(FD) {t_sd n_gate} 1 $cap_y
 finish comparator
 
-# Second stage
+# second stage
 new_cell second_stage
 set row_n [list [list sg13_lv_nmos $size(sn) OUT2 VBN_SS VSS]]
 set row_p [list [list sg13_lv_pmos $size(sp) OUT2 OUT1 VDD]]
@@ -374,7 +381,7 @@ set y_p [expr {$y_p_sd + $gap + $p_below}]
 row p $y_p up $row_p $x0
 set y_p_gate [expr {$y_p + $p_above + $gap}]
 
-# straps on both sides, so each cap reaches its own
+# straps on both sides, one for each cap
 set x_end [expr {max($rowend(n), $rowend(p))}]
 set x_strap(VBN_SS) -2.5
 set x_strap(VSS_LEFT) -1.5
@@ -394,19 +401,21 @@ channel n_sd $y_n_sd 1 $nets(n_sd)
 channel p_sd $y_p_sd -1 $nets(p_sd)
 channel p_gate $y_p_gate 1 $nets(p_gate)
 
+# tap both ends of the rows
 foreach x $x_taps {
     tap p $x [expr {$y_n - 0.5}] [expr {$y_n + 0.5}] {n_sd VSS}
     tap n $x [expr {$y_p - 0.5}] [expr {$y_p + 0.5}] {p_sd VDD}
 }
 paint_rect nwell -0.2 [expr {$y_p_sd + 0.2}] [expr {$x_end + 1.4}] [expr {$y_p_gate - 0.2}]
 
-# C_DEC on the left, C_BL on the right, bottom plates on VSS
+# C_DEC on the left, C_BL on the right
 set cap_y [expr {($y_n_gate + $y_p_gate) / 2.0}]
 set cdec_x [expr {$x_strap(VSS_LEFT) + 1.0 + [dict get $size(cdec) w] / 2.0}]
 set cbl_x [expr {$x_strap(VSS) - 1.0 - [dict get $size(cbl) w] / 2.0}]
 mim $size(cdec) $cdec_x $cap_y $x_strap(VBN_SS) $x_strap(VSS_LEFT) $cap_y
 mim $size(cbl) $cbl_x $cap_y $x_strap(OUT2) $x_strap(VSS) $cap_y
 
+# join and label the nets
 strap VBN_SS $x_strap(VBN_SS) {n_gate} 1 $cap_y
 set track(n_sd,VSS_LEFT) $track(n_sd,VSS)
 strap VSS_LEFT $x_strap(VSS_LEFT) {n_sd} 0 $cap_y
@@ -416,12 +425,13 @@ strap VDD $x_strap(VDD) {p_sd}
 strap OUT1 $x_strap(OUT1) {p_gate}
 finish second_stage
 
-# Pixel core: both cells side by side, for the area and the picture
+# pixel core for the area and the picture
 cellname create pixel_core
 load pixel_core -silent
 box values 0 0 0 0
 getcell comparator
-box values 36um 0 36um 0
+set x [expr {[lindex $extent(comparator) 0] + 2.0}]
+box values [um $x] 0 [um $x] 0
 getcell second_stage
 finish pixel_core
 quit -noprompt
