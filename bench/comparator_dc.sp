@@ -31,7 +31,7 @@ meas dc ramp_at_trip find v(ramp) when v(out2)=$&half cross=1
 let slope = deriv(v(out1))
 meas dc slope_trip find slope when v(out2)=$&half cross=1
 let gain = abs(slope_trip)
-let offset = (ramp_at_trip - 0.78) * 1000
+let offset = (ramp_at_trip - v(fd)[0]) * 1000
 echo "gain = $&gain"
 echo "trip_offset_mv = $&offset"
 .endc

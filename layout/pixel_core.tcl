@@ -277,12 +277,12 @@ new_cell comparator
 set x0 2.2
 set dummy_p [list sg13_lv_pmos [dict replace $size(load) w [expr {[dict get $size(load) w] / $units}]] VDD VDD VDD]
 set dummy_unit [dict replace $size(pair) w [expr {[dict get $size(pair) w] / $units}]]
-set row_p [concat [list $dummy_p] [matched sg13_lv_pmos $size(load) {VDD MIR MIR} {OUT1 MIR VDD}] [list $dummy_p]]
+set row_p [concat [list $dummy_p] [matched sg13_lv_pmos $size(load) {MIR MIR VDD} {VDD MIR OUT1}] [list $dummy_p]]
 
 # The pair's dummies reach VSS through the tap beside each, so that no VSS
 # track runs along OUT1 under the pair.
 set row_n [concat [list [list sg13_lv_nmos $dummy_unit VSS_L VSS VSS_L]] \
-    [matched sg13_lv_nmos $size(pair) {OUT1 FD TAIL} {MIR RAMP TAIL}] \
+    [matched sg13_lv_nmos $size(pair) {MIR RAMP TAIL} {TAIL FD OUT1}] \
     [list [list sg13_lv_nmos $dummy_unit VSS_R VSS VSS_R]]]
 set row_t [list [list sg13_lv_nmos $size(tail) TAIL VBN_TAIL VSS] [list sg13_lv_nmos $size(switch) OUT1 AZ FD]]
 
