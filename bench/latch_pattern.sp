@@ -2,86 +2,111 @@ Latch bank write and read pattern
 .param vsup={vdd}
 .include spice/column_wire.spice
 
-* supply
+* Supply
 Vdd VDD 0 {vsup}
 
-* bank under test
-Xbank VDD 0 OUT2 WEN_RST WEN_SIG GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0 RSEL RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 latch_bank
+* Bank under test
+Xbank VDD 0 OUT2 VBN_SS WEN_RST WEN_SIG GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0 RSEL
++ RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10 RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 latch_bank
 
-* count bus, 2 ns edges through 1 kohm
-Vgray0 source_gray0 0 pwl( 0 0 1000n 0 1002n {vsup} 3500n {vsup} 3502n 0 4350n 0 4352n {vsup}
-+ 5800n {vsup} 5802n 0 6150n 0 6152n {vsup} 8000n {vsup} 8002n 0 8500n 0 8502n {vsup} 11000n {vsup}
-+ 11002n 0 13500n 0 13502n {vsup} 14000n {vsup} 14002n 0 16500n 0 16502n {vsup} 17350n {vsup}
-+ 17352n 0 18800n 0 18802n {vsup} 19150n {vsup} 19152n 0 21000n 0 21002n {vsup} 21500n {vsup}
-+ 21502n 0 24000n 0 24002n {vsup} 27000n {vsup} 27002n 0 27700n 0 27702n {vsup} 27900n {vsup}
-+ 27902n 0 28400n 0 28402n {vsup} 30900n {vsup} 30902n 0 33900n 0 33902n {vsup} 36400n {vsup}
-+ 36402n 0 38100n 0 38102n {vsup} 38600n {vsup} 38602n 0 39300n 0 39302n {vsup})
-Vgray1 source_gray1 0 pwl( 0 0 1000n 0 1002n {vsup} 3500n {vsup} 3502n 0 4350n 0 4352n {vsup}
-+ 5800n {vsup} 5802n 0 6150n 0 6152n {vsup} 8000n {vsup} 8002n 0 8500n 0 8502n {vsup} 11000n {vsup}
-+ 11002n 0 14000n 0 14002n {vsup} 16500n {vsup} 16502n 0 17350n 0 17352n {vsup} 18800n {vsup}
-+ 18802n 0 19150n 0 19152n {vsup} 21000n {vsup} 21002n 0 21500n 0 21502n {vsup} 24000n {vsup}
-+ 24002n 0 26500n 0 26502n {vsup} 27000n {vsup} 27002n 0 27700n 0 27702n {vsup} 27900n {vsup}
-+ 27902n 0 28400n 0 28402n {vsup} 30900n {vsup} 30902n 0 33900n 0 33902n {vsup} 36400n {vsup}
-+ 36402n 0 38100n 0 38102n {vsup} 38600n {vsup} 38602n 0 39300n 0 39302n {vsup})
-Vgray2 source_gray2 0 pwl( 0 0 1000n 0 1002n {vsup} 3500n {vsup} 3502n 0 4350n 0 4352n {vsup}
-+ 5800n {vsup} 5802n 0 6150n 0 6152n {vsup} 8000n {vsup} 8002n 0 8500n 0 8502n {vsup} 11000n {vsup}
-+ 11002n 0 13500n 0 13502n {vsup} 14000n {vsup} 14002n 0 16500n 0 16502n {vsup} 17350n {vsup}
-+ 17352n 0 18800n 0 18802n {vsup} 19150n {vsup} 19152n 0 21000n 0 21002n {vsup} 21500n {vsup}
-+ 21502n 0 24000n 0 24002n {vsup} 26500n {vsup} 26502n 0 27000n 0 27002n {vsup} 27700n {vsup}
-+ 27702n 0 27900n 0 27902n {vsup} 28400n {vsup} 28402n 0 30900n 0 30902n {vsup} 33900n {vsup}
-+ 33902n 0 36400n 0 36402n {vsup} 38100n {vsup} 38102n 0 38600n 0 38602n {vsup} 39300n {vsup}
-+ 39302n 0)
-Vgray3 source_gray3 0 pwl( 0 0 1000n 0 1002n {vsup} 3500n {vsup} 3502n 0 4350n 0 4352n {vsup}
-+ 5800n {vsup} 5802n 0 6150n 0 6152n {vsup} 8000n {vsup} 8002n 0 8500n 0 8502n {vsup} 11000n {vsup}
-+ 11002n 0 14000n 0 14002n {vsup} 16500n {vsup} 16502n 0 17350n 0 17352n {vsup} 18800n {vsup}
-+ 18802n 0 19150n 0 19152n {vsup} 21000n {vsup} 21002n 0 21500n 0 21502n {vsup} 24000n {vsup}
-+ 24002n 0 27000n 0 27002n {vsup} 27700n {vsup} 27702n 0 27900n 0 27902n {vsup} 28400n {vsup}
-+ 28402n 0 30900n 0 30902n {vsup} 33900n {vsup} 33902n 0 36400n 0 36402n {vsup} 38100n {vsup}
-+ 38102n 0 38600n 0 38602n {vsup} 39300n {vsup} 39302n 0)
-Vgray4 source_gray4 0 pwl( 0 0 1000n 0 1002n {vsup} 3500n {vsup} 3502n 0 4350n 0 4352n {vsup}
-+ 5800n {vsup} 5802n 0 6150n 0 6152n {vsup} 8000n {vsup} 8002n 0 8500n 0 8502n {vsup} 11000n {vsup}
-+ 11002n 0 13500n 0 13502n {vsup} 14000n {vsup} 14002n 0 16500n 0 16502n {vsup} 17350n {vsup}
-+ 17352n 0 18800n 0 18802n {vsup} 19150n {vsup} 19152n 0 21000n 0 21002n {vsup} 21500n {vsup}
-+ 21502n 0 24000n 0 24002n {vsup} 26500n {vsup} 26502n 0 27000n 0 27002n {vsup} 27700n {vsup}
-+ 27702n 0 27900n 0 27902n {vsup} 28400n {vsup} 28402n 0 30900n 0 30902n {vsup} 33900n {vsup}
-+ 33902n 0 36400n 0 36402n {vsup} 38100n {vsup} 38102n 0 38600n 0 38602n {vsup} 39300n {vsup}
-+ 39302n 0)
-Vgray5 source_gray5 0 pwl( 0 0 1000n 0 1002n {vsup} 3500n {vsup} 3502n 0 4350n 0 4352n {vsup}
-+ 5800n {vsup} 5802n 0 6150n 0 6152n {vsup} 8000n {vsup} 8002n 0 8500n 0 8502n {vsup} 11000n {vsup}
-+ 11002n 0 14000n 0 14002n {vsup} 16500n {vsup} 16502n 0 17350n 0 17352n {vsup} 18800n {vsup}
-+ 18802n 0 19150n 0 19152n {vsup} 21000n {vsup} 21002n 0 21500n 0 21502n {vsup} 24000n {vsup}
-+ 24002n 0 27000n 0 27002n {vsup} 27700n {vsup} 27702n 0 27900n 0 27902n {vsup} 28400n {vsup}
-+ 28402n 0 30900n 0 30902n {vsup} 33900n {vsup} 33902n 0 36400n 0 36402n {vsup} 38100n {vsup}
-+ 38102n 0 38600n 0 38602n {vsup} 39300n {vsup} 39302n 0)
-Vgray6 source_gray6 0 pwl( 0 0 1000n 0 1002n {vsup} 3500n {vsup} 3502n 0 4350n 0 4352n {vsup}
-+ 5800n {vsup} 5802n 0 6150n 0 6152n {vsup} 8000n {vsup} 8002n 0 8500n 0 8502n {vsup} 11000n {vsup}
-+ 11002n 0 13500n 0 13502n {vsup} 14000n {vsup} 14002n 0 16500n 0 16502n {vsup} 17350n {vsup}
-+ 17352n 0 18800n 0 18802n {vsup} 19150n {vsup} 19152n 0 21000n 0 21002n {vsup} 21500n {vsup}
-+ 21502n 0 24000n 0 24002n {vsup} 27000n {vsup} 27002n 0 27700n 0 27702n {vsup} 27900n {vsup}
-+ 27902n 0 28400n 0 28402n {vsup} 30900n {vsup} 30902n 0 33900n 0 33902n {vsup} 36400n {vsup}
-+ 36402n 0 38100n 0 38102n {vsup} 38600n {vsup} 38602n 0 39300n 0 39302n {vsup})
-Vgray7 source_gray7 0 pwl( 0 0 1000n 0 1002n {vsup} 3500n {vsup} 3502n 0 4350n 0 4352n {vsup}
-+ 5800n {vsup} 5802n 0 6150n 0 6152n {vsup} 8000n {vsup} 8002n 0 8500n 0 8502n {vsup} 11000n {vsup}
-+ 11002n 0 14000n 0 14002n {vsup} 16500n {vsup} 16502n 0 17350n 0 17352n {vsup} 18800n {vsup}
-+ 18802n 0 19150n 0 19152n {vsup} 21000n {vsup} 21002n 0 21500n 0 21502n {vsup} 24000n {vsup}
-+ 24002n 0 26500n 0 26502n {vsup} 27000n {vsup} 27002n 0 27700n 0 27702n {vsup} 27900n {vsup}
-+ 27902n 0 28400n 0 28402n {vsup} 30900n {vsup} 30902n 0 33900n 0 33902n {vsup} 36400n {vsup}
-+ 36402n 0 38100n 0 38102n {vsup} 38600n {vsup} 38602n 0 39300n 0 39302n {vsup})
-Vgray8 source_gray8 0 pwl( 0 0 1000n 0 1002n {vsup} 3500n {vsup} 3502n 0 4350n 0 4352n {vsup}
-+ 5800n {vsup} 5802n 0 6150n 0 6152n {vsup} 8000n {vsup} 8002n 0 8500n 0 8502n {vsup} 11000n {vsup}
-+ 11002n 0 13500n 0 13502n {vsup} 14000n {vsup} 14002n 0 16500n 0 16502n {vsup} 17350n {vsup}
-+ 17352n 0 18800n 0 18802n {vsup} 19150n {vsup} 19152n 0 21000n 0 21002n {vsup} 21500n {vsup}
-+ 21502n 0 24000n 0 24002n {vsup} 26500n {vsup} 26502n 0 27000n 0 27002n {vsup} 27700n {vsup}
-+ 27702n 0 27900n 0 27902n {vsup} 28400n {vsup} 28402n 0 30900n 0 30902n {vsup} 33900n {vsup}
-+ 33902n 0 36400n 0 36402n {vsup} 38100n {vsup} 38102n 0 38600n 0 38602n {vsup} 39300n {vsup}
-+ 39302n 0)
-Vgray9 source_gray9 0 pwl( 0 0 1000n 0 1002n {vsup} 3500n {vsup} 3502n 0 4350n 0 4352n {vsup}
-+ 5800n {vsup} 5802n 0 6150n 0 6152n {vsup} 8000n {vsup} 8002n 0 8500n 0 8502n {vsup} 11000n {vsup}
-+ 11002n 0 14000n 0 14002n {vsup} 16500n {vsup} 16502n 0 17350n 0 17352n {vsup} 18800n {vsup}
-+ 18802n 0 19150n 0 19152n {vsup} 21000n {vsup} 21002n 0 21500n 0 21502n {vsup} 24000n {vsup}
-+ 24002n 0 27000n 0 27002n {vsup} 27700n {vsup} 27702n 0 27900n 0 27902n {vsup} 28400n {vsup}
-+ 28402n 0 30900n 0 30902n {vsup} 33900n {vsup} 33902n 0 36400n 0 36402n {vsup} 38100n {vsup}
-+ 38102n 0 38600n 0 38602n {vsup} 39300n {vsup} 39302n 0)
+* Sink bias from the column's diode at the near end
+Ibias VDD VBN_FEED 250n
+XRfeed VBN_FEED VBN_NEAR 0 rppd w=0.5e-6 l=20e-6 m=1 b=0
+XMdiode VBN_NEAR VBN_NEAR 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=20
+Xsink_wire VBN_NEAR VBN_SS column_wire
+
+* Second stage stand-in driving OUT2
+* A PMOS common source against a 12.5 nA sink on the band-limit capacitor, so OUT2
+* rises and falls as slowly as the real stage. OUT1 falls 0.7 V in 2 us for each trip.
+Vout1 source_out1 0 pwl(0n {vsup} 600n {vsup} 2600n {vsup-0.7} 6300n {vsup-0.7} 6305n {vsup}
++ 10100n {vsup} 12100n {vsup-0.7} 13000n {vsup-0.7} 13005n {vsup} 16800n {vsup}
++ 18800n {vsup-0.7} 22500n {vsup-0.7} 22505n {vsup} 26300n {vsup} 28300n {vsup-0.7}
++ 29200n {vsup-0.7} 29205n {vsup} 34400n {vsup} 36400n {vsup-0.7} 37300n {vsup-0.7}
++ 37305n {vsup} 41100n {vsup} 43100n {vsup-0.7} 44000n {vsup-0.7} 44005n {vsup})
+Rout1 source_out1 OUT1 1k
+XMstage OUT2 OUT1 VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1 m=1
+XMsink OUT2 VBN_SS 0 0 sg13_lv_nmos w=1u l=10u ng=1 m=1
+XCband OUT2 0 cap_cmim w=4.75e-6 l=4.75e-6 m=1
+XCdecouple VBN_SS 0 cap_cmim w=5e-6 l=5e-6 m=1
+
+* Count bus, 2 ns edges through 1 kohm
+Vgray0 source_gray0 0 pwl(0n 0 420n 0 422n {vsup} 3200n {vsup} 3202n 0 4031.5n 0 4033.5n {vsup}
++ 5400n {vsup} 5402n 0 5831.5n 0 5833.5n {vsup} 9800n {vsup} 9802n 0 9920n 0 9922n {vsup}
++ 12700n {vsup} 12702n 0 16400n 0 16402n {vsup} 16620n {vsup} 16622n 0 19400n 0 19402n {vsup}
++ 20231.5n {vsup} 20233.5n 0 21600n 0 21602n {vsup} 22031.5n {vsup} 22033.5n 0 25900n 0
++ 25902n {vsup} 26120n {vsup} 26122n 0 28900n 0 28902n {vsup} 33300n {vsup} 33302n 0 33800n 0
++ 33802n {vsup} 34020n {vsup} 34022n 0 34300n 0 34302n {vsup} 37000n {vsup} 37002n 0 40920n 0
++ 40922n {vsup} 43700n {vsup} 43702n 0 47620n 0 47622n {vsup} 48000n {vsup} 48002n 0 48500n 0
++ 48502n {vsup})
+Vgray1 source_gray1 0 pwl(0n 0 420n 0 422n {vsup} 3200n {vsup} 3202n 0 4031.5n 0 4033.5n {vsup}
++ 5400n {vsup} 5402n 0 5831.5n 0 5833.5n {vsup} 9800n {vsup} 9802n 0 9920n 0 9922n {vsup}
++ 12700n {vsup} 12702n 0 16620n 0 16622n {vsup} 19400n {vsup} 19402n 0 20231.5n 0
++ 20233.5n {vsup} 21600n {vsup} 21602n 0 22031.5n 0 22033.5n {vsup} 25900n {vsup} 25902n 0
++ 26120n 0 26122n {vsup} 28900n {vsup} 28902n 0 32820n 0 32822n {vsup} 33300n {vsup} 33302n 0
++ 33800n 0 33802n {vsup} 34020n {vsup} 34022n 0 34300n 0 34302n {vsup} 37000n {vsup} 37002n 0
++ 40920n 0 40922n {vsup} 43700n {vsup} 43702n 0 47620n 0 47622n {vsup} 48000n {vsup} 48002n 0
++ 48500n 0 48502n {vsup})
+Vgray2 source_gray2 0 pwl(0n 0 420n 0 422n {vsup} 3200n {vsup} 3202n 0 4031.5n 0 4033.5n {vsup}
++ 5400n {vsup} 5402n 0 5831.5n 0 5833.5n {vsup} 9800n {vsup} 9802n 0 9920n 0 9922n {vsup}
++ 12700n {vsup} 12702n 0 16400n 0 16402n {vsup} 16620n {vsup} 16622n 0 19400n 0 19402n {vsup}
++ 20231.5n {vsup} 20233.5n 0 21600n 0 21602n {vsup} 22031.5n {vsup} 22033.5n 0 25900n 0
++ 25902n {vsup} 26120n {vsup} 26122n 0 28900n 0 28902n {vsup} 32820n {vsup} 32822n 0 33300n 0
++ 33302n {vsup} 33800n {vsup} 33802n 0 34020n 0 34022n {vsup} 34300n {vsup} 34302n 0 37000n 0
++ 37002n {vsup} 40920n {vsup} 40922n 0 43700n 0 43702n {vsup} 47620n {vsup} 47622n 0 48000n 0
++ 48002n {vsup} 48500n {vsup} 48502n 0)
+Vgray3 source_gray3 0 pwl(0n 0 420n 0 422n {vsup} 3200n {vsup} 3202n 0 4031.5n 0 4033.5n {vsup}
++ 5400n {vsup} 5402n 0 5831.5n 0 5833.5n {vsup} 9800n {vsup} 9802n 0 9920n 0 9922n {vsup}
++ 12700n {vsup} 12702n 0 16620n 0 16622n {vsup} 19400n {vsup} 19402n 0 20231.5n 0
++ 20233.5n {vsup} 21600n {vsup} 21602n 0 22031.5n 0 22033.5n {vsup} 25900n {vsup} 25902n 0
++ 26120n 0 26122n {vsup} 28900n {vsup} 28902n 0 33300n 0 33302n {vsup} 33800n {vsup} 33802n 0
++ 34020n 0 34022n {vsup} 34300n {vsup} 34302n 0 37000n 0 37002n {vsup} 40920n {vsup} 40922n 0
++ 43700n 0 43702n {vsup} 47620n {vsup} 47622n 0 48000n 0 48002n {vsup} 48500n {vsup} 48502n 0)
+Vgray4 source_gray4 0 pwl(0n 0 420n 0 422n {vsup} 3200n {vsup} 3202n 0 4031.5n 0 4033.5n {vsup}
++ 5400n {vsup} 5402n 0 5831.5n 0 5833.5n {vsup} 9800n {vsup} 9802n 0 9920n 0 9922n {vsup}
++ 12700n {vsup} 12702n 0 16400n 0 16402n {vsup} 16620n {vsup} 16622n 0 19400n 0 19402n {vsup}
++ 20231.5n {vsup} 20233.5n 0 21600n 0 21602n {vsup} 22031.5n {vsup} 22033.5n 0 25900n 0
++ 25902n {vsup} 26120n {vsup} 26122n 0 28900n 0 28902n {vsup} 32820n {vsup} 32822n 0 33300n 0
++ 33302n {vsup} 33800n {vsup} 33802n 0 34020n 0 34022n {vsup} 34300n {vsup} 34302n 0 37000n 0
++ 37002n {vsup} 40920n {vsup} 40922n 0 43700n 0 43702n {vsup} 47620n {vsup} 47622n 0 48000n 0
++ 48002n {vsup} 48500n {vsup} 48502n 0)
+Vgray5 source_gray5 0 pwl(0n 0 420n 0 422n {vsup} 3200n {vsup} 3202n 0 4031.5n 0 4033.5n {vsup}
++ 5400n {vsup} 5402n 0 5831.5n 0 5833.5n {vsup} 9800n {vsup} 9802n 0 9920n 0 9922n {vsup}
++ 12700n {vsup} 12702n 0 16620n 0 16622n {vsup} 19400n {vsup} 19402n 0 20231.5n 0
++ 20233.5n {vsup} 21600n {vsup} 21602n 0 22031.5n 0 22033.5n {vsup} 25900n {vsup} 25902n 0
++ 26120n 0 26122n {vsup} 28900n {vsup} 28902n 0 33300n 0 33302n {vsup} 33800n {vsup} 33802n 0
++ 34020n 0 34022n {vsup} 34300n {vsup} 34302n 0 37000n 0 37002n {vsup} 40920n {vsup} 40922n 0
++ 43700n 0 43702n {vsup} 47620n {vsup} 47622n 0 48000n 0 48002n {vsup} 48500n {vsup} 48502n 0)
+Vgray6 source_gray6 0 pwl(0n 0 420n 0 422n {vsup} 3200n {vsup} 3202n 0 4031.5n 0 4033.5n {vsup}
++ 5400n {vsup} 5402n 0 5831.5n 0 5833.5n {vsup} 9800n {vsup} 9802n 0 9920n 0 9922n {vsup}
++ 12700n {vsup} 12702n 0 16400n 0 16402n {vsup} 16620n {vsup} 16622n 0 19400n 0 19402n {vsup}
++ 20231.5n {vsup} 20233.5n 0 21600n 0 21602n {vsup} 22031.5n {vsup} 22033.5n 0 25900n 0
++ 25902n {vsup} 26120n {vsup} 26122n 0 28900n 0 28902n {vsup} 33300n {vsup} 33302n 0 33800n 0
++ 33802n {vsup} 34020n {vsup} 34022n 0 34300n 0 34302n {vsup} 37000n {vsup} 37002n 0 40920n 0
++ 40922n {vsup} 43700n {vsup} 43702n 0 47620n 0 47622n {vsup} 48000n {vsup} 48002n 0 48500n 0
++ 48502n {vsup})
+Vgray7 source_gray7 0 pwl(0n 0 420n 0 422n {vsup} 3200n {vsup} 3202n 0 4031.5n 0 4033.5n {vsup}
++ 5400n {vsup} 5402n 0 5831.5n 0 5833.5n {vsup} 9800n {vsup} 9802n 0 9920n 0 9922n {vsup}
++ 12700n {vsup} 12702n 0 16620n 0 16622n {vsup} 19400n {vsup} 19402n 0 20231.5n 0
++ 20233.5n {vsup} 21600n {vsup} 21602n 0 22031.5n 0 22033.5n {vsup} 25900n {vsup} 25902n 0
++ 26120n 0 26122n {vsup} 28900n {vsup} 28902n 0 32820n 0 32822n {vsup} 33300n {vsup} 33302n 0
++ 33800n 0 33802n {vsup} 34020n {vsup} 34022n 0 34300n 0 34302n {vsup} 37000n {vsup} 37002n 0
++ 40920n 0 40922n {vsup} 43700n {vsup} 43702n 0 47620n 0 47622n {vsup} 48000n {vsup} 48002n 0
++ 48500n 0 48502n {vsup})
+Vgray8 source_gray8 0 pwl(0n 0 420n 0 422n {vsup} 3200n {vsup} 3202n 0 4031.5n 0 4033.5n {vsup}
++ 5400n {vsup} 5402n 0 5831.5n 0 5833.5n {vsup} 9800n {vsup} 9802n 0 9920n 0 9922n {vsup}
++ 12700n {vsup} 12702n 0 16400n 0 16402n {vsup} 16620n {vsup} 16622n 0 19400n 0 19402n {vsup}
++ 20231.5n {vsup} 20233.5n 0 21600n 0 21602n {vsup} 22031.5n {vsup} 22033.5n 0 25900n 0
++ 25902n {vsup} 26120n {vsup} 26122n 0 28900n 0 28902n {vsup} 32820n {vsup} 32822n 0 33300n 0
++ 33302n {vsup} 33800n {vsup} 33802n 0 34020n 0 34022n {vsup} 34300n {vsup} 34302n 0 37000n 0
++ 37002n {vsup} 40920n {vsup} 40922n 0 43700n 0 43702n {vsup} 47620n {vsup} 47622n 0 48000n 0
++ 48002n {vsup} 48500n {vsup} 48502n 0)
+Vgray9 source_gray9 0 pwl(0n 0 420n 0 422n {vsup} 3200n {vsup} 3202n 0 4031.5n 0 4033.5n {vsup}
++ 5400n {vsup} 5402n 0 5831.5n 0 5833.5n {vsup} 9800n {vsup} 9802n 0 9920n 0 9922n {vsup}
++ 12700n {vsup} 12702n 0 16620n 0 16622n {vsup} 19400n {vsup} 19402n 0 20231.5n 0
++ 20233.5n {vsup} 21600n {vsup} 21602n 0 22031.5n 0 22033.5n {vsup} 25900n {vsup} 25902n 0
++ 26120n 0 26122n {vsup} 28900n {vsup} 28902n 0 33300n 0 33302n {vsup} 33800n {vsup} 33802n 0
++ 34020n 0 34022n {vsup} 34300n {vsup} 34302n 0 37000n 0 37002n {vsup} 40920n {vsup} 40922n 0
++ 43700n 0 43702n {vsup} 47620n {vsup} 47622n 0 48000n 0 48002n {vsup} 48500n {vsup} 48502n 0)
 Rgray0 source_gray0 GRAY0 1k
 Rgray1 source_gray1 GRAY1 1k
 Rgray2 source_gray2 GRAY2 1k
@@ -93,37 +118,29 @@ Rgray7 source_gray7 GRAY7 1k
 Rgray8 source_gray8 GRAY8 1k
 Rgray9 source_gray9 GRAY9 1k
 
-* second stage output, 2 us rise through 100 kohm onto the band-limit capacitor
-Vout2 source_out2 0 pwl( 0 0 1300n 0 3300n {vsup} 6800n {vsup} 7800n 0 8800n 0 10800n {vsup}
-+ 12300n {vsup} 13300n 0 14300n 0 16300n {vsup} 19800n {vsup} 20800n 0 21800n 0 23800n {vsup}
-+ 25300n {vsup} 26300n 0 28700n 0 30700n {vsup} 32200n {vsup} 33200n 0 34200n 0 36200n {vsup}
-+ 36900n {vsup} 37900n 0)
-Rout2 source_out2 OUT2 100k
-XCout2 OUT2 0 cap_cmim w=8e-6 l=8e-6 m=1
-
-* write enables, row select and pre-charge
-Vwenrst source_wen_rst 0 pwl( 0 0 700n 0 702n {vsup} 3800n {vsup} 3802n 0 6000n 0 6002n {vsup}
-+ 6600n {vsup} 6602n 0 13700n 0 13702n {vsup} 16800n {vsup} 16802n 0 19000n 0 19002n {vsup}
-+ 19600n {vsup} 19602n 0 26700n 0 26702n {vsup} 27500n {vsup} 27502n 0 33600n 0 33602n {vsup}
-+ 36700n {vsup} 36702n 0)
-Vwensig source_wen_sig 0 pwl( 0 0 4200n 0 4202n {vsup} 4800n {vsup} 4802n 0 8200n 0 8202n {vsup}
-+ 11300n {vsup} 11302n 0 17200n 0 17202n {vsup} 17800n {vsup} 17802n 0 21200n 0 21202n {vsup}
-+ 24300n {vsup} 24302n 0 28100n 0 28102n {vsup} 31200n {vsup} 31202n 0 38300n 0 38302n {vsup}
-+ 39100n {vsup} 39102n 0)
-Vrsel source_rsel 0 pwl( 0 0 5250n 0 5252n {vsup} 5700n {vsup} 5702n 0 11750n 0 11752n {vsup}
-+ 12200n {vsup} 12202n 0 18250n 0 18252n {vsup} 18700n {vsup} 18702n 0 24750n 0 24752n {vsup}
-+ 25200n {vsup} 25202n 0 31650n 0 31652n {vsup} 32100n {vsup} 32102n 0 39750n 0 39752n {vsup}
-+ 40200n {vsup} 40202n 0)
-Vprecharge source_precharge 0 pwl( 0 {vsup} 5000n {vsup} 5002n 0 5300n 0 5302n {vsup} 11500n {vsup}
-+ 11502n 0 11800n 0 11802n {vsup} 18000n {vsup} 18002n 0 18300n 0 18302n {vsup} 24500n {vsup}
-+ 24502n 0 24800n 0 24802n {vsup} 31400n {vsup} 31402n 0 31700n 0 31702n {vsup} 39500n {vsup}
-+ 39502n 0 39800n 0 39802n {vsup})
+* Write enables, row select and pre-charge
+Vwenrst source_wen_rst 0 pwl(0n 0 400n 0 402n {vsup} 3400n {vsup} 3402n 0 5600n 0 5602n {vsup}
++ 6200n {vsup} 6202n 0 16600n 0 16602n {vsup} 19600n {vsup} 19602n 0 21800n 0 21802n {vsup}
++ 22400n {vsup} 22402n 0 32800n 0 32802n {vsup} 33600n {vsup} 33602n 0 40900n 0 40902n {vsup}
++ 43900n {vsup} 43902n 0)
+Vwensig source_wen_sig 0 pwl(0n 0 3800n 0 3802n {vsup} 4400n {vsup} 4402n 0 9900n 0 9902n {vsup}
++ 12900n {vsup} 12902n 0 20000n 0 20002n {vsup} 20600n {vsup} 20602n 0 26100n 0 26102n {vsup}
++ 29100n {vsup} 29102n 0 34000n 0 34002n {vsup} 37200n {vsup} 37202n 0 47600n 0 47602n {vsup}
++ 48300n {vsup} 48302n 0)
+Vrsel source_rsel 0 pwl(0n 0 4850n 0 4852n {vsup} 5300n {vsup} 5302n 0 13350n 0 13352n {vsup}
++ 13800n {vsup} 13802n 0 21050n 0 21052n {vsup} 21500n {vsup} 21502n 0 29550n 0 29552n {vsup}
++ 30000n {vsup} 30002n 0 37650n 0 37652n {vsup} 38100n {vsup} 38102n 0 48850n 0 48852n {vsup}
++ 49300n {vsup} 49302n 0)
+Vprecharge source_precharge 0 pwl(0n {vsup} 4600n {vsup} 4602n 0 4900n 0 4902n {vsup}
++ 13100n {vsup} 13102n 0 13400n 0 13402n {vsup} 20800n {vsup} 20802n 0 21100n 0 21102n {vsup}
++ 29300n {vsup} 29302n 0 29600n 0 29602n {vsup} 37400n {vsup} 37402n 0 37700n 0 37702n {vsup}
++ 48600n {vsup} 48602n 0 48900n 0 48902n {vsup})
 Rwenrst source_wen_rst WEN_RST 1k
 Rwensig source_wen_sig WEN_SIG 1k
 Rrsel source_rsel RSEL 1k
 Rprecharge source_precharge PRECHARGE_B 1k
 
-* columns with pre-charge and 399 unselected ports each holding a 1
+* Columns with pre-charge and 399 unselected ports each holding a 1
 Xwire0 RBLC0 RBL0 column_wire
 XMpre0 RBLC0 PRECHARGE_B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMsel0 RBL0 0 rest0 0 sg13_lv_nmos w=0.15u l=0.13u m=399
@@ -205,22 +222,208 @@ XMpre19 RBLC19 PRECHARGE_B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMsel19 RBL19 0 rest19 0 sg13_lv_nmos w=0.15u l=0.13u m=399
 XMbit19 rest19 VDD 0 0 sg13_lv_nmos w=0.15u l=0.13u m=399
 
-* The latch nodes hold about 1 fC, so tighten the charge tolerance to keep
-* truncation-error control on them. With the default 10 fC a time step can
-* jump a held latch into its other state.
-.option chgtol=1e-16
+* Charge tolerance
+* The latch devices hold under 1 fC. At the default 10 fC, and at 1 fC, a held
+* latch jumps to its other state within one accepted timestep when a bus line
+* crosses mid-rail, although the enables stay clean. 0.3 fC is the largest value
+* that holds every word at every corner, so the channel bench carries the same.
+.option chgtol=3e-16
 
 .control
 set num_threads=1
-save v(VDD) v(RBLC0) v(RBLC1) v(RBLC2) v(RBLC3) v(RBLC4) v(RBLC5) v(RBLC6) v(RBLC7) v(RBLC8) v(RBLC9) v(RBLC10) v(RBLC11) v(RBLC12) v(RBLC13) v(RBLC14) v(RBLC15) v(RBLC16) v(RBLC17) v(RBLC18) v(RBLC19)
-tran 5n 40500n
+save v(VDD) v(OUT2) v(xbank.out2_low) v(xbank.en_rst) v(xbank.en_sig) v(RBLC0) v(RBLC1) v(RBLC2) v(RBLC3) v(RBLC4) v(RBLC5) v(RBLC6) v(RBLC7) v(RBLC8) v(RBLC9) v(RBLC10) v(RBLC11) v(RBLC12) v(RBLC13) v(RBLC14) v(RBLC15) v(RBLC16) v(RBLC17) v(RBLC18) v(RBLC19)
+tran 5n 49500n
 
-* expected words at each sense instant
-compose sense_time values 5600n 12100n 18600n 25100n 32000n 40100n
+* Expected words at each sense instant
+compose sense_time values 5200n 13700n 21400n 29900n 38000n 49200n
 compose reset_word values 1023 0 682 341 828 195
 compose signal_word values 0 1023 341 682 195 828
 
-* sense every column against VDD/2
+* Enables that fall within 200 ns of a rise with OUT2 low
+let dips = 0
+let low_checked = 0
+let out2_at_rise = -1
+meas tran out2_at_rise find v(OUT2) at=400n > /dev/null
+let enable_low = -1
+meas tran enable_low min v(xbank.en_rst) from=410n to=600n > /dev/null
+if out2_at_rise lt 0.1
+  let low_checked = low_checked + 1
+  if enable_low lt v(VDD)[0] / 2
+    let dips = dips + 1
+  end
+end
+let out2_at_rise = -1
+meas tran out2_at_rise find v(OUT2) at=3800n > /dev/null
+let enable_low = -1
+meas tran enable_low min v(xbank.en_sig) from=3810n to=4000n > /dev/null
+if out2_at_rise lt 0.1
+  let low_checked = low_checked + 1
+  if enable_low lt v(VDD)[0] / 2
+    let dips = dips + 1
+  end
+end
+let out2_at_rise = -1
+meas tran out2_at_rise find v(OUT2) at=5600n > /dev/null
+let enable_low = -1
+meas tran enable_low min v(xbank.en_rst) from=5610n to=5800n > /dev/null
+if out2_at_rise lt 0.1
+  let low_checked = low_checked + 1
+  if enable_low lt v(VDD)[0] / 2
+    let dips = dips + 1
+  end
+end
+let out2_at_rise = -1
+meas tran out2_at_rise find v(OUT2) at=9900n > /dev/null
+let enable_low = -1
+meas tran enable_low min v(xbank.en_sig) from=9910n to=10100n > /dev/null
+if out2_at_rise lt 0.1
+  let low_checked = low_checked + 1
+  if enable_low lt v(VDD)[0] / 2
+    let dips = dips + 1
+  end
+end
+let out2_at_rise = -1
+meas tran out2_at_rise find v(OUT2) at=16600n > /dev/null
+let enable_low = -1
+meas tran enable_low min v(xbank.en_rst) from=16610n to=16800n > /dev/null
+if out2_at_rise lt 0.1
+  let low_checked = low_checked + 1
+  if enable_low lt v(VDD)[0] / 2
+    let dips = dips + 1
+  end
+end
+let out2_at_rise = -1
+meas tran out2_at_rise find v(OUT2) at=20000n > /dev/null
+let enable_low = -1
+meas tran enable_low min v(xbank.en_sig) from=20010n to=20200n > /dev/null
+if out2_at_rise lt 0.1
+  let low_checked = low_checked + 1
+  if enable_low lt v(VDD)[0] / 2
+    let dips = dips + 1
+  end
+end
+let out2_at_rise = -1
+meas tran out2_at_rise find v(OUT2) at=21800n > /dev/null
+let enable_low = -1
+meas tran enable_low min v(xbank.en_rst) from=21810n to=22000n > /dev/null
+if out2_at_rise lt 0.1
+  let low_checked = low_checked + 1
+  if enable_low lt v(VDD)[0] / 2
+    let dips = dips + 1
+  end
+end
+let out2_at_rise = -1
+meas tran out2_at_rise find v(OUT2) at=26100n > /dev/null
+let enable_low = -1
+meas tran enable_low min v(xbank.en_sig) from=26110n to=26300n > /dev/null
+if out2_at_rise lt 0.1
+  let low_checked = low_checked + 1
+  if enable_low lt v(VDD)[0] / 2
+    let dips = dips + 1
+  end
+end
+let out2_at_rise = -1
+meas tran out2_at_rise find v(OUT2) at=32800n > /dev/null
+let enable_low = -1
+meas tran enable_low min v(xbank.en_rst) from=32810n to=33000n > /dev/null
+if out2_at_rise lt 0.1
+  let low_checked = low_checked + 1
+  if enable_low lt v(VDD)[0] / 2
+    let dips = dips + 1
+  end
+end
+let out2_at_rise = -1
+meas tran out2_at_rise find v(OUT2) at=34000n > /dev/null
+let enable_low = -1
+meas tran enable_low min v(xbank.en_sig) from=34010n to=34200n > /dev/null
+if out2_at_rise lt 0.1
+  let low_checked = low_checked + 1
+  if enable_low lt v(VDD)[0] / 2
+    let dips = dips + 1
+  end
+end
+let out2_at_rise = -1
+meas tran out2_at_rise find v(OUT2) at=40900n > /dev/null
+let enable_low = -1
+meas tran enable_low min v(xbank.en_rst) from=40910n to=41100n > /dev/null
+if out2_at_rise lt 0.1
+  let low_checked = low_checked + 1
+  if enable_low lt v(VDD)[0] / 2
+    let dips = dips + 1
+  end
+end
+let out2_at_rise = -1
+meas tran out2_at_rise find v(OUT2) at=47600n > /dev/null
+let enable_low = -1
+meas tran enable_low min v(xbank.en_sig) from=47610n to=47800n > /dev/null
+if out2_at_rise lt 0.1
+  let low_checked = low_checked + 1
+  if enable_low lt v(VDD)[0] / 2
+    let dips = dips + 1
+  end
+end
+
+* Trip level and the kick on OUT2 after each rise with a trip to follow
+let half = v(VDD)[0] / 2
+let trip_low = 100
+let kick_high = -100
+let trips = 0
+let level = -1
+meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=400n to=3400n > /dev/null
+let kick = -1
+meas tran kick max v(OUT2) from=400n to=700n > /dev/null
+if level gt 0
+  let trips = trips + 1
+  let trip_low = min(trip_low, level)
+end
+let kick_high = max(kick_high, kick)
+let level = -1
+meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=9900n to=12900n > /dev/null
+let kick = -1
+meas tran kick max v(OUT2) from=9900n to=10200n > /dev/null
+if level gt 0
+  let trips = trips + 1
+  let trip_low = min(trip_low, level)
+end
+let kick_high = max(kick_high, kick)
+let level = -1
+meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=16600n to=19600n > /dev/null
+let kick = -1
+meas tran kick max v(OUT2) from=16600n to=16900n > /dev/null
+if level gt 0
+  let trips = trips + 1
+  let trip_low = min(trip_low, level)
+end
+let kick_high = max(kick_high, kick)
+let level = -1
+meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=26100n to=29100n > /dev/null
+let kick = -1
+meas tran kick max v(OUT2) from=26100n to=26400n > /dev/null
+if level gt 0
+  let trips = trips + 1
+  let trip_low = min(trip_low, level)
+end
+let kick_high = max(kick_high, kick)
+let level = -1
+meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=34000n to=37200n > /dev/null
+let kick = -1
+meas tran kick max v(OUT2) from=34000n to=34300n > /dev/null
+if level gt 0
+  let trips = trips + 1
+  let trip_low = min(trip_low, level)
+end
+let kick_high = max(kick_high, kick)
+let level = -1
+meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=40900n to=43900n > /dev/null
+let kick = -1
+meas tran kick max v(OUT2) from=40900n to=41200n > /dev/null
+if level gt 0
+  let trips = trips + 1
+  let trip_low = min(trip_low, level)
+end
+let kick_high = max(kick_high, kick)
+
+* Sense every column against VDD/2
 let errors = 0
 let bits = 0
 let zero_low = 100
@@ -267,11 +470,21 @@ while k lt length(sense_time)
   let k = k + 1
 end
 
-* report
+* A missed trip or an enable dip counts as an error
+let errors = errors + dips + (6 - trips)
+
+* Report
 let one_mv = 1000 * one_high
 let zero_mv = 1000 * zero_low
+let trip_mv = 1000 * trip_low
+let kick_mv = 1000 * kick_high
+let margin_mv = trip_mv - kick_mv
 echo bit_errors = $&errors
 echo bits_read = $&bits
+echo enable_dips = $&dips
+echo trip_level_mv = $&trip_mv
+echo wen_kick_mv = $&kick_mv
+echo kick_margin_mv = $&margin_mv
 if errors eq 0
   echo read_one_mv = $&one_mv
   echo read_zero_mv = $&zero_mv

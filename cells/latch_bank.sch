@@ -10,45 +10,47 @@ T {A stored 1 pulls its RBL low while RSEL is high} 0 -350 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -380 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -340 0 0 {name=p3 lab=OUT2}
-C {ipin.sym} -300 -320 0 0 {name=p4 lab=WEN_RST}
-C {ipin.sym} -300 -300 0 0 {name=p5 lab=WEN_SIG}
-C {ipin.sym} -300 -280 0 0 {name=p6 lab=GRAY9}
-C {ipin.sym} -300 -260 0 0 {name=p7 lab=GRAY8}
-C {ipin.sym} -300 -240 0 0 {name=p8 lab=GRAY7}
-C {ipin.sym} -300 -220 0 0 {name=p9 lab=GRAY6}
-C {ipin.sym} -300 -200 0 0 {name=p10 lab=GRAY5}
-C {ipin.sym} -300 -180 0 0 {name=p11 lab=GRAY4}
-C {ipin.sym} -300 -160 0 0 {name=p12 lab=GRAY3}
-C {ipin.sym} -300 -140 0 0 {name=p13 lab=GRAY2}
-C {ipin.sym} -300 -120 0 0 {name=p14 lab=GRAY1}
-C {ipin.sym} -300 -100 0 0 {name=p15 lab=GRAY0}
-C {ipin.sym} -300 -80 0 0 {name=p16 lab=RSEL}
-C {iopin.sym} -300 -60 0 0 {name=p17 lab=RBL19}
-C {iopin.sym} -300 -40 0 0 {name=p18 lab=RBL18}
-C {iopin.sym} -300 -20 0 0 {name=p19 lab=RBL17}
-C {iopin.sym} -300 0 0 0 {name=p20 lab=RBL16}
-C {iopin.sym} -300 20 0 0 {name=p21 lab=RBL15}
-C {iopin.sym} -300 40 0 0 {name=p22 lab=RBL14}
-C {iopin.sym} -300 60 0 0 {name=p23 lab=RBL13}
-C {iopin.sym} -300 80 0 0 {name=p24 lab=RBL12}
-C {iopin.sym} -300 100 0 0 {name=p25 lab=RBL11}
-C {iopin.sym} -300 120 0 0 {name=p26 lab=RBL10}
-C {iopin.sym} -300 140 0 0 {name=p27 lab=RBL9}
-C {iopin.sym} -300 160 0 0 {name=p28 lab=RBL8}
-C {iopin.sym} -300 180 0 0 {name=p29 lab=RBL7}
-C {iopin.sym} -300 200 0 0 {name=p30 lab=RBL6}
-C {iopin.sym} -300 220 0 0 {name=p31 lab=RBL5}
-C {iopin.sym} -300 240 0 0 {name=p32 lab=RBL4}
-C {iopin.sym} -300 260 0 0 {name=p33 lab=RBL3}
-C {iopin.sym} -300 280 0 0 {name=p34 lab=RBL2}
-C {iopin.sym} -300 300 0 0 {name=p35 lab=RBL1}
-C {iopin.sym} -300 320 0 0 {name=p36 lab=RBL0}
+C {ipin.sym} -300 -320 0 0 {name=p4 lab=VBN_SS}
+C {ipin.sym} -300 -300 0 0 {name=p5 lab=WEN_RST}
+C {ipin.sym} -300 -280 0 0 {name=p6 lab=WEN_SIG}
+C {ipin.sym} -300 -260 0 0 {name=p7 lab=GRAY9}
+C {ipin.sym} -300 -240 0 0 {name=p8 lab=GRAY8}
+C {ipin.sym} -300 -220 0 0 {name=p9 lab=GRAY7}
+C {ipin.sym} -300 -200 0 0 {name=p10 lab=GRAY6}
+C {ipin.sym} -300 -180 0 0 {name=p11 lab=GRAY5}
+C {ipin.sym} -300 -160 0 0 {name=p12 lab=GRAY4}
+C {ipin.sym} -300 -140 0 0 {name=p13 lab=GRAY3}
+C {ipin.sym} -300 -120 0 0 {name=p14 lab=GRAY2}
+C {ipin.sym} -300 -100 0 0 {name=p15 lab=GRAY1}
+C {ipin.sym} -300 -80 0 0 {name=p16 lab=GRAY0}
+C {ipin.sym} -300 -60 0 0 {name=p17 lab=RSEL}
+C {iopin.sym} -300 -40 0 0 {name=p18 lab=RBL19}
+C {iopin.sym} -300 -20 0 0 {name=p19 lab=RBL18}
+C {iopin.sym} -300 0 0 0 {name=p20 lab=RBL17}
+C {iopin.sym} -300 20 0 0 {name=p21 lab=RBL16}
+C {iopin.sym} -300 40 0 0 {name=p22 lab=RBL15}
+C {iopin.sym} -300 60 0 0 {name=p23 lab=RBL14}
+C {iopin.sym} -300 80 0 0 {name=p24 lab=RBL13}
+C {iopin.sym} -300 100 0 0 {name=p25 lab=RBL12}
+C {iopin.sym} -300 120 0 0 {name=p26 lab=RBL11}
+C {iopin.sym} -300 140 0 0 {name=p27 lab=RBL10}
+C {iopin.sym} -300 160 0 0 {name=p28 lab=RBL9}
+C {iopin.sym} -300 180 0 0 {name=p29 lab=RBL8}
+C {iopin.sym} -300 200 0 0 {name=p30 lab=RBL7}
+C {iopin.sym} -300 220 0 0 {name=p31 lab=RBL6}
+C {iopin.sym} -300 240 0 0 {name=p32 lab=RBL5}
+C {iopin.sym} -300 260 0 0 {name=p33 lab=RBL4}
+C {iopin.sym} -300 280 0 0 {name=p34 lab=RBL3}
+C {iopin.sym} -300 300 0 0 {name=p35 lab=RBL2}
+C {iopin.sym} -300 320 0 0 {name=p36 lab=RBL1}
+C {iopin.sym} -300 340 0 0 {name=p37 lab=RBL0}
 C {cells/latch_trip.sym} 0 -200 0 0 {name=xtrip}
 C {lab_pin.sym} -80 -240 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -80 -220 0 0 {name=l2 lab=VSS}
 C {lab_pin.sym} -80 -200 0 0 {name=l3 lab=OUT2}
-C {lab_pin.sym} -80 -180 0 0 {name=l4 lab=WEN_RST}
-C {lab_pin.sym} -80 -160 0 0 {name=l5 lab=WEN_SIG}
+C {lab_pin.sym} -80 -180 0 0 {name=l4 lab=VBN_SS}
+C {lab_pin.sym} -80 -160 0 0 {name=l5 lab=WEN_RST}
+C {lab_pin.sym} -80 -140 0 0 {name=l177 lab=WEN_SIG}
 C {lab_pin.sym} 80 -240 0 1 {name=l6 lab=OUT2_LOW}
 C {cells/latch_wen.sym} 300 -200 0 0 {name=xwen_rst}
 C {lab_pin.sym} 220 -240 0 0 {name=l7 lab=VDD}

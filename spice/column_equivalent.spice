@@ -1,15 +1,21 @@
 * Column-equivalent pixel
-* The other 399 pixels of a column as one instance: the pixel core with every
-* device at m = 399 (pixel_core_x399, written from the run's own netlists), and
-* the loads of their latch banks on the shared lines. Those are two latch inputs
-* on each count-bus line and one unselected read port on each read line, each
-* port holding the leakier stored 1. The banks' latches themselves are left out,
-* because simulating them tripled the channel run time.
-.subckt column_equivalent VDD VSS FD RAMP AZ VBN_TAIL VBN_SS
+* The other 399 pixels of a column as one instance: the pixel core and the trip
+* buffer with every device at m = 399 (pixel_core_x399 and latch_trip_x399, written
+* from the run's own netlists), and the loads of their latch banks on the shared
+* lines. Those are two latch inputs on each count-bus line and one unselected read
+* port on each read line, each port holding the leakier stored 1. The latches
+* themselves are left out, because simulating them tripled the channel run time.
+.subckt column_equivalent VDD VSS FD RAMP AZ VBN_TAIL VBN_SS WEN_RST WEN_SIG
 + GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
 + RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0
 Xcore VDD VSS FD RAMP AZ VBN_TAIL VBN_SS OUT1 OUT2 pixel_core_x399
+
+* Trip buffers, whose sink and crowbar currents flow in the column's VSS
+Xtrip VDD VSS OUT2 VBN_SS WEN_RST WEN_SIG OUT2_LOW latch_trip_x399
+Xenable OUT2_LOW VDD VSS enable_load
+
+* Count bus and read lines
 Xbus9 GRAY9 VDD VSS bus_load
 Xbus8 GRAY8 VDD VSS bus_load
 Xbus7 GRAY7 VDD VSS bus_load
@@ -41,6 +47,12 @@ Xport2 RBL2 VDD VSS port_load
 Xport1 RBL1 VDD VSS port_load
 Xport0 RBL0 VDD VSS port_load
 .ends column_equivalent
+
+* Trip inputs of the two write-enable gates of 399 banks
+.subckt enable_load OUT2_LOW VDD VSS
+XMP VDD OUT2_LOW VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=798
+XMN VSS OUT2_LOW VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=798
+.ends enable_load
 
 * Two latch inputs of 399 banks
 .subckt bus_load GRAY VDD VSS
