@@ -239,189 +239,59 @@ compose sense_time values 5200n 13700n 21400n 29900n 38000n 49200n
 compose reset_word values 1023 0 682 341 828 195
 compose signal_word values 0 1023 341 682 195 828
 
+let half = v(VDD)[0] / 2
+
 * Enables that fall within 200 ns of a rise with OUT2 low
+compose rise_time values 400n 3800n 5600n 9900n 16600n 20000n 21800n 26100n 32800n 34000n 40900n 47600n
+compose rise_signal values 0 1 0 1 0 1 0 1 0 1 0 1
 let dips = 0
-let low_checked = 0
-let out2_at_rise = -1
-meas tran out2_at_rise find v(OUT2) at=400n > /dev/null
-let enable_low = -1
-meas tran enable_low min v(xbank.en_rst) from=410n to=600n > /dev/null
-if out2_at_rise lt 0.1
-  let low_checked = low_checked + 1
-  if enable_low lt v(VDD)[0] / 2
-    let dips = dips + 1
+let checked = 0
+let k = 0
+while k lt length(rise_time)
+  let rise = rise_time[k]
+  let check_from = rise + 10n
+  let check_to = rise + 200n
+  let level = -1
+  meas tran level find v(OUT2) at=$&rise > /dev/null
+  let enable_low = -1
+  if rise_signal[k] eq 1
+    meas tran enable_low min v(xbank.en_sig) from=$&check_from to=$&check_to > /dev/null
+  else
+    meas tran enable_low min v(xbank.en_rst) from=$&check_from to=$&check_to > /dev/null
   end
-end
-let out2_at_rise = -1
-meas tran out2_at_rise find v(OUT2) at=3800n > /dev/null
-let enable_low = -1
-meas tran enable_low min v(xbank.en_sig) from=3810n to=4000n > /dev/null
-if out2_at_rise lt 0.1
-  let low_checked = low_checked + 1
-  if enable_low lt v(VDD)[0] / 2
-    let dips = dips + 1
+  if level ge 0
+    if level lt 0.1
+      let checked = checked + 1
+      if enable_low lt half
+        let dips = dips + 1
+      end
+    end
   end
-end
-let out2_at_rise = -1
-meas tran out2_at_rise find v(OUT2) at=5600n > /dev/null
-let enable_low = -1
-meas tran enable_low min v(xbank.en_rst) from=5610n to=5800n > /dev/null
-if out2_at_rise lt 0.1
-  let low_checked = low_checked + 1
-  if enable_low lt v(VDD)[0] / 2
-    let dips = dips + 1
-  end
-end
-let out2_at_rise = -1
-meas tran out2_at_rise find v(OUT2) at=9900n > /dev/null
-let enable_low = -1
-meas tran enable_low min v(xbank.en_sig) from=9910n to=10100n > /dev/null
-if out2_at_rise lt 0.1
-  let low_checked = low_checked + 1
-  if enable_low lt v(VDD)[0] / 2
-    let dips = dips + 1
-  end
-end
-let out2_at_rise = -1
-meas tran out2_at_rise find v(OUT2) at=16600n > /dev/null
-let enable_low = -1
-meas tran enable_low min v(xbank.en_rst) from=16610n to=16800n > /dev/null
-if out2_at_rise lt 0.1
-  let low_checked = low_checked + 1
-  if enable_low lt v(VDD)[0] / 2
-    let dips = dips + 1
-  end
-end
-let out2_at_rise = -1
-meas tran out2_at_rise find v(OUT2) at=20000n > /dev/null
-let enable_low = -1
-meas tran enable_low min v(xbank.en_sig) from=20010n to=20200n > /dev/null
-if out2_at_rise lt 0.1
-  let low_checked = low_checked + 1
-  if enable_low lt v(VDD)[0] / 2
-    let dips = dips + 1
-  end
-end
-let out2_at_rise = -1
-meas tran out2_at_rise find v(OUT2) at=21800n > /dev/null
-let enable_low = -1
-meas tran enable_low min v(xbank.en_rst) from=21810n to=22000n > /dev/null
-if out2_at_rise lt 0.1
-  let low_checked = low_checked + 1
-  if enable_low lt v(VDD)[0] / 2
-    let dips = dips + 1
-  end
-end
-let out2_at_rise = -1
-meas tran out2_at_rise find v(OUT2) at=26100n > /dev/null
-let enable_low = -1
-meas tran enable_low min v(xbank.en_sig) from=26110n to=26300n > /dev/null
-if out2_at_rise lt 0.1
-  let low_checked = low_checked + 1
-  if enable_low lt v(VDD)[0] / 2
-    let dips = dips + 1
-  end
-end
-let out2_at_rise = -1
-meas tran out2_at_rise find v(OUT2) at=32800n > /dev/null
-let enable_low = -1
-meas tran enable_low min v(xbank.en_rst) from=32810n to=33000n > /dev/null
-if out2_at_rise lt 0.1
-  let low_checked = low_checked + 1
-  if enable_low lt v(VDD)[0] / 2
-    let dips = dips + 1
-  end
-end
-let out2_at_rise = -1
-meas tran out2_at_rise find v(OUT2) at=34000n > /dev/null
-let enable_low = -1
-meas tran enable_low min v(xbank.en_sig) from=34010n to=34200n > /dev/null
-if out2_at_rise lt 0.1
-  let low_checked = low_checked + 1
-  if enable_low lt v(VDD)[0] / 2
-    let dips = dips + 1
-  end
-end
-let out2_at_rise = -1
-meas tran out2_at_rise find v(OUT2) at=40900n > /dev/null
-let enable_low = -1
-meas tran enable_low min v(xbank.en_rst) from=40910n to=41100n > /dev/null
-if out2_at_rise lt 0.1
-  let low_checked = low_checked + 1
-  if enable_low lt v(VDD)[0] / 2
-    let dips = dips + 1
-  end
-end
-let out2_at_rise = -1
-meas tran out2_at_rise find v(OUT2) at=47600n > /dev/null
-let enable_low = -1
-meas tran enable_low min v(xbank.en_sig) from=47610n to=47800n > /dev/null
-if out2_at_rise lt 0.1
-  let low_checked = low_checked + 1
-  if enable_low lt v(VDD)[0] / 2
-    let dips = dips + 1
-  end
+  let k = k + 1
 end
 
 * Trip level and the kick on OUT2 after each rise with a trip to follow
-let half = v(VDD)[0] / 2
+compose trip_start values 400n 9900n 16600n 26100n 34000n 40900n
+compose trip_end values 3400n 12900n 19600n 29100n 37200n 43900n
 let trip_low = 100
 let kick_high = -100
 let trips = 0
-let level = -1
-meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=400n to=3400n > /dev/null
-let kick = -1
-meas tran kick max v(OUT2) from=400n to=700n > /dev/null
-if level gt 0
-  let trips = trips + 1
-  let trip_low = min(trip_low, level)
+let k = 0
+while k lt length(trip_start)
+  let window_start = trip_start[k]
+  let window_end = trip_end[k]
+  let kick_end = window_start + 300n
+  let level = -1
+  meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=$&window_start to=$&window_end > /dev/null
+  let kick = 100
+  meas tran kick max v(OUT2) from=$&window_start to=$&kick_end > /dev/null
+  if level gt 0
+    let trips = trips + 1
+    let trip_low = min(trip_low, level)
+  end
+  let kick_high = max(kick_high, kick)
+  let k = k + 1
 end
-let kick_high = max(kick_high, kick)
-let level = -1
-meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=9900n to=12900n > /dev/null
-let kick = -1
-meas tran kick max v(OUT2) from=9900n to=10200n > /dev/null
-if level gt 0
-  let trips = trips + 1
-  let trip_low = min(trip_low, level)
-end
-let kick_high = max(kick_high, kick)
-let level = -1
-meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=16600n to=19600n > /dev/null
-let kick = -1
-meas tran kick max v(OUT2) from=16600n to=16900n > /dev/null
-if level gt 0
-  let trips = trips + 1
-  let trip_low = min(trip_low, level)
-end
-let kick_high = max(kick_high, kick)
-let level = -1
-meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=26100n to=29100n > /dev/null
-let kick = -1
-meas tran kick max v(OUT2) from=26100n to=26400n > /dev/null
-if level gt 0
-  let trips = trips + 1
-  let trip_low = min(trip_low, level)
-end
-let kick_high = max(kick_high, kick)
-let level = -1
-meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=34000n to=37200n > /dev/null
-let kick = -1
-meas tran kick max v(OUT2) from=34000n to=34300n > /dev/null
-if level gt 0
-  let trips = trips + 1
-  let trip_low = min(trip_low, level)
-end
-let kick_high = max(kick_high, kick)
-let level = -1
-meas tran level find v(OUT2) when v(xbank.out2_low)=$&half fall=1 from=40900n to=43900n > /dev/null
-let kick = -1
-meas tran kick max v(OUT2) from=40900n to=41200n > /dev/null
-if level gt 0
-  let trips = trips + 1
-  let trip_low = min(trip_low, level)
-end
-let kick_high = max(kick_high, kick)
 
 * Sense every column against VDD/2
 let errors = 0
@@ -470,8 +340,8 @@ while k lt length(sense_time)
   let k = k + 1
 end
 
-* A missed trip or an enable dip counts as an error
-let errors = errors + dips + (6 - trips)
+* A missed trip, an enable dip or an unchecked rise counts as an error
+let errors = errors + dips + (6 - trips) + (8 - checked)
 
 * Report
 let one_mv = 1000 * one_high
