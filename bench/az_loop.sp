@@ -4,14 +4,16 @@ Auto-zero loop stability
 .include bench/bias_pins.inc
 
 * Bench settings
-.param vaz=0.76
+.param vaz=0.76 fd_offset=0
 
 * Supply and bias
 Vdd VDD 0 {vsup}
 Xbias VDD 0 VDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN_TAIL VBN_SS IMON bias
 
 * Pixel core in auto-zero, RAMP at V_AZ
-Vramp RAMPS 0 {vaz}
+* FD settles at RAMP plus the pair's offset, so fd_offset on RAMP stands in
+* for an offset that lifts FD and weakens the switch.
+Vramp RAMPS 0 {vaz+fd_offset}
 Rramp RAMPS RAMP 1k
 Vaz AZS 0 0
 Raz AZS AZ 1k

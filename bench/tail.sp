@@ -6,7 +6,7 @@ Guapix tail current
 .include spice/bias.spice
 .include spice/column_wire.spice
 
-.param vaz=0.76
+.param vaz=0.76 fd_drop=0
 
 * Supplies
 Vsupply VDD 0 {vsup}
@@ -18,11 +18,13 @@ Xtail_wire VBN_TAIL VBN_TAIL_FAR column_wire
 Xsink_wire VBN_SS VBN_SS_FAR column_wire
 
 * Column load
-XMTAILS VDD VBN_TAIL_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=399
+XMTAILS VDD VBN_TAIL_FAR TAILS_LEAF VSS_COL sg13_lv_nmos w=4u l=1u ng=1 m=399
+XMLEAVES TAILS_LEAF VBN_TAIL_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=399
 XMSINKS VDD VBN_SS_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=399
 
-* Comparator in auto-zero, loaded by its second stage
-Vramp RAMP_SRC 0 {vaz}
+* Comparator in auto-zero, loaded by its second stage. FD follows RAMP, so
+* fd_drop sets the FD level.
+Vramp RAMP_SRC 0 {vaz-fd_drop}
 Rramp RAMP_SRC RAMP 1k
 Vaz AZ 0 {vsup}
 Vtail_sense VSS_COL VSS_CMP 0
@@ -31,8 +33,28 @@ Xsecond VDD VSS_COL OUT1 VBN_SS_FAR OUT2 second_stage
 
 .control
 set num_threads=1
+
+* read the tail at the reset level and 300 mV below
+* Values are kept as variables because each op starts a new plot.
 op
 let tail = -i(vtail_sense)*1e9
-echo "tail_na = $&tail"
+set tail_vaz = $&tail
+set fd_vaz = $&v(fd)
+alterparam fd_drop=0.3
+reset
+op
+let tail = -i(vtail_sense)*1e9
+set tail_low = $&tail
+set fd_low = $&v(fd)
+echo "FD at $fd_vaz V and $fd_low V"
+echo "tail_vaz_na = $tail_vaz"
+echo "tail_low_na = $tail_low"
+
+* report the one farther from 25 nA
+let worst = $tail_vaz
+if abs($tail_low - 25) > abs($tail_vaz - 25)
+  let worst = $tail_low
+end
+echo "tail_na = $&worst"
 .endc
 .end

@@ -16,7 +16,8 @@ Xvss_wire 0 VSS_COL column_wire r=20 c=2p
 Xbias VDD 0 VDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN_TAIL VBN_SS IMON bias
 Xtail_wire VBN_TAIL VBN_TAIL_FAR column_wire
 Xsink_wire VBN_SS VBN_SS_FAR column_wire
-XMTAILS VDD VBN_TAIL_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=384
+XMTAILS VDD VBN_TAIL_FAR TAILS_LEAF VSS_COL sg13_lv_nmos w=4u l=1u ng=1 m=384
+XMLEAVES TAILS_LEAF VBN_TAIL_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=384
 XMSINKS VDD VBN_SS_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=384
 
 * Shared inputs

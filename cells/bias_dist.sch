@@ -24,23 +24,29 @@ C {lab_pin.sym} 20 270 0 1 {name=l5 lab=ENB}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 20 330 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 100 0 0 {name=MPT l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 100 0 0 {name=MPT l=4u w=2.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 130 0 1 {name=l9 lab=ST}
 C {lab_pin.sym} 430 100 0 0 {name=l10 lab=VBP}
 C {lab_pin.sym} 470 70 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 470 100 0 1 {name=l12 lab=VDD}
-T {same as the reference mirror} 510 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 300 0 0 {name=MPCT l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 2.35 um, 1.175 times the reference mirror: the code-16 master is 213 nA at tt,} 510 40 0 0 0.2 0.2 {}
+T {so this puts 250 nA into the tail diodes and centres the trim range} 510 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 300 0 0 {name=MPCT l=1u w=9.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 330 0 1 {name=l13 lab=VBN_TAIL}
 C {lab_pin.sym} 430 300 0 0 {name=l14 lab=VBPC}
 C {lab_pin.sym} 470 270 0 1 {name=l15 lab=ST}
 C {lab_pin.sym} 470 300 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 550 0 0 {name=MNT l=10u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 520 0 1 {name=l17 lab=VBN_TAIL}
-C {lab_pin.sym} 430 550 0 0 {name=l18 lab=VBN_TAIL}
-C {lab_pin.sym} 470 580 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 470 550 0 1 {name=l20 lab=VSS}
-T {ten tail leaves, 1:10} 510 505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 500 0 0 {name=MNTC l=1u w=4u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 470 0 1 {name=l17 lab=VBN_TAIL}
+C {lab_pin.sym} 430 500 0 0 {name=l18 lab=VBN_TAIL}
+C {lab_pin.sym} 470 530 0 1 {name=l19 lab=TAIL_LEAF}
+C {lab_pin.sym} 470 500 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 650 0 0 {name=MNT l=10u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 620 0 1 {name=l45 lab=TAIL_LEAF}
+C {lab_pin.sym} 430 650 0 0 {name=l46 lab=VBN_TAIL}
+C {lab_pin.sym} 470 680 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 470 650 0 1 {name=l48 lab=VSS}
+T {ten copies of the tail's 4/1 over 1/10 stack, 1:10} 510 455 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MPS l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 130 0 1 {name=l21 lab=SS}
 C {lab_pin.sym} 880 100 0 0 {name=l22 lab=VBP}
@@ -57,12 +63,25 @@ C {lab_pin.sym} 880 550 0 0 {name=l30 lab=VBN_SS}
 C {lab_pin.sym} 920 580 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 920 550 0 1 {name=l32 lab=VSS}
 T {twenty sink leaves, 1:20} 960 505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 550 0 0 {name=MNI l=10u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 520 0 1 {name=l33 lab=IMON}
-C {lab_pin.sym} 1330 550 0 0 {name=l34 lab=VBN_TAIL}
-C {lab_pin.sym} 1370 580 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 1370 550 0 1 {name=l36 lab=VSS}
-T {pad copy of ten tail leaves} 1410 505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 350 0 0 {name=MNIR l=2u w=0.5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 320 0 1 {name=l33 lab=IMON}
+C {lab_pin.sym} 1330 350 0 0 {name=l34 lab=IMON}
+C {lab_pin.sym} 1370 380 0 1 {name=l35 lab=PAD_TAIL}
+C {lab_pin.sym} 1370 350 0 1 {name=l36 lab=VSS}
+T {twenty copies of the comparator's 0.5/2 M1 at its current density.} 1410 290 0 0 0.2 0.2 {}
+T {With the pad at 0.6 V the stack below sits where the tails sit} 1410 305 0 0 0.2 0.2 {}
+T {with FD at 0.6 V, the middle of the swing, so the trim centres it} 1410 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 500 0 0 {name=MNIC l=1u w=4u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 470 0 1 {name=l49 lab=PAD_TAIL}
+C {lab_pin.sym} 1330 500 0 0 {name=l50 lab=VBN_TAIL}
+C {lab_pin.sym} 1370 530 0 1 {name=l51 lab=PAD_LEAF}
+C {lab_pin.sym} 1370 500 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1350 650 0 0 {name=MNI l=10u w=1u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1370 620 0 1 {name=l53 lab=PAD_LEAF}
+C {lab_pin.sym} 1330 650 0 0 {name=l54 lab=VBN_TAIL}
+C {lab_pin.sym} 1370 680 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1370 650 0 1 {name=l56 lab=VSS}
+T {pad copy of ten tail stacks} 1410 455 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 550 0 0 {name=MET l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 520 0 1 {name=l37 lab=VBN_TAIL}
 C {lab_pin.sym} 1780 550 0 0 {name=l38 lab=ENB}

@@ -17,8 +17,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUT1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=FD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {W/L 0.5/2: V_GS near 0.3 V at ss_cold keeps} 60 -60 0 0 0.2 0.2 {}
-T {the pair saturated, and C_gs stays small} 60 -45 0 0 0.2 0.2 {}
+T {W/L 0.5/2: V_GS near 0.3 V at ss_cold keeps the pair saturated.} 60 -75 0 0 0.2 0.2 {}
+T {Narrower gates leak more into FD here (0.15 um doubles it at ff_hot),} 60 -60 0 0 0.2 0.2 {}
+T {and C_gs1 and C_gd1 stay near 0.012 and 0.004 of C_FD} 60 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=MIR}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=RAMP}
@@ -37,26 +38,34 @@ C {lab_pin.sym} 320 -230 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 320 -200 0 1 {name=l16 lab=VDD}
 T {W/L 0.5/2: small mirror node for a fast} 360 -260 0 0 0.2 0.2 {}
 T {mirror pole, V_SG under 0.4 V at ss_cold} 360 -245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M5 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 170 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 130 200 0 0 {name=l18 lab=VBN_TAIL}
-C {lab_pin.sym} 170 230 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 170 230 0 1 {name=l19 lab=LEAF}
 C {lab_pin.sym} 170 200 0 1 {name=l20 lab=VSS}
-T {W/L 1/10: one leaf of the 1:10 VBN_TAIL mirror,} 210 140 0 0 0.2 0.2 {}
-T {25 nA, V_GS above 4 U_T at ff_hot} 210 155 0 0 0.2 0.2 {}
+T {W/L 4/1: shields the leaf from the tail node, which follows FD.} 210 140 0 0 0.2 0.2 {}
+T {Forty times the leaf's W/L, so the leaf runs at a V_DS of a few U_T and the tail} 210 155 0 0 0.2 0.2 {}
+T {moves 3.2% or less over the 300 mV FD swing (a bare 1/10 leaf moved 11%)} 210 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 350 0 0 {name=M5 l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 170 320 0 1 {name=l25 lab=LEAF}
+C {lab_pin.sym} 130 350 0 0 {name=l26 lab=VBN_TAIL}
+C {lab_pin.sym} 170 380 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 170 350 0 1 {name=l28 lab=VSS}
+T {W/L 1/10: one leaf of the 1:10 VBN_TAIL mirror, 25 nA.} 210 300 0 0 0.2 0.2 {}
+T {10 um2 sets 3.8% tail sigma, and V_GS stays above 4 U_T at ff_hot} 210 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=MAZ l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l21 lab=OUT1}
 C {lab_pin.sym} -320 0 0 0 {name=l22 lab=AZ}
 C {lab_pin.sym} -280 30 0 1 {name=l23 lab=FD}
 C {lab_pin.sym} -280 0 0 1 {name=l24 lab=VSS}
-T {W/L 0.3/1: gate tunneling through the FD-side overlap} -560 -90 0 0 0.2 0.2 {}
-T {grows with W, so the switch is narrow. L = 1 um because} -560 -75 0 0 0.2 0.2 {}
-T {shorter devices have a higher threshold here (about 40 Mohm at ss_cold)} -560 -60 0 0 0.2 0.2 {}
+T {W/L 0.3/1: L = 1 um because shorter devices have a higher threshold here.} -560 -90 0 0 0.2 0.2 {}
+T {0.15 um would save 0.17 pA at ff_hot but double the on-resistance at ss_cold,} -560 -75 0 0 0.2 0.2 {}
+T {where the loop keeps 60 deg with FD 30 mV high. Pedestal 10 mV at ff_hot} -560 -60 0 0 0.2 0.2 {}
 T {No dummy on FD. An on dummy tunnels 15 pA into FD at tt} -560 -30 0 0 0.2 0.2 {}
 T {once FD drops 270 mV, and the narrow switch injects only a few mV} -560 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -450 400 0 0 {name=CFD model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -450 400 0 0 {name=CFD model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -450 370 0 1 {name=l29 lab=FD}
 C {lab_pin.sym} -450 430 0 1 {name=l30 lab=VSS}
-T {10 x 10 um, 150 fF: divides the gate tunneling of M1 and MAZ} -400 380 0 0 0.2 0.2 {}
-T {(0.8 pA at ff_hot with FD 270 mV low) to 5 mV/ms. Larger} -400 395 0 0 0.2 0.2 {}
-T {caps leave auto-zero unsettled at ss_cold after a 300 mV frame} -400 410 0 0 0.2 0.2 {}
+T {7.07 x 7.07 um, 75 fF, 79 fF on FD in all (2.0 uV/e- at tt): the least that keeps} -400 380 0 0 0.2 0.2 {}
+T {droop between the trips within 1 mV at ff_hot. Held 165 us, FD falls 1.9 mV at 0.76 V} -400 395 0 0 0.2 0.2 {}
+T {and rises 1.3 mV at 0.49 V, where M1's drain overlap outweighs the switch and transfer gate} -400 410 0 0 0.2 0.2 {}
