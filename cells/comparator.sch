@@ -18,7 +18,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=FD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {W/L 0.5/2: V_GS near 0.3 V at ss_cold keeps the pair saturated.} 60 -75 0 0 0.2 0.2 {}
-T {Narrower gates leak more into FD here (0.15 um doubles it at ff_hot),} 60 -60 0 0 0.2 0.2 {}
+T {Narrower gates leak more into FD here (0.15 um leaks 1.6 to 3 times as much at ff_hot),} 60 -60 0 0 0.2 0.2 {}
 T {and C_gs1 and C_gd1 stay near 0.012 and 0.004 of C_FD} 60 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=MIR}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 130 350 0 0 {name=l26 lab=VBN_TAIL}
 C {lab_pin.sym} 170 380 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 170 350 0 1 {name=l28 lab=VSS}
 T {W/L 1/10: one leaf of the 1:10 VBN_TAIL mirror, 25 nA.} 210 300 0 0 0.2 0.2 {}
-T {10 um2 sets 3.8% tail sigma, and V_GS stays above 4 U_T at ff_hot} 210 315 0 0 0.2 0.2 {}
+T {10 um2 keeps tail sigma at 3.4% or less, and V_GS stays above 4 U_T at ff_hot} 210 315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=MAZ l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l21 lab=OUT1}
 C {lab_pin.sym} -320 0 0 0 {name=l22 lab=AZ}
