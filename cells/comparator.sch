@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 T {W/L 0.5/2: V_GS near 0.3 V at ss_cold keeps the pair saturated.} 60 -75 0 0 0.2 0.2 {}
 T {Narrower gates leak more into FD here (0.15 um leaks 1.6 to 3 times as much at ff_hot),} 60 -60 0 0 0.2 0.2 {}
-T {and C_gs1 and C_gd1 stay near 0.012 and 0.004 of C_FD} 60 -45 0 0 0.2 0.2 {}
+T {and C_gs1 and C_gd1 stay near 0.006 and 0.002 of C_FD} 60 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=MIR}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=RAMP}
@@ -60,12 +60,12 @@ C {lab_pin.sym} -280 30 0 1 {name=l23 lab=FD}
 C {lab_pin.sym} -280 0 0 1 {name=l24 lab=VSS}
 T {W/L 0.3/1: L = 1 um because shorter devices have a higher threshold here.} -560 -90 0 0 0.2 0.2 {}
 T {0.15 um would save 0.17 pA at ff_hot but double the on-resistance at ss_cold,} -560 -75 0 0 0.2 0.2 {}
-T {where the loop keeps 60 deg with FD 30 mV high. Pedestal 10 mV at ff_hot} -560 -60 0 0 0.2 0.2 {}
+T {where the loop keeps 72 deg with FD 30 mV high. Pedestal 5 mV at ff_hot} -560 -60 0 0 0.2 0.2 {}
 T {No dummy on FD. An on dummy tunnels 15 pA into FD at tt} -560 -30 0 0 0.2 0.2 {}
 T {once FD drops 270 mV, and the narrow switch injects only a few mV} -560 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -450 400 0 0 {name=CFD model=cap_cmim w=7.07e-6 l=7.07e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -450 400 0 0 {name=CFD model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -450 370 0 1 {name=l29 lab=FD}
 C {lab_pin.sym} -450 430 0 1 {name=l30 lab=VSS}
-T {7.07 x 7.07 um, 75 fF, 79 fF on FD in all (2.0 uV/e- at tt): the least that keeps} -400 380 0 0 0.2 0.2 {}
-T {droop between the trips within 1 mV at ff_hot. Held 165 us, FD falls 1.9 mV at 0.76 V} -400 395 0 0 0.2 0.2 {}
-T {and rises 1.3 mV at 0.49 V, where M1's drain overlap outweighs the switch and transfer gate} -400 410 0 0 0.2 0.2 {}
+T {10 x 10 um, 150 fF, 155 fF on FD in all (1.0 uV/e- at tt). Droop, the auto-zero loop and the} -400 380 0 0 0.2 0.2 {}
+T {pedestal would allow 75 fF, but the tail node then pulls FD between rest and trip through} -400 395 0 0 0.2 0.2 {}
+T {M1's gate, and the CDS error at a 270 mV step grows from 1.6 to 2.4 LSB at tt} -400 410 0 0 0.2 0.2 {}
