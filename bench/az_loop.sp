@@ -19,6 +19,14 @@ Vaz AZS 0 0
 Raz AZS AZ 1k
 Xcore VDD 0 FD RAMP AZ VBN_TAIL VBN_SS OUT1 OUT2 pixel_core
 
+* Latch bank on OUT2, reset word open, bus at code 0, read lines at pre-charge
+Vwen WEN_RST 0 {vsup}
+Vwen_off WEN_SIG 0 0
+Vrsel RSEL 0 0
+Xbank VDD 0 OUT2 VBN_SS WEN_RST WEN_SIG
++ 0 0 0 0 0 0 0 0 0 0 RSEL
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD latch_bank
+
 * The core's own switch has no node outside the cell between it and M1's
 * gate, so it is held open and the loop closes through a copy of it (same
 * kit device and size) whose FD side takes the injection sources.

@@ -14,9 +14,11 @@ Guapix channel
 .include sg13g2_stdcell.spice
 
 * Conversion settings
-* Latch nodes hold about 1 fC, below the default chgtol, so without this option
-* held latches flip on long timesteps.
-.option chgtol=1e-16
+* Latch nodes hold about 1 fC, below the default chgtol, and a held bit can then
+* jump to the other state within one accepted step as a bus line crosses
+* mid-rail. 3e-16 is the largest value under which latch_pattern holds every
+* word at every corner.
+.option chgtol=3e-16
 
 .param step_mv=150 eq_step_mv=150 vaz=0.76 top_mv=32 sig_first=300 range_case=0
 .param cfd_nominal=155f transfer_width=1u
@@ -91,7 +93,7 @@ Xpixel VDD_PIX VSS_COL FD RAMP AZ VBN_TAIL_FAR VBN_SS_FAR WEN_RST WEN_SIG
 + GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0 RSEL
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
 + RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 pixel
-Xequivalent VDD_EQ VSS_COL FD_EQ RAMP AZ VBN_TAIL_FAR VBN_SS_FAR
+Xequivalent VDD_EQ VSS_COL FD_EQ RAMP AZ VBN_TAIL_FAR VBN_SS_FAR WEN_RST WEN_SIG
 + GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
 + RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 column_equivalent

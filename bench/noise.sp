@@ -22,7 +22,8 @@ Xvss_wire 0 VSS_COL column_wire r=20 c=2p
 Xbias VDD 0 VDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN_TAIL VBN_SS IMON bias
 Xtail_wire VBN_TAIL VBN_TAIL_FAR column_wire
 Xsink_wire VBN_SS VBN_SS_FAR column_wire
-XMTAILS VDD VBN_TAIL_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=399
+XMTAILS VDD VBN_TAIL_FAR TAILS_LEAF VSS_COL sg13_lv_nmos w=4u l=1u ng=1 m=399
+XMLEAVES TAILS_LEAF VBN_TAIL_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=399
 XMSINKS VDD VBN_SS_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=399
 
 * Floating FD
@@ -40,7 +41,7 @@ Vwen WEN_RST 0 {vsup}
 Vwen_off WEN_SIG 0 0
 Vrsel RSEL 0 0
 Xcore VDD VSS_COL FD RAMP AZ VBN_TAIL_FAR VBN_SS_FAR OUT1 OUT2 pixel_core
-Xbank VDD VSS_COL OUT2 WEN_RST WEN_SIG
+Xbank VDD VSS_COL OUT2 VBN_SS_FAR WEN_RST WEN_SIG
 + VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL RSEL
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD latch_bank
 

@@ -20,7 +20,7 @@ Vwen_rst WEN_RST 0 0
 Vrsel RSEL 0 0
 Vgray GRAY 0 0
 Vrbl RBL 0 {vsup}
-Xbank VDD 0 OUT2 WEN_RST WEN_SIG GRAY GRAY GRAY GRAY GRAY GRAY GRAY GRAY GRAY GRAY RSEL
+Xbank VDD 0 OUT2 VBN_SS WEN_RST WEN_SIG GRAY GRAY GRAY GRAY GRAY GRAY GRAY GRAY GRAY GRAY RSEL
 + RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL latch_bank
 
 .control

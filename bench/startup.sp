@@ -11,12 +11,14 @@ xbias VDD 0 VDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN_TAIL VBN_SS IMON bias
 * load both lines with a column of leaves at the far end of 2 mm wires
 xwire_tail VBN_TAIL VBN_TAIL_FAR column_wire
 xwire_sink VBN_SS VBN_SS_FAR column_wire
-xtails VDD VBN_TAIL_FAR 0 0 sg13_lv_nmos w=1u l=10u m=400
+xtails VDD VBN_TAIL_FAR TAILS_LEAF 0 sg13_lv_nmos w=4u l=1u m=400
+xleaves TAILS_LEAF VBN_TAIL_FAR 0 0 sg13_lv_nmos w=1u l=10u m=400
 xsinks VDD VBN_SS_FAR 0 0 sg13_lv_nmos w=1u l=10u m=400
 
 * measure one far-end tail leaf
 Vleaf VDD LEAF 0
-xleaf LEAF VBN_TAIL_FAR 0 0 sg13_lv_nmos w=1u l=10u
+xleaf_top LEAF VBN_TAIL_FAR LEAF_MID 0 sg13_lv_nmos w=4u l=1u
+xleaf LEAF_MID VBN_TAIL_FAR 0 0 sg13_lv_nmos w=1u l=10u
 
 .control
 set num_threads=1

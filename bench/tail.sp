@@ -50,11 +50,5 @@ echo "FD at $fd_vaz V and $fd_low V"
 echo "tail_vaz_na = $tail_vaz"
 echo "tail_low_na = $tail_low"
 
-* report the one farther from 25 nA
-let worst = $tail_vaz
-if abs($tail_low - 25) > abs($tail_vaz - 25)
-  let worst = $tail_low
-end
-echo "tail_na = $&worst"
 .endc
 .end
