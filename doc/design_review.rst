@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it,
 working from the requirements and the plan alone, by reading and hand
-calculation. A second review of the plan added cases C1 to C3. The table keeps
+calculation. A second review of the plan added cases C1 to C3. The first whole
+channel was then reviewed from its netlists, decks and waveforms, with reruns
+of short benches at single corners, which gave F1 to F12, and the revised plan
+was reviewed once more (G1 to G4). The table keeps
 each finding that held for the plan, the fix in the design, and the run or test
 that covers it. A run named here is a ``signoff sim`` run of the bench behind
 the production trim procedure, on the schematic.
@@ -65,8 +68,8 @@ the production trim procedure, on the schematic.
        OUT2 never resets and the reset bank keeps the previous word.
      - C_FD of 150 fF and a narrow M1 leave OUT1 free to swing. The second stage's
        PMOS is weak (0.3/10) so it switches near V_AZ.
-     - channel bench reset_code at every corner. The case with the previous
-       frame's word preset in the bank is not run yet.
+     - channel bench reset_code at every corner. Both banks hold the previous
+       frame's word (binary 682) before every conversion of the channel bench.
    * - R7
      - serious
      - A PMOS or transmission-gate switch leaks into FD at ff_hot, and a minimum
@@ -103,13 +106,14 @@ the production trim procedure, on the schematic.
      - minor
      - A bank whose OUT2 is already high when WEN rises keeps the previous word.
      - The bank loads the bus once on WEN's rising edge.
-     - latch_pattern bench, load-on-rise and close-on-fall paths. The channel
-       bench's under- and over-range cases are not run yet.
+     - latch_pattern bench, load-on-rise and close-on-fall paths; the
+       under_range and over_range rows of the channel_range bench at tt.
    * - R13
      - minor
      - fs_hot, not ss_cold, limits the top of the swing at low supply.
-     - V_AZ is 0.76 V.
-     - headroom margin at fs_hot from a scratch run (61 mV). No project row yet.
+     - V_AZ is 0.76 V, and the second stage switches where the mirror node
+       sits (see F1).
+     - project row headroom_fs_hot at V_AZ 0.76 and 0.80 V.
    * - R14
      - minor
      - OUT2 can rest near mid-rail through auto-zero, so the trip buffer draws
@@ -151,3 +155,132 @@ the production trim procedure, on the schematic.
        bus changes. The channel bench drives WEN that way.
      - channel bench. The sequencer that must keep the rule is not built yet and
        stands in the pending list.
+   * - F1
+     - serious
+     - At fs_hot the 0.3/10 second-stage PMOS switched only with OUT1 near
+       0.61 V while the tail node sat at 0.57 V, so M1 went into triode at the
+       reset trip (headroom -41.5 mV) and the CDS error reached 5.1 LSB.
+     - MP is 1/4, the W/L of the mirror's diode M3, so OUT1 switches the second
+       stage where the mirror node sits and M1 keeps M2's headroom (61.8 mV at
+       fs_hot, 136.4 mV at ss_cold).
+     - headroom row at ss_cold; project row headroom_fs_hot at V_AZ 0.76 and
+       0.80 V; cds_error at fs_hot.
+   * - F2
+     - serious
+     - C_FD of 150 fF gives about 1 uV/e-, far below a bare pixel FD.
+     - C_FD stays 150 fF. The droop at ff_hot would allow about 70 fF and the
+       auto-zero loop about 54 fF, but the tail node pulls FD through M1's
+       gate between rest and trip, so the gain error grows as 1/C_FD: a
+       scratch deck gave 2.42 LSB at 75 fF and 1.59 LSB at 150 fF for a 270 mV
+       step at tt, against the 2 LSB row. A narrower M1 leaks more at ff_hot.
+       The conversion gain is stated in the README.
+     - channel bench prints fd_droop_lsb and conversion_gain_uv_e at every
+       corner; cds_error_tt at 270 mV.
+   * - F3
+     - serious
+     - The uncascoded 1/10 tail leaf lost about 0.5 % per 10 mV of tail node,
+       so the tail ran 24.2 nA at FD = V_AZ and 21.6 nA 300 mV lower.
+     - Each tail is a 4/1 device over the 1/10 leaf, both gated by VBN_TAIL,
+       and the distribution's diodes are the same stack, so no new bias line
+       is needed. The IMON pad copy sits under 20 diode-connected copies of
+       M1, which hold it where the tails sit with FD at mid-swing.
+     - tail bench reports the tail farthest from 25 nA over FD = V_AZ and
+       V_AZ - 300 mV, at every corner and at 0, 27 and 70 C; noise bench
+       prints t_d at both levels.
+   * - F4
+     - serious
+     - OUT2 jumped to 0.166 V when WEN_SIG rose at fs_hot, against a trip
+       buffer that switched near 0.21 V.
+     - The trip buffer is a 0.15/0.5 PMOS input over a sink of two 0.3/10
+       leaves on VBN_SS, so it switches 0.24 to 0.32 V below VDD. It is the
+       bank's only gate on OUT2.
+     - channel bench prints wen_kick_margin_mv (project row wen_kick_margin at
+       every corner); latch_pattern prints kick_margin_mv.
+   * - F5
+     - serious
+     - WEN rose half a clock before the counter loaded the window's first
+       count, so the under-range row passed only because the counter reset to
+       the reset window's first code.
+     - The first count is loaded one clock before WEN rises. Before the reset
+       window both banks store a previous word (binary 682), and the bus holds
+       it until the reset window's first count is loaded.
+     - under_range and over_range rows (channel_range bench), the signal window
+       placed at code 100 so its last count is 227.
+   * - F6
+     - serious
+     - EN dropped out for 30 to 40 ns after every WEN rise, because the trip
+       buffer's idle output came up late.
+     - With both WEN low the buffer's input node is held high, so it reads
+       not tripped as soon as a WEN rises.
+     - latch_pattern puts a bus edge 20 ns after each WEN rise and counts
+       enable dips as errors, at every corner.
+   * - F7
+     - serious
+     - The noise bench loaded OUT2 with 1 fF where the bank added 33 to 37 fF.
+     - The new bank loads OUT2 with 0.6 to 0.9 fF, and the noise, headroom and
+       az_loop benches carry the bank with WEN high.
+     - noise, headroom and az_loop rows.
+   * - F8
+     - moderate
+     - The trip buffer conducted 76 to 255 nA while OUT2 crossed its
+       threshold, with the whole column tripping together.
+     - The sink limits the buffer to 1.6 to 5.8 nA before the trip, and no
+       current flows after it. The column-equivalent pixel carries 399 trip
+       buffers on its own OUT2.
+     - channel bench pixel_power; latch bank currents at every corner from a
+       scratch run.
+   * - F9
+     - moderate
+     - ngspice lowercases d_cosim's arguments, so a checkout under a path with
+       capitals lost the counter and the run went on with a dead bus.
+     - The channel bench copies the compiled counter into its run folder and
+       names it without a path, and fails at once if the bus does not carry
+       the previous word.
+     - channel bench run from a clone under a path with capitals.
+   * - F10
+     - moderate
+     - One channel run cost 700 to 1,580 CPU seconds, and CI 55 minutes.
+     - The locate pass is folded into the conversion run, which stops after
+       the transfer, places the signal window and goes on. The trim reads a
+       deck of the bias alone, and only the measured vectors are saved. The
+       latches still need a tight charge tolerance: 3e-16 is the largest that
+       holds every word of latch_pattern at every corner, so a run still costs
+       about 1,000 to 1,500 CPU seconds.
+     - CI time recorded at each landing.
+   * - F11
+     - minor
+     - The noise estimate was taken only with FD at the reset level.
+     - The noise bench runs at the reset level and 300 mV below and reports
+       the larger.
+     - noise rows.
+   * - F12
+     - minor
+     - Review row R12 disagreed with the README, the comparator's AZB pin was
+       unconnected, and latch_pattern drove OUT2 with a linear ramp.
+     - AZB is dropped. latch_pattern drives OUT2 from a PMOS with a PWL gate
+       into a 34 fF cap_cmim over a 1/10 sink, like the second stage.
+     - latch_pattern at every corner.
+   * - G1
+     - serious
+     - With 55 fF on FD and a minimum switch the auto-zero loop kept 26 to 36
+       degrees at ss_cold with V_AZ 0.80 V.
+     - C_FD stays 150 fF (see F2).
+     - project row az_stability_offset at ss_cold with FD 30 mV above V_AZ.
+   * - G2
+     - serious
+     - A static buffer switching near VDD/2 draws 55 to 123 nA there.
+     - The biased PMOS input of F4 switches near VDD - 0.3 V, so its threshold
+       clears the kick by about 0.6 V and its crowbar is the sink's few nA.
+     - wen_kick_margin at every corner; pixel_power.
+   * - G3
+     - moderate
+     - With RAMP at the top until WEN_SIG rises, OUT2 is always low at that
+       rise, so the signal window cannot be under range.
+     - The range cases are the reset window under range and the signal window
+       over range, each with the previous word in the bank.
+     - under_range and over_range rows.
+   * - G4
+     - moderate
+     - The CPU budget assumed 6 core-minutes a channel run.
+     - The budget is the measured time of the CI run (see F10).
+     - CI time recorded at each landing.
