@@ -1,15 +1,16 @@
 # Guapix pixel core layout
 
 # device sizes in um, as in the schematics
-set size(pair)   {w 0.5 l 2}
-set size(load)   {w 0.5 l 2}
-set size(tail)   {w 1 l 10}
-set size(switch) {w 0.3 l 1}
-set size(sp)     {w 0.3 l 10}
-set size(sn)     {w 1 l 10}
-set size(cfd)    {w 10 l 10}
-set size(cbl)    {w 4.75 l 4.75}
-set size(cdec)   {w 5 l 5}
+set size(pair)    {w 0.5 l 2}
+set size(load)    {w 0.5 l 2}
+set size(leaf)    {w 1 l 10}
+set size(cascode) {w 4 l 1}
+set size(switch)  {w 0.3 l 1}
+set size(sp)      {w 1 l 4}
+set size(sn)      {w 1 l 10}
+set size(cfd)     {w 10 l 10}
+set size(cbl)     {w 4.75 l 4.75}
+set size(cdec)    {w 5 l 5}
 
 # The pair and the mirror are each drawn as this many parallel units, in
 # ABBA order between dummies (with 1, as A B between dummies). Keep 1 while
@@ -284,7 +285,9 @@ set row_p [concat [list $dummy_p] [matched sg13_lv_pmos $size(load) {MIR MIR VDD
 set row_n [concat [list [list sg13_lv_nmos $dummy_unit VSS_L VSS VSS_L]] \
     [matched sg13_lv_nmos $size(pair) {MIR RAMP TAIL} {TAIL FD OUT1}] \
     [list [list sg13_lv_nmos $dummy_unit VSS_R VSS VSS_R]]]
-set row_t [list [list sg13_lv_nmos $size(tail) TAIL VBN_TAIL VSS] [list sg13_lv_nmos $size(switch) OUT1 AZ FD]]
+set row_t [list [list sg13_lv_nmos $size(leaf) VSS VBN_TAIL LEAF] \
+    [list sg13_lv_nmos $size(cascode) LEAF VBN_TAIL TAIL] \
+    [list sg13_lv_nmos $size(switch) OUT1 AZ FD]]
 
 set nets(t_sd) {TAIL OUT1 VSS FD}
 set nets(t_gate) {VBN_TAIL AZ}
@@ -326,6 +329,12 @@ lappend reach(VSS) $x_strap(VSS_SHIELD) {*}$x_taps
 lappend reach(VDD) {*}$x_taps
 set reach(VSS_L) [lindex $x_taps 0]
 set reach(VSS_R) [lindex $x_taps 1]
+
+# Join the leaf to the cascode with metal1 across the gap instead of a
+# track, to keep LEAF short.
+lassign [lsearch -all -inline -index 0 $pins(t_sd) LEAF] leaf_a leaf_b
+paint_rect metal1 [expr {[lindex $leaf_a 1] - 0.1}] [expr {$y_t - 0.1}] [expr {[lindex $leaf_b 1] + 0.1}] [expr {$y_t + 0.1}]
+set pins(t_sd) [lsearch -all -inline -not -index 0 $pins(t_sd) LEAF]
 
 channel t_sd $y_t_sd -1 $nets(t_sd)
 channel t_gate $y_t_gate 1 $nets(t_gate)
