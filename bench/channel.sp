@@ -274,70 +274,145 @@ let t_stop = t_read + 0.5u
 let t_hold_end = (k_signal - 3)*tclk
 
 * Signal window sources
-* Every altered source gets a corner at the stop instant. ngspice sets the
-* breakpoint of a PWL source's next corner only on reaching its last one, and
-* without breakpoints the 5 ns edges are stepped over.
-let ramp_top = -first*lsb_v
-let ramp_bottom = -(first + 128)*lsb_v
-let t1 = t_signal_start - 5n
-let t2 = (k_signal + 128)*tclk
-let t3 = (k_signal + 132)*tclk
-let t4 = t3 + 10n
-alter @vramp_signal[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t_signal_start $&ramp_top $&t2 $&ramp_bottom $&t3 $&ramp_bottom $&t4 0 ]
-let t1 = t_wen_up + 5n
-let t2 = t_wen_down + 5n
-alter @vwen_sig[pwl] = [ 0 0 $&t_locate 0 $&t_wen_up 0 $&t1 $&vdd_run $&t_wen_down $&vdd_run $&t2 0 ]
-let t1 = (k_signal - 1)*tclk
-set clock_corners = ""
+* Corners go in as vectors, because $& prints only six digits. Every altered
+* source gets a corner at the stop instant: ngspice sets the breakpoint of a
+* PWL source's next corner only on reaching its last one, and without
+* breakpoints the 5 ns edges are stepped over.
+let ramp_corners = 0*vector(14)
+let ramp_corners[2] = t_locate
+let ramp_corners[4] = t_signal_start - 5n
+let ramp_corners[6] = t_signal_start
+let ramp_corners[7] = -first*lsb_v
+let ramp_corners[8] = (k_signal + 128)*tclk
+let ramp_corners[9] = -(first + 128)*lsb_v
+let ramp_corners[10] = (k_signal + 132)*tclk
+let ramp_corners[11] = -(first + 128)*lsb_v
+let ramp_corners[12] = (k_signal + 132)*tclk + 10n
+alter @vramp_signal[pwl] = ramp_corners
+let wen_corners = 0*vector(12)
+let wen_corners[2] = t_locate
+let wen_corners[4] = t_wen_up
+let wen_corners[6] = t_wen_up + 5n
+let wen_corners[7] = vdd_run
+let wen_corners[8] = t_wen_down
+let wen_corners[9] = vdd_run
+let wen_corners[10] = t_wen_down + 5n
+alter @vwen_sig[pwl] = wen_corners
+let load_corners = 0*vector(12)
+let load_corners[2] = t_locate
+let load_corners[4] = (k_signal - 1.75)*tclk
+let load_corners[6] = (k_signal - 1.75)*tclk + 1n
+let load_corners[7] = vdd_run
+let load_corners[8] = (k_signal + 0.5)*tclk
+let load_corners[9] = vdd_run
+let load_corners[10] = (k_signal + 0.5)*tclk + 1n
+alter @vload_signal[pwl] = load_corners
+let enable_corners = 0*vector(12)
+let enable_corners[2] = t_locate
+let enable_corners[4] = (k_signal + 0.5)*tclk
+let enable_corners[6] = (k_signal + 0.5)*tclk + 1n
+let enable_corners[7] = vdd_run
+let enable_corners[8] = (k_signal + 127.5)*tclk
+let enable_corners[9] = vdd_run
+let enable_corners[10] = (k_signal + 127.5)*tclk + 1n
+alter @venable_signal[pwl] = enable_corners
+let rsel_corners = 0*vector(8)
+let rsel_corners[2] = t_locate
+let rsel_corners[4] = t_read + 20n
+let rsel_corners[6] = t_read + 25n
+let rsel_corners[7] = vdd_run
+alter @vrsel[pwl] = rsel_corners
+let precharge_corners = 0*vector(8)
+let precharge_corners[2] = t_locate
+let precharge_corners[4] = t_read
+let precharge_corners[6] = t_read + 5n
+let precharge_corners[7] = vdd_run
+alter @vprecharge[pwl] = precharge_corners
+
+* Signal window's clock
+let clock_corners = 0*vector(4 + 8*130)
+let clock_corners[2] = t_locate
 let edge = 0
 while edge < 130
-  let ta = t1 + edge*tclk
-  let tb = ta + 1n
-  let tc = ta + tclk/2
-  let td = tc + 1n
-  set clock_corners = "$clock_corners $&ta 0 $&tb $&vdd_run $&tc $&vdd_run $&td 0"
+  let rise = (k_signal - 1 + edge)*tclk
+  let slot = 4 + 8*edge
+  let clock_corners[$&slot] = rise
+  let slot = slot + 2
+  let clock_corners[$&slot] = rise + 1n
+  let slot = slot + 1
+  let clock_corners[$&slot] = vdd_run
+  let slot = slot + 1
+  let clock_corners[$&slot] = rise + tclk/2
+  let slot = slot + 1
+  let clock_corners[$&slot] = vdd_run
+  let slot = slot + 1
+  let clock_corners[$&slot] = rise + tclk/2 + 1n
   let edge = edge + 1
 end
-alter @vclock_signal[pwl] = [ 0 0 $&t_locate 0 $clock_corners ]
-let t1 = (k_signal - 1.75)*tclk
-let t2 = t1 + 1n
-let t3 = (k_signal + 0.5)*tclk
-let t4 = t3 + 1n
-alter @vload_signal[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&vdd_run $&t3 $&vdd_run $&t4 0 ]
-let t1 = (k_signal + 0.5)*tclk
-let t2 = t1 + 1n
-let t3 = (k_signal + 127.5)*tclk
-let t4 = t3 + 1n
-alter @venable_signal[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&vdd_run $&t3 $&vdd_run $&t4 0 ]
-let t1 = t_read + 20n
-let t2 = t1 + 5n
-alter @vrsel[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&vdd_run ]
-let t1 = t_read + 5n
-alter @vprecharge[pwl] = [ 0 0 $&t_locate 0 $&t_read 0 $&t1 $&vdd_run ]
+alter @vclock_signal[pwl] = clock_corners
 
 * Signal window's first code on the preset bits
-let t1 = (k_signal - 2.5)*tclk
-let t2 = t1 + 1n
-let bit = vdd_run*(floor(first/512) - 2*floor(first/1024))
-alter @vs9[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&bit ]
-let bit = vdd_run*(floor(first/256) - 2*floor(first/512))
-alter @vs8[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&bit ]
-let bit = vdd_run*(floor(first/128) - 2*floor(first/256))
-alter @vs7[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&bit ]
-let bit = vdd_run*(floor(first/64) - 2*floor(first/128))
-alter @vs6[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&bit ]
-let bit = vdd_run*(floor(first/32) - 2*floor(first/64))
-alter @vs5[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&bit ]
-let bit = vdd_run*(floor(first/16) - 2*floor(first/32))
-alter @vs4[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&bit ]
-let bit = vdd_run*(floor(first/8) - 2*floor(first/16))
-alter @vs3[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&bit ]
-let bit = vdd_run*(floor(first/4) - 2*floor(first/8))
-alter @vs2[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&bit ]
-let bit = vdd_run*(floor(first/2) - 2*floor(first/4))
-alter @vs1[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&bit ]
-let bit = vdd_run*(first - 2*floor(first/2))
-alter @vs0[pwl] = [ 0 0 $&t_locate 0 $&t1 0 $&t2 $&bit ]
+let t_preset = (k_signal - 2.5)*tclk
+let bit_corners = 0*vector(8)
+let bit_corners[2] = t_locate
+let bit_corners[4] = t_preset
+let bit_corners[6] = t_preset + 1n
+let bit_corners[7] = vdd_run*(floor(first/512) - 2*floor(first/1024))
+alter @vs9[pwl] = bit_corners
+let bit_corners = 0*vector(8)
+let bit_corners[2] = t_locate
+let bit_corners[4] = t_preset
+let bit_corners[6] = t_preset + 1n
+let bit_corners[7] = vdd_run*(floor(first/256) - 2*floor(first/512))
+alter @vs8[pwl] = bit_corners
+let bit_corners = 0*vector(8)
+let bit_corners[2] = t_locate
+let bit_corners[4] = t_preset
+let bit_corners[6] = t_preset + 1n
+let bit_corners[7] = vdd_run*(floor(first/128) - 2*floor(first/256))
+alter @vs7[pwl] = bit_corners
+let bit_corners = 0*vector(8)
+let bit_corners[2] = t_locate
+let bit_corners[4] = t_preset
+let bit_corners[6] = t_preset + 1n
+let bit_corners[7] = vdd_run*(floor(first/64) - 2*floor(first/128))
+alter @vs6[pwl] = bit_corners
+let bit_corners = 0*vector(8)
+let bit_corners[2] = t_locate
+let bit_corners[4] = t_preset
+let bit_corners[6] = t_preset + 1n
+let bit_corners[7] = vdd_run*(floor(first/32) - 2*floor(first/64))
+alter @vs5[pwl] = bit_corners
+let bit_corners = 0*vector(8)
+let bit_corners[2] = t_locate
+let bit_corners[4] = t_preset
+let bit_corners[6] = t_preset + 1n
+let bit_corners[7] = vdd_run*(floor(first/16) - 2*floor(first/32))
+alter @vs4[pwl] = bit_corners
+let bit_corners = 0*vector(8)
+let bit_corners[2] = t_locate
+let bit_corners[4] = t_preset
+let bit_corners[6] = t_preset + 1n
+let bit_corners[7] = vdd_run*(floor(first/8) - 2*floor(first/16))
+alter @vs3[pwl] = bit_corners
+let bit_corners = 0*vector(8)
+let bit_corners[2] = t_locate
+let bit_corners[4] = t_preset
+let bit_corners[6] = t_preset + 1n
+let bit_corners[7] = vdd_run*(floor(first/4) - 2*floor(first/8))
+alter @vs2[pwl] = bit_corners
+let bit_corners = 0*vector(8)
+let bit_corners[2] = t_locate
+let bit_corners[4] = t_preset
+let bit_corners[6] = t_preset + 1n
+let bit_corners[7] = vdd_run*(floor(first/2) - 2*floor(first/4))
+alter @vs1[pwl] = bit_corners
+let bit_corners = 0*vector(8)
+let bit_corners[2] = t_locate
+let bit_corners[4] = t_preset
+let bit_corners[6] = t_preset + 1n
+let bit_corners[7] = vdd_run*(first - 2*floor(first/2))
+alter @vs0[pwl] = bit_corners
 
 * Run the hold, the signal window and the read
 stop when time = $&t_stop
