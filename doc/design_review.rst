@@ -66,8 +66,9 @@ the production trim procedure, on the schematic.
      - serious
      - If the ramp step cannot lift OUT1 to the second stage's switching point,
        OUT2 never resets and the reset bank keeps the previous word.
-     - C_FD of 150 fF and a narrow M1 leave OUT1 free to swing. The second stage's
-       PMOS is weak (0.3/10) so it switches near V_AZ.
+     - C_FD of 150 fF and a narrow M1 leave OUT1 free to swing. The second
+       stage's PMOS has the W/L of the mirror's diode, so it switches where the
+       mirror node sits (see F1).
      - channel bench reset_code at every corner. Both banks hold the previous
        frame's word (binary 682) before every conversion of the channel bench.
    * - R7

@@ -76,9 +76,19 @@ Second-stage reset
 ------------------
 
 With a 96 fF C_BL the 12.5 nA sink took 4 to 5 us to reset OUT2 after the ramp
-step, longer than the time before each write enable. C_BL is now 34 fF and the
-common-source PMOS 0.3/10, which the ramp step turns off sooner. OUT2 resets in
-at most 2.34 us.
+step, longer than the time before each write enable. C_BL is now 34 fF, and the
+common-source PMOS was made 0.3/10, which the ramp step turns off sooner. OUT2
+then reset in at most 2.34 us. The PMOS is now 1/4 (see the next entry).
+
+Second-stage switching point at fs_hot
+--------------------------------------
+
+At fs_hot the 0.3/10 PMOS switched only with OUT1 near 0.61 V while the tail
+node sat at 0.57 V, so M1 was in triode at the reset trip and the CDS error
+reached 5.1 LSB. A 2/2 PMOS moved the switching point up but put an offset in
+the pair that changed with the FD level. The PMOS is now 1/4, the W/L of the
+mirror's diode M3, so the second stage switches where the mirror node sits and
+M1 keeps the same headroom as M2 (61.8 mV at fs_hot).
 
 Noise bench FD level
 --------------------
@@ -109,10 +119,12 @@ Held latches flipping in the simulator
 In the channel bench at tt, two bits of the reset word read 0 where the bank
 had closed on a 1, and the signal bank stayed transparent to its window's end.
 A latch node holds about 1 fC, below ngspice's default charge tolerance of
-10 fC, so the truncation-error control ignored those nodes and a held latch
-could jump in one long timestep. The latch_pattern and channel benches set
-``chgtol=1e-16``. The flips were a simulator artefact: they went away with
-0.1 ns steps.
+10 fC, so the truncation-error control ignores those nodes, and a held bit can
+jump from 0 to 1.1 V within one accepted 0.18 ns step as a bus line crosses
+mid-rail. The enables stay clean through it, so this is a simulator artefact.
+latch_pattern lost 11 bits at tt and 74 at ss_cold with the default, and one
+under-range word at 1e-15. The latch_pattern and channel benches set
+``chgtol=3e-16``, the largest value that holds every word at every corner.
 
 Latches halfway at the operating point
 --------------------------------------
@@ -141,3 +153,63 @@ Open IMON pad
 With the IMON pad open through 1 Tohm, the pad node was a floating drain and the
 transient stopped with a timestep too small on IMON. The open pad is now 1 Gohm
 with the pad's own 1 pF.
+
+Tail current following FD
+-------------------------
+
+The uncascoded 1/10 tail leaf lost about 0.5 % of its current per 10 mV of
+tail node, so the tail fell from 24.2 nA at FD = V_AZ to 21.6 nA 300 mV lower.
+A cascode with its own gate bias needs about 0.19 V across the tail at
+ss_cold, which the lowest FD level does not leave. Each tail is now a 4/1
+device over the 1/10 leaf with both gates on VBN_TAIL, and the distribution's
+diodes are the same stack. The tail holds within 2.5 % from 0.15 to 0.6 V.
+
+IMON pad copy reading high
+--------------------------
+
+The pad leaf sat at the pad's 0.6 V, where drain bias raised its current by
+18 %. That hid a master current of only 213 nA at code 16 (tt), and once the
+copy was made faithful, ss_cold ran out of trim range (code 31 read 234 nA).
+The pad copy is now a tail stack under 20 diode-connected copies of M1, which
+hold it where the tails sit with FD at mid-swing, and the distribution's
+master mirror was widened (2.35/4 and 9.4/1), so the codes land between 7 and
+25 at the five corners.
+
+C_FD below 150 fF
+-----------------
+
+FD's leakage at ff_hot would allow about 70 fF and the auto-zero loop at
+ss_cold about 54 fF. With 75 fF the CDS error at a 270 mV step at tt rose to
+2.42 LSB in a scratch deck that reproduces the channel bench within 0.1 LSB
+(1.59 LSB at 150 fF), against the 2 LSB row, because the tail node pulls FD
+through M1's gate between rest and trip and that error grows as 1/C_FD. A
+0.3/2 M1 gave 1.96 LSB at 75 fF, too close to the row, and a narrower M1 leaks
+more at ff_hot. C_FD stays 150 fF, about 1.03 uV/e-.
+
+Trip buffer on the foot of OUT2's rise
+--------------------------------------
+
+The static trip buffer switched at 0.22 to 0.39 V of rising OUT2, close to the
+0.166 V kick that a WEN rise put on OUT2 at fs_hot, and drew 76 to 255 nA while
+OUT2 crossed it. It is now a 0.15/0.5 PMOS over a sink of two 0.3/10 leaves on
+VBN_SS. It switches 0.24 to 0.32 V below VDD (0.76 to 1.16 V over the corners)
+and draws 1.6 to 5.8 nA before the trip and nothing after it.
+
+Altered sources without breakpoints
+-----------------------------------
+
+The channel run stops after the transfer, places the signal window and alters
+the signal window's sources. The first version stopped with a timestep too
+small at WEN_SIG's rise, because ngspice sets the breakpoint of a PWL source's
+next corner only when the run reaches its previous corner, and an altered
+pulse source sets none. Every altered source is a PWL with a corner at the
+stop instant, where the run stops exactly.
+
+Six-digit corners
+-----------------
+
+The altered corners were first written with ``$&``, which prints six
+significant digits, so at 142 us the clock's 1 ns edges rounded onto each
+other. ngspice warned of non-increasing PWL time points and stopped with a
+timestep too small at a clock edge. The corners now go to ``alter`` as
+vectors at full precision.

@@ -25,6 +25,11 @@ GAIN = 1.0
 UNDER_TOP_MV = -20
 OVER_FIRST_CODE = 100
 
+# Between trim readings the IMON pad sees only a 10 Mohm meter input at 0 V.
+# Through the 1 Gohm default the pad node floated near VSS with picoamperes in
+# it, and the run stopped with a timestep too small on IMON.
+OPEN_PAD = {"rpad": "1e7", "vpad": "0"}
+
 NEEDED = ["vdd_run", "lsb_v", "bus_check_v", "bus_check_high_v", "signal_first_code",
           "fd_droop_lsb"] + [f"rbl_{bit}" for bit in range(20)]
 TRIPS = ["t_trip_reset", "fd_trip_reset", "t_trip_signal", "fd_trip_signal", "fd_before",
@@ -54,7 +59,7 @@ def prepare():
 def convert(params):
     """Run one conversion and return its figures with both stored words."""
     folder, header, netlist, code, pad_na = prepare()
-    params = {**bench.corner_params(), **params, "trim_code": code}
+    params = {**bench.corner_params(), **params, "trim_code": code, **OPEN_PAD}
     found = bench.figures(bench.run(bench.compose(DECK, header, netlist, params), folder, "measure"))
     require(found, NEEDED)
 
