@@ -15,32 +15,29 @@ TRIM_DECK = bench.ROOT / "bench/trim.sp"
 COUNTER = bench.ROOT / "build/rtl/gray_counter.vvp"
 LEVELS = [bench.ROOT / "spice/pixel_core.spice", bench.ROOT / "spice/pixel.spice"]
 COLUMN_PIXELS = 399
+CLOCK_SECONDS = 231.5e-9
+RESET_EDGE = 50
+WINDOW_CODES = 128
 ELECTRON_C = 1.602176634e-19
 
 # conversion gain from the FD step at rest to the step the comparator sees
 GAIN = 1.0
 
-# an under-range reset window starts below FD, so the bank must load its first count;
-# the over-range signal window starts far above FD, so the bank must keep its last
+# an under-range reset window starts below FD, so the bank must load its first
+# count; the over-range signal window stays above FD, so it keeps its last
 UNDER_TOP_MV = -20
 OVER_FIRST_CODE = 100
 
-# Between trim readings the IMON pad sees only a 10 Mohm meter input at 0 V.
-# Through the 1 Gohm default the pad node floated near VSS with picoamperes in
-# it, and the run stopped with a timestep too small on IMON.
-OPEN_PAD = {"rpad": "1e7", "vpad": "0"}
-
-NEEDED = ["vdd_run", "lsb_v", "bus_check_v", "bus_check_high_v", "signal_first_code",
-          "fd_droop_lsb"] + [f"rbl_{bit}" for bit in range(20)]
-TRIPS = ["t_trip_reset", "fd_trip_reset", "t_trip_signal", "fd_trip_signal", "fd_before",
-         "fd_after", "pixel_power_nw", "bias_power_uw", "wen_kick_reset_mv",
-         "wen_kick_signal_mv", "injected_c"]
+NEEDED = ["t_trip_reset", "fd_trip_reset", "fd_before", "fd_after", "lsb_v", "vdd_run"]
+MEASURED = NEEDED + ["fd_trip_signal", "pixel_power_nw", "bias_power_uw", "wen_kick_reset_mv",
+                     "wen_kick_signal_mv", "bus_check_v", "fd_droop_lsb", "injected_c"]
+READ = ["vdd_run", "bus_check_v"] + [f"rbl_{bit}" for bit in range(20)]
 
 
-def require(found, names):
+def require(found, names, run):
     missing = [name for name in names if name not in found]
     if missing:
-        raise MeasureError(f"the run gave no {', '.join(missing)}")
+        raise MeasureError(f"{run} run gave no {', '.join(missing)}")
 
 
 def prepare():
@@ -56,22 +53,12 @@ def prepare():
     return folder, header, netlist, code, pad_na
 
 
-def convert(params):
-    """Run one conversion and return its figures with both stored words."""
-    folder, header, netlist, code, pad_na = prepare()
-    params = {**bench.corner_params(), **params, "trim_code": code, **OPEN_PAD}
-    found = bench.figures(bench.run(bench.compose(DECK, header, netlist, params), folder, "measure"))
-    require(found, NEEDED)
-
-    # check that the counter drove the previous word onto the bus
-    if min(found["bus_check_v"], found["bus_check_high_v"]) < found["vdd_run"] / 2:
-        raise MeasureError("the count bus stayed low while the previous word was loaded, "
-                           "so the counter did not run")
-
+def stored_words(found):
+    """Return the reset and signal codes read from the bank, failing on a dead bus."""
+    if found["bus_check_v"] < found["vdd_run"] / 2:
+        raise MeasureError("GRAY0 never rose in the reset window, so the counter did not run")
     bits = read_bits([found[f"rbl_{bit}"] for bit in range(20)], found["vdd_run"])
-    found["reset_code"] = gray_to_binary(word(bits, 0))
-    found["signal_code"] = gray_to_binary(word(bits, 10))
-    return found, code, pad_na
+    return gray_to_binary(word(bits, 0)), gray_to_binary(word(bits, 10))
 
 
 def main(argv=None):
@@ -83,11 +70,29 @@ def main(argv=None):
         return range_cases()
 
     try:
-        found, code, pad_na = convert({"range_case": 0})
-        require(found, TRIPS)
-        first = int(found["signal_first_code"])
-        reset_code = found["reset_code"]
-        signal_code = found["signal_code"]
+        folder, header, netlist, code, pad_na = prepare()
+        params = bench.corner_params()
+        params["trim_code"] = code
+
+        # locate the reset trip and the FD step
+        bench.log("locating the trips")
+        params["locate"] = 1
+        located = bench.figures(bench.run(bench.compose(DECK, header, netlist, params), folder, "locate"))
+        require(located, NEEDED, "locate")
+        lsb = located["lsb_v"]
+        reset_guess = int((located["t_trip_reset"] - RESET_EDGE * CLOCK_SECONDS) // CLOCK_SECONDS)
+        step_rest = located["fd_before"] - located["fd_after"]
+        expected = reset_guess + round(GAIN * step_rest / lsb)
+        first = max(0, min(expected - WINDOW_CODES // 2, 1024 - WINDOW_CODES))
+        bench.log(f"reset trip near code {reset_guess}, FD step {step_rest * 1e3:.2f} mV, "
+                  f"signal window from code {first}")
+
+        # convert
+        params["locate"] = 0
+        params["sig_first"] = first
+        found = bench.figures(bench.run(bench.compose(DECK, header, netlist, params), folder, "measure"))
+        require(found, MEASURED + READ, "measure")
+        reset_code, signal_code = stored_words(found)
         step_rest = found["fd_before"] - found["fd_after"]
         step_trip = found["fd_trip_reset"] - found["fd_trip_signal"]
         bench.log(f"reset code {reset_code}, signal code {signal_code} (window from {first}), "
@@ -124,16 +129,21 @@ def main(argv=None):
 def range_cases():
     """Run the under-range reset window and the over-range signal window."""
     try:
-        bench.log(f"reset window top {UNDER_TOP_MV} mV from V_AZ, signal window from code "
-                  f"{OVER_FIRST_CODE}, previous word in both banks")
-        found, _, _ = convert({"range_case": 1, "top_mv": UNDER_TOP_MV, "sig_first": OVER_FIRST_CODE})
-        first = int(found["signal_first_code"])
+        folder, header, netlist, code, _ = prepare()
+        params = bench.corner_params()
+        params.update({"trim_code": code, "range_case": 1, "top_mv": UNDER_TOP_MV,
+                       "sig_first": OVER_FIRST_CODE})
+        bench.log(f"previous word in both banks, reset window top {UNDER_TOP_MV} mV from V_AZ, "
+                  f"signal window from code {OVER_FIRST_CODE}")
+        found = bench.figures(bench.run(bench.compose(DECK, header, netlist, params), folder, "measure"))
+        require(found, READ, "measure")
+        reset_code, signal_code = stored_words(found)
     except (bench.BenchError, TrimError, MeasureError, ScaleError, OSError) as failure:
         bench.log(f"failed: {failure}")
         return 1
-    bench.log(f"reset word {found['reset_code']}, signal word {found['signal_code']}")
-    print(f"under_range_code = {found['reset_code']}")
-    print(f"over_range_code = {found['signal_code'] - first}")
+    bench.log(f"reset word {reset_code}, signal word {signal_code}")
+    print(f"under_range_code = {reset_code}")
+    print(f"over_range_code = {signal_code - OVER_FIRST_CODE}")
     print(f"cpu_s = {bench.cpu_seconds():.1f}")
     return 0
 

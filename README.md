@@ -3,11 +3,19 @@
 Guapix is a trimmed bias and in-pixel comparator macro for the pixel-parallel
 single-slope ADC of a global-shutter eye-tracking sensor, on IHP SG13G2 with
 sg13_lv devices. One macro holds a 250 nA beta-multiplier reference with a
-5-bit resistor trim, a cascoded distribution that biases a column of 400
-pixels, and the pixel circuit. The pixel reads its floating diffusion (FD)
-directly into a subthreshold comparator, limits the noise bandwidth with a
-cap_cmim load on a common-source second stage, and stores the 10-bit Gray
-count of each trip in a 20-bit latch bank.
+5-bit resistor trim, a distribution that biases a column of 400 pixels, and
+the pixel circuit. The pixel reads its floating diffusion (FD) directly into a
+subthreshold comparator, limits the noise bandwidth with a cap_cmim load on a
+common-source second stage, and stores the 10-bit Gray count of each trip in a
+20-bit latch bank.
+
+Each pixel tail is a 4/1 device over a 1/10 leaf, both gated by VBN_TAIL, so
+the tail holds its current while the pair's common source follows FD over the
+300 mV swing. The second stage's PMOS has the W/L of the mirror's diode, so it
+switches where the mirror node sits and the input pair stays saturated at the
+trip. The latch bank senses OUT2 with a PMOS input biased from VBN_SS, which
+switches 0.24 to 0.32 V below VDD and draws a few nA. FD carries a 150 fF
+cap_cmim, so the conversion gain is about 1.03 uV/e-.
 
 ```
  TRIM[4:0] EN          RAMP (2161 V/s)                    GRAY[9:0] (4.32 MHz)
