@@ -88,7 +88,8 @@ node sat at 0.57 V, so M1 was in triode at the reset trip and the CDS error
 reached 5.1 LSB. A 2/2 PMOS moved the switching point up but put an offset in
 the pair that changed with the FD level. The PMOS is now 1/4, the W/L of the
 mirror's diode M3, so the second stage switches where the mirror node sits and
-M1 keeps the same headroom as M2 (61.8 mV at fs_hot).
+M1 keeps the same headroom as M2 (61.8 mV at fs_hot). The CDS error at
+fs_hot is now 0.56 to 0.90 LSB.
 
 Noise bench FD level
 --------------------
@@ -184,7 +185,7 @@ ss_cold about 54 fF. With 75 fF the CDS error at a 270 mV step at tt rose to
 (1.59 LSB at 150 fF), against the 2 LSB row, because the tail node pulls FD
 through M1's gate between rest and trip and that error grows as 1/C_FD. A
 0.3/2 M1 gave 1.96 LSB at 75 fF, too close to the row, and a narrower M1 leaks
-more at ff_hot. C_FD stays 150 fF, about 1.03 uV/e-.
+more at ff_hot. C_FD stays 150 fF, about 1 uV/e-.
 
 Trip buffer on the foot of OUT2's rise
 --------------------------------------
@@ -213,3 +214,16 @@ significant digits, so at 142 us the clock's 1 ns edges rounded onto each
 other. ngspice warned of non-increasing PWL time points and stopped with a
 timestep too small at a clock edge. The corners now go to ``alter`` as
 vectors at full precision.
+
+Folded conversion run
+---------------------
+
+A version of the channel bench that ran one transient, stopped after the
+transfer, placed the signal window from the measured reset trip and FD step,
+altered the signal window's sources and resumed, stored wrong words. At tt and
+150 mV the signal bank closed at code 348 by the timing of its enable but read
+back 341, with the previous word cleared to 0 as well as at 682, and with both
+the first and the revised latch bank the reset and signal words read back
+far from their trips (406 for a reset trip near code 72). The two-pass bench
+never showed this. The cause was not found, so the bench keeps a locate pass
+without a clock followed by the conversion run.

@@ -1,0 +1,85 @@
+Crossing runs
+=============
+
+Each block's shortest bench was run once, outside CI, at the crossings of the
+specification's supply, temperature and passive ranges that the five sign-off
+corners leave out. Every figure is from the schematic, behind the production
+trim procedure, and every run is one command of ``make crossings``::
+
+   signoff sim bench/crossings.toml BENCH --corner CORNER --samples 0 --at temp=TEMP
+
+``bench/crossings.toml`` adds the five crossings to the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process, supply, temperature, passives
+   * - ss_cold_fastpass
+     - ss, 1.08 V, 0 C, res and cap bcs
+   * - ff_hot_low
+     - ff, 1.08 V, 70 C, res and cap bcs
+   * - ff_cold_high
+     - ff, 1.32 V, 0 C, res and cap bcs
+   * - tt_reswcs_capbcs
+     - tt, 1.2 V, 27 C, res wcs, cap bcs
+   * - tt_resbcs_capwcs
+     - tt, 1.2 V, 27 C, res bcs, cap wcs
+
+The tail row at 27 C (23 to 27 nA) applies only at 27 C. At 0 and 70 C the
+tail is held to the stretch row (20 to 31 nA), so the 27 C row's miss at those
+crossings is no fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (row, limit)
+     - ss_cold_fastpass
+     - ff_hot_low
+     - ff_cold_high
+     - tt_reswcs_capbcs
+     - tt_resbcs_capwcs
+   * - startup (settle error, 2 %)
+     - 0.00007 %
+     - 0.00017 %
+     - 0.00022 %
+     - 0.00006 %
+     - 0.00009 %
+   * - tail (nA, farthest from 25 nA)
+     - 22.20 (0 C)
+     - 29.26 (70 C)
+     - 22.44 (0 C)
+     - 24.57
+     - 24.49
+   * - headroom (mV, 0 mV), V_AZ 0.76 and 0.80 V
+     - 136.3 and 101.3
+     - 114.2 and 79.3
+     - 375.4 and 340.3
+     - 242.0 and 207.0
+     - 242.0 and 207.1
+   * - az_loop (deg, 45), plain and FD 30 mV above V_AZ
+     - 79.1 and 69.1
+     - 90.4 and 90.2
+     - 90.4 and 90.3
+     - 90.2 and 90.1
+     - 90.4 and 90.3
+   * - latch_pattern (bit errors, 0)
+     - 0 of 120
+     - 0 of 120
+     - no figure (see below)
+     - 5 (115 bits read)
+     - 0 of 120
+   * - noise (uV, 500), at the crossing's temperature
+     - 252.3
+     - 287.3
+     - 246.9
+     - 262.3
+     - 262.7
+
+latch_pattern at ff_cold_high did not finish within its 30 minutes. It ran at
+low priority beside a CI run that used every core, so this says nothing yet
+about the bank, and the run must be repeated on an idle machine.
+
+The latch bank missed at tt with res wcs and cap bcs: latch_pattern read 5
+bits wrong out of 120, with no enable dip and every trip found. The cause is
+not known yet, and the case is listed in ``signoff/pending``.

@@ -15,7 +15,7 @@ the tail holds its current while the pair's common source follows FD over the
 switches where the mirror node sits and the input pair stays saturated at the
 trip. The latch bank senses OUT2 with a PMOS input biased from VBN_SS, which
 switches 0.24 to 0.32 V below VDD and draws a few nA. FD carries a 150 fF
-cap_cmim, so the conversion gain is about 1.03 uV/e-.
+cap_cmim, so the conversion gain is about 1.02 uV/e-.
 
 ```
  TRIM[4:0] EN          RAMP (2161 V/s)                    GRAY[9:0] (4.32 MHz)
@@ -29,34 +29,53 @@ cap_cmim, so the conversion gain is about 1.03 uV/e-.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from
-`signoff sim signoff/guapix.toml BENCH --corner CORNER` runs behind the
-production trim procedure. The noise figures are estimates from `.noise` at
-the trip point.
+The short-bench figures below come from the schematic, from one
+`signoff sim signoff/guapix.toml noise tail headroom az_loop startup
+latch_pattern tail_mismatch` run behind the production trim procedure (every
+corner of each row). The channel figures come from the CI run of this revision
+on the schematic. The noise figures are estimates from `.noise` at the trip
+point, with FD at the reset level and 300 mV below, the larger reported.
 
 | Row (specification limit) | Figure | Corners | Run |
 |---|---|---|---|
-| CDS code error at typical (2 LSB) | 0.33 to 0.47 LSB at 30, 150 and 270 mV | tt | channel bench, schematic |
-| CDS code error at every corner (4 LSB) | at most 0.85 LSB at tt, ss_cold, ff_hot and sf_cold; missed at fs_hot with 3.44, 4.16 and 5.08 LSB | every corner | channel bench, schematic |
-| CDS code error at trim codes 0 and 31 (4 LSB) | 0.31 to 0.67 LSB | tt | channel bench, schematic |
-| Noise after CDS at 70 C (500 uV) | 249 to 266 uV, t_d 3.17 to 3.68 us | every corner | noise bench, schematic, estimate |
-| Noise at 27 C (stretch, 350 uV) | 243 to 254 uV | every corner | noise bench, schematic, estimate |
-| Tail current at 27 C (23 to 27 nA) | 23.7 to 24.7 nA | every corner | tail bench, schematic |
-| Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 21.4 to 29.1 nA | every corner | tail bench, schematic |
-| Tail current sigma (8 %) | 2.8 to 3.8 % over 16 comparators, 5 seeds | tt | tail_mismatch bench, schematic |
-| Reference start-up error 100 us after the ramp (2 %) | at most 0.002 % | every corner | startup bench, schematic |
-| Pixel power (100 nW) | 41 to 53 nW | tt | channel bench, schematic |
-| Master and distribution power (2.5 uW) | 1.06 uW | tt | channel bench, schematic |
-| Input pair saturation margin (0 mV) | 53 mV | ss_cold | headroom bench, schematic |
-| Auto-zero loop phase margin (45 deg) | 83.5 to 91.7 deg | every corner | az_loop bench, schematic |
-| Latch bank bit errors (0) and bits read (80) | 0 errors, 120 bits | every corner | latch_pattern bench, schematic |
-| Under-range reset word, over-range signal word (project rows) | first count 0, last count 127 | tt | channel_range bench, schematic |
+| CDS code error at typical (2 LSB) | 0.54, 0.65 and 1.67 LSB at 30, 150 and 270 mV | tt | channel bench, CI run, schematic |
+| CDS code error at every corner (4 LSB) | 0.00 to 1.74 LSB; fs_hot 0.56, 0.83 and 0.90 LSB at 30, 150 and 270 mV | every corner | channel bench, CI run, schematic |
+| CDS code error at trim codes 0 and 31 (4 LSB) | CHANNEL_TRIM | tt | channel bench, CI run, schematic |
+| Noise after CDS at 70 C (500 uV) | 281 to 289 uV, t_d 2.58 to 2.84 us | every corner | noise bench, schematic, estimate |
+| Noise at 27 C (stretch, 350 uV) | 259 to 269 uV | every corner | noise bench, schematic, estimate |
+| Tail current at 27 C, FD at V_AZ and 300 mV below (23 to 27 nA) | 24.24 to 25.21 nA | every corner | tail bench, schematic |
+| Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 22.04 to 29.92 nA | every corner | tail bench, schematic |
+| Tail current sigma (8 %) | 1.7 to 3.4 % over 16 comparators, 5 seeds | tt | tail_mismatch bench, schematic |
+| Reference start-up error 100 us after the ramp (2 %) | at most 0.0002 % | every corner | startup bench, schematic |
+| Pixel power (100 nW) | 39.2 to 47.9 nW | tt | channel bench, CI run, schematic |
+| Master and distribution power (2.5 uW) | 1.13 uW | tt | channel bench, CI run, schematic |
+| Input pair saturation margin (0 mV) | 136.4 mV at ss_cold; 61.8 and 27.0 mV at fs_hot with V_AZ 0.76 and 0.80 V (project row) | ss_cold, fs_hot | headroom bench, schematic |
+| Auto-zero loop phase margin (45 deg) | 80.9 to 91.5 deg; 71.9 deg at ss_cold with FD 30 mV above V_AZ (project row) | every corner | az_loop bench, schematic |
+| Latch bank bit errors (0) and bits read (80) | 0 errors, 120 bits, no enable dip | every corner | latch_pattern bench, schematic |
+| Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 913 to 1153 mV | every corner | channel bench, CI run, schematic |
+| Under-range reset word, over-range signal word (project rows) | RANGE | tt | channel_range bench, CI run, schematic |
 
 The CDS error is the code difference less the FD step that the transfer puts on
 FD, sampled before and after the transfer pulse with RAMP at the top, in LSB
-(0.5003 mV). The channel bench also prints the error against FD sampled at the
-two trips (cds_trip_error_lsb, at most 1.6 LSB) and their ratio (gain_ratio,
-1.0014 to 1.023). The model, logic, flow and layout rows are not built yet.
+(0.5003 mV). The conversion gain, the FD step over the charge that the
+bench's photodiode injects, is 1.02 uV/e- at tt, 0.93 at ss_cold and 1.13 at
+ff_hot (cap_cmim at its wcs and bcs corners), set by the 150 fF cap_cmim on FD.
+FD drifts by at most 0.83 LSB over the hold before the signal window
+(fd_droop_lsb, ff_hot at 270 mV).
+
+The comparator and the second stage are drawn in `layout/pixel_core.tcl`. Each
+passes DRC and LVS in its own configuration (`signoff/comparator.toml`,
+`signoff/second_stage.toml`), where its DC row is simulated on the extracted
+cell: the comparator's gain at the trip is 23.9 to 32.1 V/V and the second
+stage switches at 0.70 to 1.08 V of OUT1. The comparator is 26.29 x 20.48 um
+(538.4 um2), the second stage 21.25 x 8.53 um (181.3 um2), and the placed
+pixel core 49.54 x 20.48 um (1014.6 um2). The rows of `signoff/guapix.toml`
+still simulate the schematics, so the extracted against schematic figures of
+the whole channel are not given yet. A scratch noise run at tt and 70 C on the
+extracted core, with the second stage still drawn at its earlier size, gave
+251.7 uV (t_d 3.66 us) and is not a current figure.
+
+![Pixel core](doc/pixel_core.png)
 
 Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
@@ -65,15 +84,19 @@ Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | netlists the five schematics into `build/cells/` and compiles the Gray counter for Icarus |
-| `make channel` | runs the channel bench at tt and prints the codes and the CDS error |
-| `make check` | the test command: build, `pytest`, `signoff run signoff/guapix.toml`, then prints `signoff/pending` |
+| `make layout` | draws the comparator, the second stage and the placed pixel core in batch Magic into `build/layout/` |
+| `make picture` | renders `doc/pixel_core.png` from the drawn core |
+| `make channel` | runs one conversion at tt and 150 mV behind the trim procedure and prints its codes and CDS error |
+| `make mismatch` | runs that conversion with three fixed mismatch seeds |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (see `doc/crossings.rst`) |
+| `make check` | the test command: build, `pytest`, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-The project needs ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and the `signoff` command,
-which is the project's sign-off. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. `.ci/run` installs the Python packages and the Debian
-packages it uses and then runs `make check`.
+The project needs ngspice 45, xschem, Icarus Verilog, Magic, netgen and KLayout,
+the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest,
+and the `signoff` command, which is the project's sign-off. Only a run whose
+last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`. `.ci/run` installs the Python
+packages and the Debian packages it uses and then runs `make check`.
 
 ## Layout of the project
 
@@ -81,9 +104,10 @@ packages it uses and then runs `make check`.
 |---|---|
 | `cells/` | the five leaf blocks as xschem schematics and symbols (the latch bank with its three sub-cells) |
 | `spice/` | hand-written levels above them: bias, pixel core, pixel, column wire |
-| `bench/` | plain ngspice decks, one for each bench |
+| `bench/` | plain ngspice decks, one for each bench, and the configurations of `make channel`, `make mismatch` and `make crossings` |
 | `guapix/` | the trim procedure, the bench runner, the channel measurement and the column-equivalent netlist |
 | `rtl/`, `tb/` | the Gray counter and its testbench |
-| `signoff/` | the sign-off configuration, the locked limits and `pending` |
-| `tests/` | pytest suites, their inputs in `tests/cases/` and the planted fault in `tests/faults/` |
-| `doc/` | the design review table and the design failure notes |
+| `layout/` | the Magic Tcl script of the pixel core and its render script |
+| `signoff/` | the sign-off configurations, the locked limits and `pending` |
+| `tests/` | pytest suites, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the design review table, the design failure notes, the crossing runs and the layout picture |
