@@ -40,7 +40,7 @@ point, with FD at the reset level and 300 mV below, the larger reported.
 |---|---|---|---|
 | CDS code error at typical (2 LSB) | 0.54, 0.65 and 1.67 LSB at 30, 150 and 270 mV | tt | channel bench, CI run, schematic |
 | CDS code error at every corner (4 LSB) | 0.00 to 1.74 LSB; fs_hot 0.56, 0.83 and 0.90 LSB at 30, 150 and 270 mV | every corner | channel bench, CI run, schematic |
-| CDS code error at trim codes 0 and 31 (4 LSB) | CHANNEL_TRIM | tt | channel bench, CI run, schematic |
+| CDS code error at trim codes 0 and 31 (4 LSB) | code 0: 0.54, 0.64 and 1.66 LSB; code 31: 0.54, 0.67 and 1.69 LSB | tt | channel bench, CI run, schematic |
 | Noise after CDS at 70 C (500 uV) | 281 to 289 uV, t_d 2.58 to 2.84 us | every corner | noise bench, schematic, estimate |
 | Noise at 27 C (stretch, 350 uV) | 259 to 269 uV | every corner | noise bench, schematic, estimate |
 | Tail current at 27 C, FD at V_AZ and 300 mV below (23 to 27 nA) | 24.24 to 25.21 nA | every corner | tail bench, schematic |
@@ -53,7 +53,7 @@ point, with FD at the reset level and 300 mV below, the larger reported.
 | Auto-zero loop phase margin (45 deg) | 80.9 to 91.5 deg; 71.9 deg at ss_cold with FD 30 mV above V_AZ (project row) | every corner | az_loop bench, schematic |
 | Latch bank bit errors (0) and bits read (80) | 0 errors, 120 bits, no enable dip | every corner | latch_pattern bench, schematic |
 | Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 913 to 1153 mV | every corner | channel bench, CI run, schematic |
-| Under-range reset word, over-range signal word (project rows) | RANGE | tt | channel_range bench, CI run, schematic |
+| Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel_range bench, CI run, schematic |
 
 The CDS error is the code difference less the FD step that the transfer puts on
 FD, sampled before and after the transfer pulse with RAMP at the top, in LSB
