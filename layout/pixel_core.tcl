@@ -246,6 +246,21 @@ proc track_span {nets} {
     return [expr {([llength $nets] - 1) * $pitch}]
 }
 
+# place the NMOS and PMOS rows above the NMOS gate channel at y_n_gate
+proc stack_np {y_n_gate row_n row_p x0} {
+    global gap pitch nets
+    upvar y_n y_n y_n_sd y_n_sd y_p_sd y_p_sd y_p y_p y_p_gate y_p_gate
+    lassign [row_extent down $row_n] n_below n_above
+    lassign [row_extent up $row_p] p_below p_above
+    set y_n [expr {$y_n_gate + $gap + $n_below}]
+    row n $y_n down $row_n $x0
+    set y_n_sd [expr {$y_n + $n_above + $gap}]
+    set y_p_sd [expr {$y_n_sd + [track_span $nets(n_sd)] + $pitch + $gap + [track_span $nets(p_sd)]}]
+    set y_p [expr {$y_p_sd + $gap + $p_below}]
+    row p $y_p up $row_p $x0
+    set y_p_gate [expr {$y_p + $p_above + $gap}]
+}
+
 # start an empty cell
 proc new_cell {name} {
     global pins track rowend reach
@@ -298,20 +313,12 @@ set nets(p_gate) {MIR VDD}
 
 # stack rows and channels from the bottom
 lassign [row_extent up $row_t] t_below t_above
-lassign [row_extent down $row_n] n_below n_above
-lassign [row_extent up $row_p] p_below p_above
 set y_t_sd [track_span $nets(t_sd)]
 set y_t [expr {$y_t_sd + $gap + $t_below}]
 row t $y_t up $row_t $x0
 set y_t_gate [expr {$y_t + $t_above + $gap}]
 set y_n_gate [expr {$y_t_gate + [track_span $nets(t_gate)] + $pitch + $gap + [track_span $nets(n_gate)]}]
-set y_n [expr {$y_n_gate + $gap + $n_below}]
-row n $y_n down $row_n $x0
-set y_n_sd [expr {$y_n + $n_above + $gap}]
-set y_p_sd [expr {$y_n_sd + [track_span $nets(n_sd)] + $pitch + $gap + [track_span $nets(p_sd)]}]
-set y_p [expr {$y_p_sd + $gap + $p_below}]
-row p $y_p up $row_p $x0
-set y_p_gate [expr {$y_p + $p_above + $gap}]
+stack_np $y_n_gate $row_n $row_p $x0
 
 set x_end [expr {max($rowend(t), $rowend(n), $rowend(p))}]
 
@@ -379,16 +386,8 @@ set nets(n_sd) {OUT2 VSS}
 set nets(p_sd) {VDD OUT2}
 set nets(p_gate) {OUT1}
 
-lassign [row_extent down $row_n] n_below n_above
-lassign [row_extent up $row_p] p_below p_above
 set y_n_gate 0
-set y_n [expr {$y_n_gate + $gap + $n_below}]
-row n $y_n down $row_n $x0
-set y_n_sd [expr {$y_n + $n_above + $gap}]
-set y_p_sd [expr {$y_n_sd + [track_span $nets(n_sd)] + $pitch + $gap + [track_span $nets(p_sd)]}]
-set y_p [expr {$y_p_sd + $gap + $p_below}]
-row p $y_p up $row_p $x0
-set y_p_gate [expr {$y_p + $p_above + $gap}]
+stack_np $y_n_gate $row_n $row_p $x0
 
 # straps on both sides, one for each cap
 set x_end [expr {max($rowend(n), $rowend(p))}]
