@@ -52,7 +52,7 @@ channel: all
 
 # the channel at tt with three fixed mismatch seeds
 mismatch: all
-	signoff sim bench/conversion.toml conversion --corner tt --samples 3 --out build/signoff/mismatch
+	signoff sim bench/conversion.toml conversion --corner tt --samples 3 -j 3 --out build/signoff/mismatch
 
 # each block's shortest bench at the crossings of the supply, temperature and
 # passive ranges, each at its own crossing's temperature
@@ -89,3 +89,9 @@ $(LAYOUT_GDS) &: layout/pixel_core.tcl
 # render the drawn core for the documents
 picture: build/layout/pixel_core.gds
 	$(PYTHON_EXE) layout/render.py build/layout/pixel_core.gds doc/pixel_core.png
+
+# the .noise estimate against 30 seeded transient conversions at tt, on the schematic
+.PHONY: noise-transient
+
+noise-transient: all
+	signoff sim bench/noise_transient.toml noise_transient --corner tt --samples 0 --schematic --out build/signoff/noise_transient

@@ -15,8 +15,9 @@ Guapix channel
 * Conversion settings
 * Latch nodes hold about 1 fC, below the default chgtol, and a held bit can then
 * jump to the other state within one accepted step as a bus line crosses
-* mid-rail. 3e-16 is the largest value under which latch_pattern holds every
-* word at every corner.
+* mid-rail. latch_pattern also needs trtol=1 to resolve the trip buffer's edge,
+* which this bench leaves out because it would cost 1.35 to 1.8 times the run
+* time. A bit flipped here shows as a wrong word against the measured trips.
 .option chgtol=3e-16
 
 .param step_mv=150 eq_step_mv=150 vaz=0.76 top_mv=32 sig_first=64 locate=0 range_case=0

@@ -27,6 +27,17 @@ Xbank VDD 0 OUT2 VBN_SS WEN_RST WEN_SIG
 + 0 0 0 0 0 0 0 0 0 0 RSEL
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD latch_bank
 
+* Input pair replicas
+* Extraction renumbers the pair, so its saturation voltages are read from copies
+* of M1 and M2 (0.5/2) held at the same terminal voltages through followers.
+EOUT1 R1_D 0 OUT1 0 1
+EFD R1_G 0 FD 0 1
+EMIR R2_D 0 XCORE.XCOMPARATOR.MIR 0 1
+ERAMP R2_G 0 RAMP 0 1
+ETAIL R_S 0 XCORE.XCOMPARATOR.TAIL 0 1
+XR1 R1_D R1_G R_S 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+XR2 R2_D R2_G R_S 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+
 * Trip level and thermal voltage
 Vhalf HALF 0 {vsup/2}
 Bthermal UT 0 V=8.617333e-5*(temper+273.15)
@@ -55,8 +66,8 @@ foreach drop 0 0.3
     * settle at the trip and read both input devices
     alter Vramp dc=$&trip
     op
-    let sat1 = @n.xcore.xcomparator.xm1.nsg13_lv_nmos[vdss]
-    let sat2 = @n.xcore.xcomparator.xm2.nsg13_lv_nmos[vdss]
+    let sat1 = @n.xr1.nsg13_lv_nmos[vdss]
+    let sat2 = @n.xr2.nsg13_lv_nmos[vdss]
     let floor = 4*v(ut)
     if sat1 < floor
       let sat1 = floor
@@ -64,8 +75,8 @@ foreach drop 0 0.3
     if sat2 < floor
       let sat2 = floor
     end
-    let m1 = @n.xcore.xcomparator.xm1.nsg13_lv_nmos[vds] - sat1
-    let m2 = @n.xcore.xcomparator.xm2.nsg13_lv_nmos[vds] - sat2
+    let m1 = v(out1) - v(xcore.xcomparator.tail) - sat1
+    let m2 = v(xcore.xcomparator.mir) - v(xcore.xcomparator.tail) - sat2
     echo "FD $fd_text V: trip at RAMP $trip_text V, M1 $&m1 V and M2 $&m2 V above saturation"
     if m1 < margin
       let margin = m1

@@ -222,12 +222,12 @@ XMpre19 RBLC19 PRECHARGE_B VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMsel19 RBL19 0 rest19 0 sg13_lv_nmos w=0.15u l=0.13u m=399
 XMbit19 rest19 VDD 0 0 sg13_lv_nmos w=0.15u l=0.13u m=399
 
-* Charge tolerance
-* The latch devices hold under 1 fC. At the default 10 fC, and at 1 fC, a held
-* latch jumps to its other state within one accepted timestep when a bus line
-* crosses mid-rail, although the enables stay clean. 0.3 fC is the largest value
-* that holds every word at every corner, so the channel bench carries the same.
-.option chgtol=3e-16
+* Tighten the timestep control
+* Keep chgtol at 0.3 fC and trtol at 1, because a latch node holds about 1 fC.
+* With looser settings a held bit can jump to its other state within one
+* accepted step, at a bus edge or where the trip buffer's regenerative edge
+* closes EN, although no device conducts that way.
+.option chgtol=3e-16 trtol=1
 
 .control
 set num_threads=1

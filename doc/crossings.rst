@@ -63,11 +63,11 @@ crossings is no fault.
      - 90.4 and 90.3
      - 90.2 and 90.1
      - 90.4 and 90.3
-   * - latch_pattern (bit errors, 0)
+   * - latch_pattern (bit errors, 0), see below
      - 0 of 120
      - 0 of 120
-     - no figure (see below)
-     - 5 (115 bits read)
+     - 0 of 120
+     - 0 of 120
      - 0 of 120
    * - noise (uV, 500), at the crossing's temperature
      - 252.3
@@ -76,10 +76,23 @@ crossings is no fault.
      - 262.3
      - 262.7
 
-latch_pattern at ff_cold_high did not finish within its 30 minutes. It ran at
-low priority beside a CI run that used every core, so this says nothing yet
-about the bank, and the run must be repeated on an idle machine.
+The latch_pattern figures come from the bench with ``.option chgtol=3e-16
+trtol=1``, and each was run alone on one core::
 
-The latch bank missed at tt with res wcs and cap bcs: latch_pattern read 5
-bits wrong out of 120, with no enable dip and every trip found. The cause is
-not known yet, and the case is listed in ``signoff/pending``.
+   signoff sim bench/crossings.toml latch_pattern --corner CORNER --samples 0 --schematic -j 1 --out build/signoff/latch_fix_CORNER
+
+A run takes 315 to 381 CPU seconds. The earlier run at ff_cold_high had been
+stopped after 30 minutes beside a CI run, and alone it finishes in 315 CPU
+seconds.
+
+With chgtol alone, the bank read 5 of 120 bits wrong at tt_reswcs_capbcs.
+These were bits 0, 2, 4, 6 and 8 of reset word 682, which held a 0 and turned
+to 1 as the trip closed EN. This is a simulator artefact. The trip buffer's
+regenerative edge fell inside one accepted 0.48 ns step, and in that step the
+five latches settled in their other state, although D was low and no device
+could pull their storage node down. With ``trtol=1`` the edge is resolved, the
+storage node of a held 0 dips no lower than 1.13 V at any trip of that
+crossing, and every word is held. A run with ``reltol=1e-5`` in place of
+``trtol=1`` finds every trip within 0.07 ns of the same instant. If you loosen
+either option to save time, the bench can count such flips as bank errors
+again.

@@ -241,12 +241,12 @@ the production trim procedure, on the schematic.
    * - F10
      - moderate
      - One channel run cost 700 to 1,580 CPU seconds, and CI 55 minutes.
-     - The locate pass is folded into the conversion run, which stops after
-       the transfer, places the signal window and goes on. The trim reads a
-       deck of the bias alone, and only the measured vectors are saved. The
-       latches still need a tight charge tolerance: 3e-16 is the largest that
-       holds every word of latch_pattern at every corner, so a run still costs
-       about 1,000 to 1,500 CPU seconds.
+     - The trim reads a deck of the bias alone, and only the measured vectors
+       are saved. A conversion run that stopped after the transfer and went on
+       stored wrong words and was withdrawn, and the locate pass it would have
+       saved costs about 100 of a run's 1,650 CPU seconds. The latches still
+       need a tight charge tolerance (3e-16), and a run costs 1,500 to 2,000
+       CPU seconds. Open in the pending list.
      - CI time recorded at each landing.
    * - F11
      - minor

@@ -125,7 +125,9 @@ jump from 0 to 1.1 V within one accepted 0.18 ns step as a bus line crosses
 mid-rail. The enables stay clean through it, so this is a simulator artefact.
 latch_pattern lost 11 bits at tt and 74 at ss_cold with the default, and one
 under-range word at 1e-15. The latch_pattern and channel benches set
-``chgtol=3e-16``, the largest value that holds every word at every corner.
+``chgtol=3e-16``, the largest value that held every word of latch_pattern at
+the five sign-off corners. It was not enough at a crossing (see "Held latches
+flipping at the trip edge").
 
 Latches halfway at the operating point
 --------------------------------------
@@ -147,6 +149,13 @@ banks only as the loads they put on the bus and read lines. An XSPICE
 oscillator as the clock cost no timesteps, but the Icarus co-simulation then
 reported time reversals whenever ngspice rejected a step and the run aborted,
 so the clock is an analog source read through an ADC bridge.
+
+Of a channel run at tt and 150 mV on the extracted core, the trim took about
+10 CPU s, the locate pass about 100 s and the conversion run about 1,550 s, so
+folding the locate pass in would save no more than 7 %. The conversion run
+accepted 81,212 timepoints. Raising ``trtol`` from 7 to 25 left its CPU time
+unchanged (1,691 s against 1,704 s), so the timestep is not set by the
+truncation-error control and the cost lies in each timepoint.
 
 Open IMON pad
 -------------
@@ -227,3 +236,63 @@ the first and the revised latch bank the reset and signal words read back
 far from their trips (406 for a reset trip near code 72). The two-pass bench
 never showed this. The cause was not found, so the bench keeps a locate pass
 without a clock followed by the conversion run.
+
+Held latches flipping at the trip edge
+--------------------------------------
+
+latch_pattern read 5 of 120 bits wrong at tt with res wcs and cap bcs. Bits 0,
+2, 4, 6 and 8 of reset word 682 held a 0 and turned to 1 as the trip closed EN.
+D was low at the time, and no device could pull their storage node down. With
+``chgtol=3e-16`` alone, the trip buffer's regenerative edge fell inside one
+accepted 0.48 ns step, and within that step the solver settled the five
+latches in their other state. latch_pattern now also sets ``trtol=1``, which
+resolves the edge. The storage node of a held 0 then dips no lower than 1.13 V,
+and every word is held at the five corners and the five crossings. A 100 fC
+upset on one held bit still reads as one error. The channel bench keeps
+``chgtol=3e-16`` alone, because ``trtol=1`` costs latch_pattern 1.35 to 1.8
+times its CPU time, and a channel run at that cost would take CI past its
+limit. This stays open in ``signoff/pending``.
+
+Seeded transient noise repeating one sequence
+---------------------------------------------
+
+The first transient-noise runs gave the same samples for every seed. The
+sign-off header carries ``.option seed=1`` ahead of the deck, and ngspice keeps
+the first seed option, so a deck's own ``.option seed`` and ``set rndseed`` were
+ignored. Each run now calls ``setseed`` in its control block before ``tran``.
+Two quiet runs and a repeated run of ``make noise-transient`` gave the same
+figures.
+
+CDS gain error of the extracted core
+------------------------------------
+
+The first channel run on the extracted core at tt and 150 mV gave a CDS error
+of 2.78 LSB (0.65 LSB on the schematic). FD sat 0.38 mV below its rest level at
+the reset trip and 1.19 mV below at the signal trip, so the step at the trips
+was 0.64 % larger than at rest (0.24 % on the schematic). At rest RAMP is at
+the top of the ramp, so the tail follows RAMP, while at a trip it follows FD.
+Between the reset and the signal window the tail's move from rest to trip
+therefore differs by about 0.1 V for a 127 mV step, and RAMP's by the step
+itself. Extraction had put 0.34 fF of wiring between FD and the tail and
+0.05 fF between FD and RAMP. The FD stubs crossed the tail's tracks, and FD's
+gate track ran beside the pair.
+
+The layout now orders the tracks so that FD lies outermost under the pair and
+innermost beside the tail stack, with VSS between FD and the other nets. That
+leaves 0.05 fF to the tail and 0.11 fF to RAMP. At 150 mV the error fell to
+1.22 LSB (gain ratio 1.0047), but at 270 mV it is 2.71 LSB, above the 2 LSB of
+the typical corner. A larger C_FD barely helped. With 200 fF (11.5 um square)
+the 270 mV case gave 2.26 LSB (gain ratio 1.0042), and with 250 fF (12.9 um
+square) 2.35 LSB (gain ratio 1.0037). Most of the remaining error does not
+scale with C_FD as coupling would, and C_FD stays 150 fF. The cause of that part is not
+found, and cds_error_tt stays open in ``signoff/pending`` with these attempts.
+
+IMON in a mismatch sample
+-------------------------
+
+In ``make mismatch`` on the schematic, the third sample's locate pass stopped
+with a timestep too small on IMON, 0.5 us after the reset trip, while the
+first two samples ran. The same deck ran to its end after the estimated FD and
+OUT1 loads left ``spice/pixel_core.spice``, and so did a copy with the kit's
+ESD diodes on the pad, so the cause is not pinned down.
+

@@ -62,6 +62,9 @@ def scale(text, factor, suffix):
             else:
                 raise ScaleError(f"line {number}: unknown subcircuit {model}")
             continue
+        if head[0] == "c" and len(words) == 4:
+            scaled.append(" ".join(words[:3] + [times(words[3], factor, number)]))
+            continue
         if head[0] in "mcrdq":
             raise ScaleError(f"line {number}: bare device {words[0]} is not scaled")
         scaled.append(line)
@@ -74,9 +77,14 @@ def multiply(line, pattern, factor, number, default=None):
         if default is None:
             raise ScaleError(f"line {number}: no value to multiply")
         return f"{line} {default}={factor}"
-    value = match.group(1).strip("{}'\"")
+    return line[:match.start(1)] + times(match.group(1), factor, number) + line[match.end(1):]
+
+
+def times(text, factor, number):
+    """Return a value written as the product with factor."""
+    value = text.strip("{}'\"")
     try:
         float(value.rstrip("fpnumkgtFPNUMKGT"))
     except ValueError:
-        raise ScaleError(f"line {number}: cannot multiply {match.group(0)}") from None
-    return line[:match.start(1)] + f"{{{value}*{factor}}}" + line[match.end(1):]
+        raise ScaleError(f"line {number}: cannot multiply {text}") from None
+    return f"{{{value}*{factor}}}"

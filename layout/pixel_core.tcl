@@ -304,10 +304,10 @@ set row_t [list [list sg13_lv_nmos $size(leaf) VSS VBN_TAIL LEAF] \
     [list sg13_lv_nmos $size(cascode) LEAF VBN_TAIL TAIL] \
     [list sg13_lv_nmos $size(switch) OUT1 AZ FD]]
 
-set nets(t_sd) {TAIL OUT1 VSS FD}
+set nets(t_sd) {FD VSS OUT1 TAIL}
 set nets(t_gate) {VBN_TAIL AZ}
-set nets(n_gate) {FD VSS RAMP}
-set nets(n_sd) {TAIL MIR OUT1 {VSS_L VSS_R}}
+set nets(n_gate) {RAMP VSS FD}
+set nets(n_sd) {{VSS_L VSS_R} OUT1 MIR TAIL}
 set nets(p_sd) {VDD MIR OUT1}
 set nets(p_gate) {MIR VDD}
 

@@ -50,3 +50,14 @@ def test_bare_device_fails():
 def test_empty_netlist_fails():
     with pytest.raises(ScaleError):
         scale("* nothing here\n", 399, "_x399")
+
+
+def test_extracted_capacitors_are_multiplied():
+    text = scale(".subckt leaf A B\nCw0 A B 4.148e-17\nCw1 A 0 2f\n.ends leaf\n", 399, "_x399")
+    assert "Cw0 A B {4.148e-17*399}" in text
+    assert "Cw1 A 0 {2f*399}" in text
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(ScaleError, match="cannot multiply"):
+        scale(".subckt leaf A\nCw0 A 0 lots\n.ends leaf\n", 399, "_x399")

@@ -66,14 +66,11 @@ FD drifts by at most 0.83 LSB over the hold before the signal window
 The comparator and the second stage are drawn in `layout/pixel_core.tcl`. Each
 passes DRC and LVS in its own configuration (`signoff/comparator.toml`,
 `signoff/second_stage.toml`), where its DC row is simulated on the extracted
-cell: the comparator's gain at the trip is 23.9 to 32.1 V/V and the second
-stage switches at 0.70 to 1.08 V of OUT1. The comparator is 26.29 x 20.48 um
-(538.4 um2), the second stage 21.25 x 8.53 um (181.3 um2), and the placed
-pixel core 49.54 x 20.48 um (1014.6 um2). The rows of `signoff/guapix.toml`
-still simulate the schematics, so the extracted against schematic figures of
-the whole channel are not given yet. A scratch noise run at tt and 70 C on the
-extracted core, with the second stage still drawn at its earlier size, gave
-251.7 uV (t_d 3.66 us) and is not a current figure.
+cell. The comparator is 26.29 x 20.48 um (538.4 um2), the second stage
+21.25 x 8.53 um (181.3 um2), and the placed pixel core 49.54 x 20.48 um
+(1014.6 um2). Every row of `signoff/guapix.toml` simulates the extracted
+comparator and second stage with the schematics of the bias and the latch bank,
+and only OUT2's run to the undrawn bank keeps an estimated 2 fF.
 
 ![Pixel core](doc/pixel_core.png)
 
@@ -88,6 +85,7 @@ Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 | `make picture` | renders `doc/pixel_core.png` from the drawn core |
 | `make channel` | runs one conversion at tt and 150 mV behind the trim procedure and prints its codes and CDS error |
 | `make mismatch` | runs that conversion with three fixed mismatch seeds |
+| `make noise-transient` | checks the noise estimate with 30 seeded transient-noise conversions at tt on the schematic |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (see `doc/crossings.rst`) |
 | `make check` | the test command: build, `pytest`, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
