@@ -294,5 +294,7 @@ In ``make mismatch`` on the schematic, the third sample's locate pass stopped
 with a timestep too small on IMON, 0.5 us after the reset trip, while the
 first two samples ran. The same deck ran to its end after the estimated FD and
 OUT1 loads left ``spice/pixel_core.spice``, and so did a copy with the kit's
-ESD diodes on the pad, so the cause is not pinned down.
+ESD diodes on the pad, so the cause is not pinned down. In the CI run on the
+extracted core the noise bench at ss_cold and 27 C stopped the same way, 23 us
+into its ramp.
 

@@ -15,7 +15,7 @@ the tail holds its current while the pair's common source follows FD over the
 switches where the mirror node sits and the input pair stays saturated at the
 trip. The latch bank senses OUT2 with a PMOS input biased from VBN_SS, which
 switches 0.24 to 0.32 V below VDD and draws a few nA. FD carries a 150 fF
-cap_cmim, so the conversion gain is about 1.02 uV/e-.
+cap_cmim, so the conversion gain is about 0.97 uV/e- on the extracted core.
 
 ```
  TRIM[4:0] EN          RAMP (2161 V/s)                    GRAY[9:0] (4.32 MHz)
@@ -29,39 +29,63 @@ cap_cmim, so the conversion gain is about 1.02 uV/e-.
 
 ## Results
 
-The short-bench figures below come from the schematic, from one
-`signoff sim signoff/guapix.toml noise tail headroom az_loop startup
-latch_pattern tail_mismatch` run behind the production trim procedure (every
-corner of each row). The channel figures come from the CI run of this revision
-on the schematic. The noise figures are estimates from `.noise` at the trip
-point, with FD at the reset level and 300 mV below, the larger reported.
+Every figure below comes from the CI run of the revision that moved the rows
+onto the drawn core (a clean clone of commit dfa5714, `bash .ci/run`), behind
+the production trim procedure. The comparator and the second stage are
+simulated as extracted from `layout/pixel_core.tcl`, and the bias and the
+latch bank from their schematics. The noise figures are estimates from
+`.noise` at the trip point, with FD at the reset level and 300 mV below, the
+larger reported.
 
 | Row (specification limit) | Figure | Corners | Run |
 |---|---|---|---|
-| CDS code error at typical (2 LSB) | 0.54, 0.65 and 1.67 LSB at 30, 150 and 270 mV | tt | channel bench, CI run, schematic |
-| CDS code error at every corner (4 LSB) | 0.00 to 1.74 LSB; fs_hot 0.56, 0.83 and 0.90 LSB at 30, 150 and 270 mV | every corner | channel bench, CI run, schematic |
-| CDS code error at trim codes 0 and 31 (4 LSB) | code 0: 0.54, 0.64 and 1.66 LSB; code 31: 0.54, 0.67 and 1.69 LSB | tt | channel bench, CI run, schematic |
-| Noise after CDS at 70 C (500 uV) | 281 to 289 uV, t_d 2.58 to 2.84 us | every corner | noise bench, schematic, estimate |
-| Noise at 27 C (stretch, 350 uV) | 259 to 269 uV | every corner | noise bench, schematic, estimate |
-| Tail current at 27 C, FD at V_AZ and 300 mV below (23 to 27 nA) | 24.24 to 25.21 nA | every corner | tail bench, schematic |
-| Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 22.04 to 29.92 nA | every corner | tail bench, schematic |
-| Tail current sigma (8 %) | 1.7 to 3.4 % over 16 comparators, 5 seeds | tt | tail_mismatch bench, schematic |
-| Reference start-up error 100 us after the ramp (2 %) | at most 0.0002 % | every corner | startup bench, schematic |
-| Pixel power (100 nW) | 39.2 to 47.9 nW | tt | channel bench, CI run, schematic |
-| Master and distribution power (2.5 uW) | 1.13 uW | tt | channel bench, CI run, schematic |
-| Input pair saturation margin (0 mV) | 136.4 mV at ss_cold; 61.8 and 27.0 mV at fs_hot with V_AZ 0.76 and 0.80 V (project row) | ss_cold, fs_hot | headroom bench, schematic |
-| Auto-zero loop phase margin (45 deg) | 80.9 to 91.5 deg; 71.9 deg at ss_cold with FD 30 mV above V_AZ (project row) | every corner | az_loop bench, schematic |
-| Latch bank bit errors (0) and bits read (80) | 0 errors, 120 bits, no enable dip | every corner | latch_pattern bench, schematic |
-| Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 913 to 1153 mV | every corner | channel bench, CI run, schematic |
-| Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel_range bench, CI run, schematic |
+| CDS code error at typical (2 LSB) | 0.64, 1.22 and 2.71 LSB at 30, 150 and 270 mV (not met at 270 mV, listed in `signoff/pending`) | tt | channel bench, extracted core |
+| CDS code error at every corner (4 LSB) | 0.28 to 2.87 LSB | every corner | channel bench, extracted core |
+| CDS code error at trim codes 0 and 31 (4 LSB) | code 0: 1.21, 1.78 and 3.26 LSB; code 31: 1.24, 1.84 and 2.33 LSB | tt | channel bench, extracted core |
+| Noise after CDS at 70 C (500 uV) | 250.1 to 261.5 uV, t_d 3.38 to 3.83 us | every corner | noise bench, extracted core, estimate |
+| Noise at 27 C (stretch, 350 uV) | 230.5 to 239.9 uV (no figure at ss_cold, see below) | every corner | noise bench, extracted core, estimate |
+| Tail current at 27 C, FD at V_AZ and 300 mV below (23 to 27 nA) | 24.24 to 25.20 nA | every corner | tail bench, extracted core |
+| Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 22.03 to 29.92 nA | every corner | tail bench, extracted core |
+| Tail current sigma (8 %) | 2.3 to 3.6 % over 16 comparators, 5 seeds | tt | tail_mismatch bench |
+| Reference start-up error 100 us after the ramp (2 %) | at most 0.0002 % | every corner | startup bench |
+| Pixel power (100 nW) | 39.3 to 47.6 nW | tt | channel bench, extracted core |
+| Master and distribution power (2.5 uW) | 1.13 uW | tt | channel bench |
+| Input pair saturation margin (0 mV) | 136.4 mV at ss_cold; 61.8 and 27.0 mV at fs_hot with V_AZ 0.76 and 0.80 V (project row) | ss_cold, fs_hot | headroom bench, extracted core |
+| Auto-zero loop phase margin (45 deg) | 73.4 to 89.1 deg; 60.6 deg at ss_cold with FD 30 mV above V_AZ (project row) | every corner | az_loop bench, extracted core |
+| Latch bank bit errors (0) and bits read (80) | 0 errors, 120 bits, no enable dip | every corner | latch_pattern bench, schematic bank |
+| Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 911 to 1134 mV | every corner | channel bench, extracted core |
+| Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel_range bench, extracted core |
+
+The noise bench stopped with a timestep too small on IMON at ss_cold and 27 C,
+so the stretch row has no figure there. This is listed in `signoff/pending`.
+
+The extracted core against its schematic at tt, each from a CI run (the
+schematic from the run of commit 86c6813, with estimated loads of 0.5 fF on FD
+and 1 fF on OUT1):
+
+| Figure at tt | Schematic | Extracted |
+|---|---|---|
+| Noise after CDS at 70 C | 282.0 uV | 251.5 uV |
+| t_d, FD at the reset level and 300 mV below (70 C) | 2.69 and 2.84 us | 3.57 and 3.83 us |
+| CDS error at 30, 150 and 270 mV | 0.54, 0.65 and 1.67 LSB | 0.64, 1.22 and 2.71 LSB |
+| FD step at trips over FD step at rest, 150 mV | 1.0024 | 1.0047 |
+| Conversion gain | 1.02 uV/e- | 0.97 uV/e- |
+| Auto-zero phase margin at ss_cold, FD 30 mV above V_AZ | 71.9 deg | 60.6 deg |
+
+Extraction adds about 8 fF of wiring on FD and 10 fF on OUT1, so the noise
+bandwidth and the conversion gain fall, and t_d grows by a third. The CDS
+error grows because FD is coupled more to the tail and to RAMP, whose moves
+from rest to trip differ between the two windows (design failure notes,
+"CDS gain error of the extracted core").
 
 The CDS error is the code difference less the FD step that the transfer puts on
 FD, sampled before and after the transfer pulse with RAMP at the top, in LSB
 (0.5003 mV). The conversion gain, the FD step over the charge that the
-bench's photodiode injects, is 1.02 uV/e- at tt, 0.93 at ss_cold and 1.13 at
-ff_hot (cap_cmim at its wcs and bcs corners), set by the 150 fF cap_cmim on FD.
-FD drifts by at most 0.83 LSB over the hold before the signal window
-(fd_droop_lsb, ff_hot at 270 mV).
+bench's photodiode injects, is 0.97 uV/e- at tt, 0.89 at ss_cold and 1.06 at
+ff_hot on the extracted core (cap_cmim at its wcs and bcs corners), set by the
+150 fF cap_cmim on FD and about 8 fF of FD wiring. FD drifts by at most
+0.34 LSB over the hold before the signal window (fd_droop_lsb, ff_hot at
+270 mV).
 
 The comparator and the second stage are drawn in `layout/pixel_core.tcl`. Each
 passes DRC and LVS in its own configuration (`signoff/comparator.toml`,
@@ -73,6 +97,28 @@ comparator and second stage with the schematics of the bias and the latch bank,
 and only OUT2's run to the undrawn bank keeps an estimated 2 fF.
 
 ![Pixel core](doc/pixel_core.png)
+
+## Runs outside CI
+
+`make mismatch` ran the channel at tt and 150 mV on the extracted core with
+mismatch seeds 1, 2 and 3. The CDS error was 1.81, 1.26 and 2.15 LSB, the third
+above the 2 LSB of the typical corner, from the same gain error as the 270 mV
+case (FD step at the trips over the step at rest 1.0046 to 1.0062).
+
+`make noise-transient` checked the noise estimate on the schematic at tt and
+27 C (trim code 18). A seeded white source and seven seeded sources through
+RC sections, fitted to the `.noise` input density of the same netlist within
+0.34 dB, were put in series with RAMP, and 30 conversions of one 134.3 mV step
+were run with seeds 1001 to 1030. The codes come from OUT2's trip times against
+the count clock, not from the bank. The CDS difference spread by 252.2 uV rms
+(95 % interval 200.8 to 339.1 uV) against an estimate of 264.5 uV, and the
+codes by 0.65 LSB rms against 0.66 LSB expected with both quantisations. Two
+runs with the sources off gave the same code (270).
+
+`make crossings` results are in `doc/crossings.rst`. The latch bank now reads
+0 of 120 bits wrong at all five crossings with the latch bench's tighter
+timestep control. The other crossing figures come from the schematic before
+the core was drawn.
 
 Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
