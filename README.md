@@ -148,8 +148,8 @@ packages and the Debian packages it uses and then runs `make check`.
 |---|---|
 | `cells/` | the five leaf blocks as xschem schematics and symbols (the latch bank with its three sub-cells) |
 | `spice/` | hand-written levels above them: bias, pixel core, pixel, column wire |
-| `bench/` | plain ngspice decks, one for each bench, and the configurations of `make channel`, `make mismatch` and `make crossings` |
-| `guapix/` | the trim procedure, the bench runner, the channel measurement and the column-equivalent netlist |
+| `bench/` | plain ngspice decks, one for each bench, and the configurations of `make channel`, `make mismatch`, `make noise-transient` and `make crossings` |
+| `guapix/` | the trim procedure, the bench runner, the channel and transient-noise measurements and the column-equivalent netlist |
 | `rtl/`, `tb/` | the Gray counter and its testbench |
 | `layout/` | the Magic Tcl script of the pixel core and its render script |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
