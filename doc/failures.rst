@@ -294,7 +294,14 @@ In ``make mismatch`` on the schematic, the third sample's locate pass stopped
 with a timestep too small on IMON, 0.5 us after the reset trip, while the
 first two samples ran. The same deck ran to its end after the estimated FD and
 OUT1 loads left ``spice/pixel_core.spice``, and so did a copy with the kit's
-ESD diodes on the pad, so the cause is not pinned down. In the CI run on the
-extracted core the noise bench at ss_cold and 27 C stopped the same way, 23 us
-into its ramp.
+ESD diodes on the pad, so the cause was not pinned down there. In the CI run on
+the extracted core the noise bench at ss_cold and 27 C stopped the same way,
+as OUT2 tripped. That run repeats. Its operating point shows the cause. With
+the pad open through 1 Gohm, the pad copy's 250 nA sink has nothing to draw
+from, so IMON sits at 38 mV and the copy's cascode at 80 uV, deep in triode. A
+kick on VBN_TAIL at the trip then leaves the solver no step at IMON. The same
+run with the kit's ESD diodes on the pad stopped at the same instant, and with
+the pad open through 100 Mohm it ran to its end (237.7 uV). The fix
+still to be made is to hold the pad, or to switch the pad copy off, whenever
+the trim is not reading it.
 
