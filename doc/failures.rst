@@ -284,7 +284,11 @@ leaves 0.05 fF to the tail and 0.11 fF to RAMP. At 150 mV the error fell to
 the typical corner. A larger C_FD barely helped. With 200 fF (11.5 um square)
 the 270 mV case gave 2.26 LSB (gain ratio 1.0042), and with 250 fF (12.9 um
 square) 2.35 LSB (gain ratio 1.0037). Most of the remaining error does not
-scale with C_FD as coupling would, and C_FD stays 150 fF. The cause of that part is not
+scale with C_FD as coupling would, and C_FD stays 150 fF. A copy of the
+270 mV run with every extracted wiring capacitor removed except those on FD
+gave 1.26 LSB (gain ratio 1.0038), so the wiring on OUT1, OUT2 and the tail
+accounts for about a third of the gain error and for most of the code's
+distance from the trips. The cause of that part is not
 found, and cds_error_tt stays open in ``signoff/pending`` with these attempts.
 
 IMON in a mismatch sample
