@@ -287,7 +287,7 @@ square) 2.35 LSB (gain ratio 1.0037). Most of the remaining error does not
 scale with C_FD as coupling would, and C_FD stays 150 fF. A copy of the
 270 mV run with every extracted wiring capacitor removed except those on FD
 gave 1.26 LSB (gain ratio 1.0038), so the wiring on OUT1, OUT2 and the tail
-accounts for about a third of the gain error and for most of the code's
+accounts for about a quarter of the gain error and for most of the code's
 distance from the trips. The cause of that part is not
 found, and cds_error_tt stays open in ``signoff/pending`` with these attempts.
 
