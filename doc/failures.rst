@@ -288,7 +288,9 @@ scale with C_FD as coupling would, and C_FD stays 150 fF. A copy of the
 270 mV run with every extracted wiring capacitor removed except those on FD
 gave 1.26 LSB (gain ratio 1.0038), so the wiring on OUT1, OUT2 and the tail
 accounts for about a quarter of the gain error and for most of the code's
-distance from the trips. The cause of that part is not
+distance from the trips. The copy with FD's wiring removed and the rest kept
+gave 1.90 LSB (gain ratio 1.0037). Either half of the wiring alone leaves a
+gain ratio near 1.0037, the schematic has 1.0031, and the whole has 1.0050. The cause of that part is not
 found, and cds_error_tt stays open in ``signoff/pending`` with these attempts.
 
 IMON in a mismatch sample
