@@ -157,6 +157,22 @@ accepted 81,212 timepoints. Raising ``trtol`` from 7 to 25 left its CPU time
 unchanged (1,691 s against 1,704 s), so the timestep is not set by the
 truncation-error control and the cost lies in each timepoint.
 
+A profile of the same run (``rusage all``) spent 85 % of its time loading the
+device equations, about 5 ms an iteration for some 500 PSP devices, at 3.6
+iterations a timepoint. Inside the windows a count took about 270 timepoints,
+200 of them in the 1.3 ns after the bus edge reached the bank. Partial runs to
+14 us (about 11 counts) gave 3,802 timepoints as drawn, 3,802 again with
+``trtol`` at 1 or 25, 3,125 with ``chgtol=1e-15``, 2,853 with
+``reltol=3e-4`` and 2,112 with ``reltol=1e-3``. With ideal bus drivers, the
+bank's data inputs cut off and the column-equivalent bus loads removed (for
+the count only, not as a bench), ``reltol=1e-3`` still took 78 timepoints a
+count. A whole conversion with ``reltol=1e-3`` took 925 CPU s against about
+1,475 s and stored the same words at tt and 150 mV (80 and 335, CDS error
+1.196 against 1.224 LSB). At tt and 270 mV it stored reset word 249 for a
+trip near code 78, and at trim code 0 its run stopped with a timestep too
+small at the signal trip, so ``reltol`` stays at 1e-4. At ff_hot and
+270 mV it gave 2.782 LSB (2.842 in CI) in 1,152 CPU s.
+
 Open IMON pad
 -------------
 
@@ -251,7 +267,14 @@ and every word is held at the five corners and the five crossings. A 100 fC
 upset on one held bit still reads as one error. The channel bench keeps
 ``chgtol=3e-16`` alone, because ``trtol=1`` costs latch_pattern 1.35 to 1.8
 times its CPU time, and a channel run at that cost would take CI past its
-limit. This stays open in ``signoff/pending``.
+limit. In the channel deck itself ``trtol=1`` turned out to change nothing: a
+partial run to 14 us at ``reltol=1e-4`` and a whole conversion at
+``reltol=1e-3`` took the same timepoints and iterations with and without it
+(126,877 iterations, words 80 and 335), so the channel's step is not set by
+the truncation-error control and latch_pattern's remedy has no counterpart
+there. Every channel run checks its words against its trips instead, and a
+flipped bit fails the run, as the ``reltol=1e-3`` trial at 270 mV showed
+(see "Channel run time").
 
 Seeded transient noise repeating one sequence
 ---------------------------------------------
@@ -293,21 +316,30 @@ gave 1.90 LSB (gain ratio 1.0037). Either half of the wiring alone leaves a
 gain ratio near 1.0037, the schematic has 1.0031, and the whole has 1.0050. The cause of that part is not
 found, and cds_error_tt stays open in ``signoff/pending`` with these attempts.
 
-IMON in a mismatch sample
--------------------------
+Stops that ngspice blamed on IMON
+---------------------------------
 
 In ``make mismatch`` on the schematic, the third sample's locate pass stopped
 with a timestep too small on IMON, 0.5 us after the reset trip, while the
-first two samples ran. The same deck ran to its end after the estimated FD and
-OUT1 loads left ``spice/pixel_core.spice``, and so did a copy with the kit's
-ESD diodes on the pad, so the cause was not pinned down there. In the CI run on
-the extracted core the noise bench at ss_cold and 27 C stopped the same way,
-as OUT2 tripped. That run repeats. Its operating point shows the cause. With
-the pad open through 1 Gohm, the pad copy's 250 nA sink has nothing to draw
-from, so IMON sits at 38 mV and the copy's cascode at 80 uV, deep in triode. A
-kick on VBN_TAIL at the trip then leaves the solver no step at IMON. The same
-run with the kit's ESD diodes on the pad stopped at the same instant, and with
-the pad open through 100 Mohm it ran to its end (237.7 uV). The fix
-still to be made is to hold the pad, or to switch the pad copy off, whenever
-the trim is not reading it.
+first two samples ran. In the CI run on the extracted core the noise bench at
+ss_cold and 27 C stopped the same way, as OUT2 tripped. That run repeats. Its
+operating point shows the 250 nA pad copy starved with the pad open through
+1 Gohm (IMON at 38 mV, the copy's cascode at 80 uV), so the pad was first taken
+for the cause. It was not. The same noise run stopped at the same instant
+(32.6875 us) with the kit's ESD diodes on the pad, with the pad held at 0 V
+through 1 kohm (IMON at 2 pV), with ``itl4`` at 50 or 100, with ``gmin`` at
+1e-11 and with ``trtol`` at 1 or 3. The last 30 timepoints before the stop
+show what moves: OUT2 rising past 1.0 V, the trip buffer's SENSE falling and
+its TRIP and SHUT nodes rising 0.33 V in 20 ns, while IMON stays at 37.8 mV.
+The stop is the trip buffer's regenerative edge, which ngspice reports
+against the wrong node. The pad open through 100 Mohm ran to its end
+(237.7 uV), which only moved the solver's path.
+
+The noise bench reads t_d where OUT2 crosses VDD/2, so its transient now
+stops once OUT2 passes 0.75 VDD, before the trip buffer regenerates
+(``stop when`` in the deck). At ss_cold and 27 C it then gives 237.7 uV and
+t_d 3.61 us, and at tt and 27 C 234.5 uV as before (``signoff sim
+signoff/guapix.toml noise --corner ss_cold,tt --at temp=27``). The channel
+bench must run through that edge. Its runs at the five corners pass it, and
+the third schematic mismatch sample was not run again.
 
