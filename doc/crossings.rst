@@ -3,8 +3,9 @@ Crossing runs
 
 Each block's shortest bench was run once, outside CI, at the crossings of the
 specification's supply, temperature and passive ranges that the five sign-off
-corners leave out. Every figure is from the schematic, behind the production
-trim procedure, and every run is one command of ``make crossings``::
+corners leave out. The first table is from the schematic and the second from
+the extracted core, each behind the production trim procedure, and every run
+is one command of ``make crossings``::
 
    signoff sim bench/crossings.toml BENCH --corner CORNER --samples 0 --at temp=TEMP
 
@@ -75,6 +76,72 @@ crossings is no fault.
      - 246.9
      - 262.3
      - 262.7
+
+On the extracted core
+---------------------
+
+The same ``make crossings`` ran again with the comparator and the second stage
+extracted from ``layout/pixel_core.tcl`` (the configuration's ``layout``
+keys), the bias and the latch bank from their schematics, in a worktree of
+commit 5c1dde1 with the noise bench of commit 8e5932e (one core, 55 min 39 s
+wall). The
+start-up, tail and latch_pattern benches hold no drawn cell, so their figures
+repeat those above. The tail runs at 0 and 70 C ended with the 27 C row
+missed, as above, and ``make`` printed that they did not finish.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (row, limit)
+     - ss_cold_fastpass
+     - ff_hot_low
+     - ff_cold_high
+     - tt_reswcs_capbcs
+     - tt_resbcs_capwcs
+   * - startup (settle error, 2 %)
+     - 0.00007 %
+     - 0.00017 %
+     - 0.00022 %
+     - 0.00006 %
+     - 0.00009 %
+   * - tail (nA, farthest from 25 nA)
+     - 22.20 (0 C)
+     - 29.26 (70 C)
+     - 22.44 (0 C)
+     - 24.57
+     - 24.49
+   * - headroom (mV, 0 mV), V_AZ 0.76 and 0.80 V
+     - 136.3 and 101.3
+     - 114.2 and 79.3
+     - 375.4 and 340.3
+     - 242.0 and 207.0
+     - 242.0 and 207.0
+   * - az_loop (deg, 45), plain and FD 30 mV above V_AZ
+     - 71.0 and 57.3
+     - 88.4 and 88.2
+     - 88.5 and 88.5
+     - 88.3 and 88.1
+     - 88.7 and 88.6
+   * - latch_pattern (bit errors, 0)
+     - 0 of 120
+     - 0 of 120
+     - 0 of 120
+     - 0 of 120
+     - 0 of 120
+   * - noise (uV, 500), at the crossing's temperature
+     - 225.6
+     - 260.3
+     - 214.6
+     - 234.0
+     - 234.3
+
+Every row is met at every crossing on the extracted core, the 27 C tail row
+aside at 0 and 70 C. The auto-zero loop loses most at ss_cold_fastpass
+(57.3 deg with FD 30 mV above V_AZ, against 69.1 deg on the schematic), as it
+does at ss_cold in CI (60.6 deg extracted, 71.9 deg on the schematic).
+
+Latch_pattern on the schematic
+------------------------------
 
 The latch_pattern figures come from the bench with ``.option chgtol=3e-16
 trtol=1``, and each was run alone on one core::

@@ -313,8 +313,52 @@ gave 1.26 LSB (gain ratio 1.0038), so the wiring on OUT1, OUT2 and the tail
 accounts for about a quarter of the gain error and for most of the code's
 distance from the trips. The copy with FD's wiring removed and the rest kept
 gave 1.90 LSB (gain ratio 1.0037). Either half of the wiring alone leaves a
-gain ratio near 1.0037, the schematic has 1.0031, and the whole has 1.0050. The cause of that part is not
-found, and cds_error_tt stays open in ``signoff/pending`` with these attempts.
+gain ratio near 1.0037, the schematic has 1.0031, and the whole has 1.0050.
+
+A further copy of the 270 mV run sampled FD just before each window as well,
+with RAMP at the top. FD fell from 760.786 mV before the reset window to
+760.224 mV at the reset trip (0.56 mV) and stood at 760.544 mV before the
+transfer, 0.24 mV below where it started. After the transfer it held at
+531.776 mV and 531.770 mV through the hold (6 uV), and fell to 530.324 mV at
+the signal trip (1.45 mV). The step at the trips is thus 1.13 mV (2.3 LSB)
+larger than at rest, 0.88 mV of it from the deeper dip at the signal trip and
+0.24 mV from FD not returning after the reset window. The dip grows by about
+0.33 % of the step, which is FD's coupling to the tail and RAMP as they move
+from rest to trip, with M1 turning on. Droop is not a part of it. Fitting
+the gain ratios at 155, 200 and 250 fF (1.0050, 1.0042, 1.0037) to
+1 + a + b/C_FD gives a = 0.0016 and b = 0.53 fF, so a part that does not scale
+with C_FD remains.
+
+Most of that part is the bench's rest sample. The same run's FD waveform
+rises from 758.88 mV at 42.0 us, as RAMP returns to the top at 42.13 us, to
+760.55 mV at 44.0 us, where the step's first sample is taken, and 760.69 mV at
+44.19 us, with OUT2 still at 1.03 V. The comparator has not recovered from
+the reset trip when the rest step is sampled, so that step reads 0.23 mV
+(0.46 LSB) small at every level, which is 0.0010 of the gain ratio at 270 mV.
+The bench's reset window runs from 11.6 to 41.2 us, where the plan puts the
+reset conversion at 6 to 38 us. From this run's figures, a settled rest
+sample would leave the 270 mV case near 2.2 LSB (code 460 against a rest step
+of 457.8 LSB), because the deeper dip at the signal trip (1.77 LSB) stays.
+
+A trial in a separate worktree moved the reset window to start at count 35
+(8.1 to 37.7 us, RAMP back at the top at 38.7 us) and was run at tt and
+270 mV (``signoff sim signoff/guapix.toml channel --corner tt --at
+step_mv=270 -j 3``). With the drawn trim it gave 2.251 LSB (rest step
+229.00 mV, gain ratio 1.0039), as estimated. But OUT2 had not yet reset
+from auto-zero when that window opened (0.65 V at 8.0 us in the run above),
+so the trip buffer's kick margin fell from 1,091 to 435 mV, and to 319 mV at
+trim code 0, whose FD step at the trips then disagreed with its code by
+8.5 LSB. At codes 0 and 31 the error was 2.237 and 2.277 LSB. The trial was
+not kept. The window has to open after OUT2 has reset (about 11 us in that
+run) and close early enough for the comparator to recover before the
+transfer, so the next step is to move auto-zero or the transfer as well.
+
+A copy of the 270 mV run with M1 and M2 shortened from 2 to 1 um, the
+extracted wiring kept, gave 1.83 LSB at gain ratio 1.0046 (against 2.71 LSB at
+1.0050). M1's gate is therefore a small part of FD's coupling, and the lower
+error is mostly the code's rounding (code 461 against a trip step of
+461.3 LSB). The layout was not changed. cds_error_tt stays open in
+``signoff/pending`` with these attempts.
 
 Stops that ngspice blamed on IMON
 ---------------------------------
@@ -343,3 +387,17 @@ signoff/guapix.toml noise --corner ss_cold,tt --at temp=27``). The channel
 bench must run through that edge. Its runs at the five corners pass it, and
 the third schematic mismatch sample was not run again.
 
+
+Channel runs timed out under load
+---------------------------------
+
+In the clean-clone CI run of commit 8e5932e, the three ff_hot channel runs did
+not finish within the bench's 45-minute wall-clock guard. Beside CI two other
+ngspice runs (the diagnostic copies of the 270 mV run and ``make crossings``)
+shared the eight cores, and a run at ff_hot needs about 35 CPU minutes alone
+(2,076 s in CI before). The guard of the channel benches is now 90 minutes; it
+only stops a hung run. The three ff_hot runs were repeated with ``signoff sim
+signoff/guapix.toml channel --corner ff_hot`` on the same simulation inputs,
+with six runs on the eight cores. They gave 1.866, 2.874 and 2.842 LSB at 30,
+150 and 270 mV and a kick margin of 1,134.3 mV, as in the earlier CI run, in
+2,299 to 2,388 CPU s each.

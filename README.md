@@ -29,9 +29,14 @@ cap_cmim, so the conversion gain is about 0.97 uV/e- on the extracted core.
 
 ## Results
 
-Every figure below comes from the CI run of the revision that moved the rows
-onto the drawn core (a clean clone of commit dfa5714, `bash .ci/run`), behind
-the production trim procedure. The comparator and the second stage are
+Every figure below comes from clean-clone CI runs (`bash .ci/run`) behind the
+production trim procedure: the run of commit dfa5714, which moved the rows
+onto the drawn core, and the run of commit 8e5932e, which gave the same
+figures for every row it finished and the first noise figure at ss_cold and
+27 C. In the second run the three ff_hot channel runs passed the bench's
+45-minute guard while other simulations shared the cores, and they were run
+again on their own (design failure notes, "Channel runs timed out under
+load"). The comparator and the second stage are
 simulated as extracted from `layout/pixel_core.tcl`, and the bias and the
 latch bank from their schematics. The noise figures are estimates from
 `.noise` at the trip point, with FD at the reset level and 300 mV below, the
@@ -43,7 +48,7 @@ larger reported.
 | CDS code error at every corner (4 LSB) | 0.28 to 2.87 LSB | every corner | channel bench, extracted core |
 | CDS code error at trim codes 0 and 31 (4 LSB) | code 0: 1.21, 1.78 and 3.26 LSB; code 31: 1.24, 1.84 and 2.33 LSB | tt | channel bench, extracted core |
 | Noise after CDS at 70 C (500 uV) | 250.1 to 261.5 uV, t_d 3.38 to 3.83 us | every corner | noise bench, extracted core, estimate |
-| Noise at 27 C (stretch, 350 uV) | 230.5 to 239.9 uV (no figure at ss_cold, see below) | every corner | noise bench, extracted core, estimate |
+| Noise at 27 C (stretch, 350 uV) | 230.5 to 239.9 uV (ss_cold 237.7 uV) | every corner | noise bench, extracted core, estimate |
 | Tail current at 27 C, FD at V_AZ and 300 mV below (23 to 27 nA) | 24.24 to 25.20 nA | every corner | tail bench, extracted core |
 | Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 22.03 to 29.92 nA | every corner | tail bench, extracted core |
 | Tail current sigma (8 %) | 2.3 to 3.6 % over 16 comparators, 5 seeds | tt | tail_mismatch bench |
@@ -56,8 +61,10 @@ larger reported.
 | Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 911 to 1134 mV | every corner | channel bench, extracted core |
 | Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel_range bench, extracted core |
 
-The noise bench stopped with a timestep too small on IMON at ss_cold and 27 C,
-so the stretch row has no figure there. This is listed in `signoff/pending`.
+The noise bench's transient now stops once OUT2 is past 0.75 VDD. Run to its
+end at ss_cold and 27 C, it had stopped with a timestep too small that ngspice
+named IMON, at the trip buffer's regenerative edge after t_d had been read
+(design failure notes, "Stops that ngspice blamed on IMON").
 
 The extracted core against its schematic at tt, each from a CI run (the
 schematic from the run of commit 86c6813, with estimated loads of 0.5 fF on FD
@@ -115,10 +122,12 @@ the count clock, not from the bank. The CDS difference spread by 252.2 uV rms
 codes by 0.65 LSB rms against 0.66 LSB expected with both quantisations. Two
 runs with the sources off gave the same code (270).
 
-`make crossings` results are in `doc/crossings.rst`. The latch bank now reads
-0 of 120 bits wrong at all five crossings with the latch bench's tighter
-timestep control. The other crossing figures come from the schematic before
-the core was drawn.
+`make crossings` results are in `doc/crossings.rst`, from the schematic and
+again from the extracted core. On the extracted core every row is met at the
+five crossings (the 27 C tail row applies only at 27 C), the latch bank reads
+0 of 120 bits wrong, the noise lies between 214.6 and 260.3 uV, and the
+auto-zero loop keeps at least 57.3 deg (ss_cold_fastpass, FD 30 mV above
+V_AZ).
 
 Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
@@ -134,6 +143,12 @@ Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 | `make noise-transient` | checks the noise estimate with 30 seeded transient-noise conversions at tt on the schematic |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (see `doc/crossings.rst`) |
 | `make check` | the test command: build, `pytest`, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+`make check` took 93 min 20 s on 8 cores in the clean-clone CI run of commit
+dfa5714. Its 22 channel runs take 27 to 35 CPU minutes each (up to 40 with
+the cores shared) and most of that time; the other benches take 5 (tail) to 110 (noise) CPU seconds a run, and
+latch_pattern 300 to 390. The 30-minute aim for CI is not met, and this is
+listed in `signoff/pending`.
 
 The project needs ngspice 45, xschem, Icarus Verilog, Magic, netgen and KLayout,
 the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest,
