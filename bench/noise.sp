@@ -69,9 +69,9 @@ foreach drop 0 0.3
   set trip_value = $&trip
 
   * Measure t_d under the ramp
-  * The run stops once OUT2 is past VDD/2 and before the bank's trip buffer
-  * regenerates: at ss_cold and 27 C that edge stopped the run with a timestep
-  * too small, and t_d is read at VDD/2.
+  * The run stops once OUT2 passes 0.75 VDD, after t_d is read at VDD/2 and
+  * before the bank's trip buffer regenerates: at ss_cold and 27 C that edge
+  * stopped the run with a timestep too small.
   let stop_at = half*1.5
   stop when v(out2) > $&stop_at
   tran 20n 50u 0 20n
