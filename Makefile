@@ -25,12 +25,12 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 # the bank's sub-schematics are netlisted into its file
 build/cells/latch_bank.spice: $(wildcard cells/latch_*.sch cells/latch_*.sym)
 
-rtl: build/rtl/gray_counter.vvp
+rtl: build/rtl/channel_schedule.vvp
 
-# compile the count bus for d_cosim
-build/rtl/gray_counter.vvp: rtl/gray_counter.sv
+# compile the sequencer and counter that write the channel bench's schedule
+build/rtl/channel_schedule.vvp: tb/channel_schedule.sv rtl/sequencer.sv rtl/gray_counter.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
 
 test:
 	$(PYTHON) -m pytest -q tests
