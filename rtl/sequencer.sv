@@ -149,7 +149,7 @@ module sequencer #(
       wen_sig <= signal_next && (state_next == WINDOW || state_next == LAST_COUNT);
       count_load <= state_next == LOAD;
       count_enable <= state_next == WINDOW;
-      count_preset <= signal_next ? first_next : '0;
+      count_preset <= signal_next && state_next != IDLE ? first_next : '0;
       ramp_top <= !(state_next == IDLE || state_next == PIXEL_RESET || state_next == AUTO_ZERO
                     || state_next == STEP_DELAY);
       ramp_run <= state_next == WINDOW || state_next == LAST_COUNT || state_next == RETURN;
