@@ -95,3 +95,10 @@ picture: build/layout/pixel_core.gds
 
 noise-transient: all
 	signoff sim bench/noise_transient.toml noise_transient --corner tt --samples 0 --schematic --out build/signoff/noise_transient
+
+# one latch bank's supply charge per count edge and its idle current, which
+# the column-equivalent pixel's bank_supply source carries
+.PHONY: bank-supply
+
+bank-supply: all
+	signoff sim bench/characterise.toml bank_supply --corner tt,ff_hot --samples 0 --out build/signoff/bank_supply

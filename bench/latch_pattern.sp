@@ -223,11 +223,12 @@ XMsel19 RBL19 0 rest19 0 sg13_lv_nmos w=0.15u l=0.13u m=399
 XMbit19 rest19 VDD 0 0 sg13_lv_nmos w=0.15u l=0.13u m=399
 
 * Tighten the timestep control
-* Keep chgtol at 0.3 fC and trtol at 1, because a latch node holds about 1 fC.
+* Keep chgtol at 0.1 fC and trtol at 1, because a latch node holds about 1 fC.
 * With looser settings a held bit can jump to its other state within one
 * accepted step, at a bus edge or where the trip buffer's regenerative edge
-* closes EN, although no device conducts that way.
-.option chgtol=3e-16 trtol=1
+* closes EN, although no device conducts that way. At 0.3 fC the closed reset
+* word jumped so at sf_cold once VBN_SS came through the 14.8 mm wire.
+.option chgtol=1e-16 trtol=1
 
 .control
 set num_threads=1
@@ -242,6 +243,8 @@ compose signal_word values 0 1023 341 682 195 828
 let half = v(VDD)[0] / 2
 
 * Enables that fall within 200 ns of a rise with OUT2 low
+* A failed measure keeps the -100 V it starts from. OUT2 and a discharged read
+* line can settle a few microvolts below ground, so zero is no marker.
 compose rise_time values 400n 3800n 5600n 9900n 16600n 20000n 21800n 26100n 32800n 34000n 40900n 47600n
 compose rise_signal values 0 1 0 1 0 1 0 1 0 1 0 1
 let dips = 0
@@ -251,7 +254,7 @@ while k lt length(rise_time)
   let rise = rise_time[k]
   let check_from = rise + 10n
   let check_to = rise + 200n
-  let level = -1
+  let level = -100
   meas tran level find v(OUT2) at=$&rise > /dev/null
   let enable_low = -1
   if rise_signal[k] eq 1
@@ -259,7 +262,7 @@ while k lt length(rise_time)
   else
     meas tran enable_low min v(xbank.en_rst) from=$&check_from to=$&check_to > /dev/null
   end
-  if level ge 0
+  if level gt -50
     if level lt 0.1
       let checked = checked + 1
       if enable_low lt half
@@ -314,10 +317,10 @@ while k lt length(sense_time)
     end
     let expected = floor(word / 2^position) - 2 * floor(word / 2^(position + 1))
     set column = "$&bit"
-    let sensed = -1
+    let sensed = -100
     meas tran sensed find v(RBLC$column) at=$&instant > /dev/null
     if supply gt 0
-      if sensed ge 0
+      if sensed gt -50
         let stored = sensed lt supply / 2
         if stored eq expected
           let bits = bits + 1

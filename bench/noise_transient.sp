@@ -32,7 +32,7 @@ Guapix transient noise
 
 * Supplies
 Vsupply VDD 0 {vsup}
-Xvss_wire 0 VSS_COL column_wire r=20 c=2p
+Xvss_wire 0 VSS_COL column_supply
 
 * Bias and its lines
 Xbias VDD 0 VDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN_TAIL VBN_SS IMON bias

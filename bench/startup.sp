@@ -8,7 +8,7 @@ Reference start-up under a supply ramp
 Vdd VDD 0 DC {vsup} PWL(0 0 10u {vsup})
 xbias VDD 0 VDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN_TAIL VBN_SS IMON bias
 
-* load both lines with a column of leaves at the far end of 2 mm wires
+* load both lines with a column of leaves at the far end of their wires
 xwire_tail VBN_TAIL VBN_TAIL_FAR column_wire
 xwire_sink VBN_SS VBN_SS_FAR column_wire
 xtails VDD VBN_TAIL_FAR TAILS_LEAF 0 sg13_lv_nmos w=4u l=1u m=400

@@ -10,7 +10,7 @@ Guapix tail current
 
 * Supplies
 Vsupply VDD 0 {vsup}
-Xvss_wire 0 VSS_COL column_wire r=20 c=2p
+Xvss_wire 0 VSS_COL column_supply
 
 * Bias and its lines
 Xbias VDD 0 VDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN_TAIL VBN_SS IMON bias
@@ -40,6 +40,17 @@ op
 let tail = -i(vtail_sense)*1e9
 set tail_vaz = $&tail
 set fd_vaz = $&v(fd)
+
+* read the master and the sink diode by instance name
+* The bias is simulated from its schematic in every run, so M1 of the
+* reference (the master branch) and the twenty sink leaves keep their names.
+* A renamed device stops the run with an error rather than a figure.
+let master = @n.xbias.xref.xm1.nsg13_lv_nmos[ids]*1e9
+let sink = @n.xbias.xdist.xmns.nsg13_lv_nmos[ids]*1e9/20
+let vss_rise = v(vss_col)*1e3
+set master_na = $&master
+set sink_na = $&sink
+set vss_rise_mv = $&vss_rise
 alterparam fd_drop=0.3
 reset
 op
@@ -49,6 +60,9 @@ set fd_low = $&v(fd)
 echo "FD at $fd_vaz V and $fd_low V"
 echo "tail_vaz_na = $tail_vaz"
 echo "tail_low_na = $tail_low"
+echo "master_na = $master_na"
+echo "sink_na = $sink_na"
+echo "vss_rise_mv = $vss_rise_mv"
 
 .endc
 .end

@@ -24,14 +24,15 @@ C {lab_pin.sym} 20 270 0 1 {name=l5 lab=ENB}
 C {lab_pin.sym} -20 300 0 0 {name=l6 lab=EN}
 C {lab_pin.sym} 20 330 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 100 0 0 {name=MPT l=4u w=2.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 100 0 0 {name=MPT l=4u w=1.96u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 130 0 1 {name=l9 lab=ST}
 C {lab_pin.sym} 430 100 0 0 {name=l10 lab=VBP}
 C {lab_pin.sym} 470 70 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 470 100 0 1 {name=l12 lab=VDD}
-T {W 2.35 um, 1.175 times the reference mirror: the code-16 master is 213 nA at tt,} 510 40 0 0 0.2 0.2 {}
-T {so this puts 250 nA into the tail diodes and centres the trim range} 510 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 450 300 0 0 {name=MPCT l=1u w=9.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 1.96/4, 2 % under the reference's 2/4. The diode's leaf sits lower than a copy's (75 against 81 mV at tt),} 510 40 0 0 0.2 0.2 {}
+T {so each copy carries 2 % over a tenth of the diode, and the pad then reads the master} 510 55 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 300 0 0 {name=MPCT l=1u w=7.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 7.84/1: four times MPT's W, as MPCA to MPA, so ST sits at SA} 510 255 0 0 0.2 0.2 {}
 C {lab_pin.sym} 470 330 0 1 {name=l13 lab=VBN_TAIL}
 C {lab_pin.sym} 430 300 0 0 {name=l14 lab=VBPC}
 C {lab_pin.sym} 470 270 0 1 {name=l15 lab=ST}
@@ -46,13 +47,15 @@ C {lab_pin.sym} 470 620 0 1 {name=l45 lab=TAIL_LEAF}
 C {lab_pin.sym} 430 650 0 0 {name=l46 lab=VBN_TAIL}
 C {lab_pin.sym} 470 680 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 470 650 0 1 {name=l48 lab=VSS}
-T {ten copies of the tail's 4/1 over 1/10 stack, 1:10} 510 455 0 0 0.2 0.2 {}
+T {ten copies of the tail's 4/1 over 1/10 stack, 1:10 to each 25 nA tail} 510 455 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MPS l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 2/4: 1:1 with the reference, 250 nA into the sink diodes} 960 55 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 130 0 1 {name=l21 lab=SS}
 C {lab_pin.sym} 880 100 0 0 {name=l22 lab=VBP}
 C {lab_pin.sym} 920 70 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 920 100 0 1 {name=l24 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 300 0 0 {name=MPCS l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 8/1: cascode as in the reference} 960 255 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 330 0 1 {name=l25 lab=VBN_SS}
 C {lab_pin.sym} 880 300 0 0 {name=l26 lab=VBPC}
 C {lab_pin.sym} 920 270 0 1 {name=l27 lab=SS}
@@ -62,7 +65,7 @@ C {lab_pin.sym} 920 520 0 1 {name=l29 lab=VBN_SS}
 C {lab_pin.sym} 880 550 0 0 {name=l30 lab=VBN_SS}
 C {lab_pin.sym} 920 580 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 920 550 0 1 {name=l32 lab=VSS}
-T {twenty sink leaves, 1:20} 960 505 0 0 0.2 0.2 {}
+T {twenty sink leaves, 1:20 to each 12.5 nA sink} 960 505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 350 0 0 {name=MNIR l=2u w=0.5u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 320 0 1 {name=l33 lab=IMON}
 C {lab_pin.sym} 1330 350 0 0 {name=l34 lab=IMON}

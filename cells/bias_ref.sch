@@ -85,20 +85,20 @@ C {lab_pin.sym} 1330 750 0 0 {name=l46 lab=NA}
 C {lab_pin.sym} 1370 780 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1370 750 0 1 {name=l48 lab=VSS}
 T {sets the cascode bias current} 1410 705 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 950 0 0 {name=RF w=0.5e-6 l=469.765e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 950 0 0 {name=RF w=0.5e-6 l=393.619e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 920 0 1 {name=l49 lab=NR}
 C {lab_pin.sym} 1800 980 0 1 {name=l50 lab=N4}
-T {fixed part, 241.5 kohm at code 31} 1860 905 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 1150 0 0 {name=R4 w=0.5e-6 l=108.669e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {fixed part, 202.4 kohm: 250 nA at code 16 at tt} 1860 905 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 1150 0 0 {name=R4 w=0.5e-6 l=91.020e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1120 0 1 {name=l51 lab=N4}
 C {lab_pin.sym} 1800 1180 0 1 {name=l52 lab=N3}
-T {16 LSB, 55.98 kohm} 1860 1105 0 0 0.2 0.2 {}
+T {16 LSB, 46.91 kohm} 1860 1105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1150 0 0 {name=MT4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 1120 0 1 {name=l53 lab=N4}
 C {lab_pin.sym} 2230 1150 0 0 {name=l54 lab=TRIM4}
 C {lab_pin.sym} 2270 1180 0 1 {name=l55 lab=N3}
 C {lab_pin.sym} 2270 1150 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1800 1350 0 0 {name=R3 w=0.5e-6 l=54.198e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1350 0 0 {name=R3 w=0.5e-6 l=45.374e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1320 0 1 {name=l57 lab=N3}
 C {lab_pin.sym} 1800 1380 0 1 {name=l58 lab=N2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1350 0 0 {name=MT3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 2270 1320 0 1 {name=l59 lab=N3}
 C {lab_pin.sym} 2230 1350 0 0 {name=l60 lab=TRIM3}
 C {lab_pin.sym} 2270 1380 0 1 {name=l61 lab=N2}
 C {lab_pin.sym} 2270 1350 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1800 1550 0 0 {name=R2 w=0.5e-6 l=26.963e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1550 0 0 {name=R2 w=0.5e-6 l=22.551e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1520 0 1 {name=l63 lab=N2}
 C {lab_pin.sym} 1800 1580 0 1 {name=l64 lab=N1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1550 0 0 {name=MT2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 2270 1520 0 1 {name=l65 lab=N2}
 C {lab_pin.sym} 2230 1550 0 0 {name=l66 lab=TRIM2}
 C {lab_pin.sym} 2270 1580 0 1 {name=l67 lab=N1}
 C {lab_pin.sym} 2270 1550 0 1 {name=l68 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1800 1750 0 0 {name=R1 w=0.5e-6 l=13.345e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1750 0 0 {name=R1 w=0.5e-6 l=11.139e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1720 0 1 {name=l69 lab=N1}
 C {lab_pin.sym} 1800 1780 0 1 {name=l70 lab=N0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1750 0 0 {name=MT1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -122,16 +122,16 @@ C {lab_pin.sym} 2270 1720 0 1 {name=l71 lab=N1}
 C {lab_pin.sym} 2230 1750 0 0 {name=l72 lab=TRIM1}
 C {lab_pin.sym} 2270 1780 0 1 {name=l73 lab=N0}
 C {lab_pin.sym} 2270 1750 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1800 1950 0 0 {name=R0 w=0.5e-6 l=6.536e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 1950 0 0 {name=R0 w=0.5e-6 l=5.433e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 1920 0 1 {name=l75 lab=N0}
 C {lab_pin.sym} 1800 1980 0 1 {name=l76 lab=NG}
-T {1 LSB, 3.50 kohm} 1860 1905 0 0 0.2 0.2 {}
+T {1 LSB, 2.93 kohm, a step of 1.0 to 1.5 % in the current} 1860 1905 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 1950 0 0 {name=MT0 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 1920 0 1 {name=l77 lab=N0}
 C {lab_pin.sym} 2230 1950 0 0 {name=l78 lab=TRIM0}
 C {lab_pin.sym} 2270 1980 0 1 {name=l79 lab=NG}
 C {lab_pin.sym} 2270 1950 0 1 {name=l80 lab=VSS}
-T {W/L 8/0.13: about 110 ohm on at ss 1.08 V, 3% of an LSB} 2310 1905 0 0 0.2 0.2 {}
+T {W/L 8/0.13: about 110 ohm on at ss 1.08 V, 4% of an LSB} 2310 1905 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2250 2150 0 0 {name=MEG l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2270 2120 0 1 {name=l81 lab=NG}
 C {lab_pin.sym} 2230 2150 0 0 {name=l82 lab=EN}
