@@ -50,6 +50,12 @@ check: all test signoff
 channel: all
 	signoff sim bench/conversion.toml conversion --corner tt --samples 0 --at step_mv=150
 
+# one conversion at ff_hot and 270 mV with reltol at 1e-5, against the channel row's figure
+.PHONY: channel-reltol
+
+channel-reltol: all
+	signoff sim bench/conversion.toml conversion_reltol --corner ff_hot --samples 0 --at step_mv=270 --out build/signoff/channel_reltol
+
 # the channel at tt with three fixed mismatch seeds
 mismatch: all
 	signoff sim bench/conversion.toml conversion --corner tt --samples 3 -j 3 --out build/signoff/mismatch

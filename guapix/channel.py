@@ -1,37 +1,62 @@
 """Channel bench."""
 
 import argparse
-import shutil
 import sys
 
-from guapix import bench
-from guapix.measure import (MeasureError, cds_error, gray_to_binary, read_bits,
+from guapix import bench, schedule
+from guapix.measure import (MeasureError, cds_error, charge_scale, check_word, code_at,
+                            gray_to_binary, kick_margin, level_error, read_bits, settle,
                             window_code, word)
 from guapix.scale import ScaleError, scale
+from guapix.schedule import ScheduleError
 from guapix.trim import TrimError
 
 DECK = bench.ROOT / "bench/channel.sp"
 TRIM_DECK = bench.ROOT / "bench/trim.sp"
-COUNTER = bench.ROOT / "build/rtl/gray_counter.vvp"
+THRESHOLD_DECK = bench.ROOT / "bench/trip_threshold.sp"
+IMAGE = bench.ROOT / "build/rtl/channel_schedule.vvp"
 LEVELS = [bench.ROOT / "spice/pixel_core.spice", bench.ROOT / "spice/pixel.spice"]
+INCLUDE = ".include schedule.inc"
 COLUMN_PIXELS = 399
-CLOCK_SECONDS = 231.5e-9
-RESET_EDGE = 50
 WINDOW_CODES = 128
 ELECTRON_C = 1.602176634e-19
+DEFAULT_STEP_MV = 150
 
-# conversion gain from the FD step at rest to the step the comparator sees
-GAIN = 1.0
+# options after the deck's own, for agreement runs
+OPTIONS = []
+
+# channel gain of case C1, the FD step at the trips over the step at rest
+# Set once from the conversion at tt and 150 mV on the extracted core (signoff
+# sim bench/conversion.toml conversion --corner tt --at step_mv=150), 150.420 mV
+# at the trips over 150.002 mV at rest. It is common to every corner, level and
+# trim code, and is never fitted again.
+GAIN = 1.00279
+
+# rest samples and hold, in seconds from the schedule's edges
+# The second rest sample comes before the hold, so FD's droop over the hold
+# counts as error.
+BEFORE_TRANSFER = 0.1e-6
+AFTER_TRANSFER = 2e-6
+BEFORE_SIGNAL = 0.5e-6
+SETTLE_WINDOW = 1e-6
+STOP_AFTER_SENSE = 0.2e-6
+
+# FD may drift at most this much in the microsecond before each rest sample.
+# A node still settling at this rate with a 1 us time constant is 20 uV
+# (0.04 LSB) from its rest. FD's leakage alone gave 5.8 uV/us at ff_hot.
+SETTLE_LIMIT_UV_US = 20.0
 
 # an under-range reset window starts below FD, so the bank must load its first
 # count; the over-range signal window stays above FD, so it keeps its last
 UNDER_TOP_MV = -20
 OVER_FIRST_CODE = 100
+PRIOR_WORD = 682
 
-NEEDED = ["t_trip_reset", "fd_trip_reset", "fd_before", "fd_after", "lsb_v", "vdd_run"]
-MEASURED = NEEDED + ["fd_trip_signal", "pixel_power_nw", "bias_power_uw", "wen_kick_reset_mv",
-                     "wen_kick_signal_mv", "bus_check_v", "fd_droop_lsb", "injected_c"]
-READ = ["vdd_run", "bus_check_v"] + [f"rbl_{bit}" for bit in range(20)]
+LOCATED = ["t_trip_reset", "fd_trip_reset", "step_rest_uv", "vdd_run"]
+READ = ["vdd_run", "t_close_reset", "t_close_signal"] + [f"rbl_{bit}" for bit in range(20)]
+MEASURED = LOCATED + READ + ["drift_before_uv", "drift_after_uv", "t_trip_signal", "step_trip_uv",
+                             "kick_reset_v", "kick_signal_v", "droop_uv", "injected_c",
+                             "pixel_power_nw", "bias_power_uw"]
 
 
 def require(found, names, run):
@@ -46,62 +71,153 @@ def prepare():
     bench.write_spiceinit(folder)
     text = netlist.read_text() + "".join(level.read_text() for level in LEVELS)
     (folder / "column_x399.spice").write_text(scale(text, COLUMN_PIXELS, f"_x{COLUMN_PIXELS}"))
-    if not COUNTER.is_file():
-        raise bench.BenchError(f"missing {COUNTER}; run make first")
-    shutil.copy(COUNTER, folder / COUNTER.name)
     code, pad_na = bench.choose_code(TRIM_DECK, header, netlist, folder)
     return folder, header, netlist, code, pad_na
 
 
+def simulate(name, plan, stop, params, setup, hold_bus=False):
+    """Write the schedule's sources for a run, run the channel deck and return its figures."""
+    folder, header, netlist = setup
+    (folder / f"{name}.inc").write_text(schedule.include(plan, stop, hold_bus))
+    text = bench.compose(DECK, header, netlist, params)
+    if INCLUDE not in text:
+        raise bench.BenchError(f"{DECK.name} has no '{INCLUDE}' line")
+    text = text.replace(INCLUDE, "\n".join([f".include {name}.inc"] + OPTIONS))
+    return bench.figures(bench.run(text, folder, name))
+
+
+def trip_threshold(params, setup):
+    """Return the trip buffer's static threshold in volts from a slow sweep of OUT2."""
+    folder, header, netlist = setup
+    text = bench.compose(THRESHOLD_DECK, header, netlist, params)
+    found = bench.figures(bench.run(text, folder, "trip_threshold"))
+    require(found, ["trip_threshold_v", "vdd_run"], "trip threshold")
+    threshold = found["trip_threshold_v"]
+    if not 0 < threshold < found["vdd_run"]:
+        raise MeasureError(f"trip threshold {threshold!r} V outside the supply")
+    return threshold
+
+
 def stored_words(found):
-    """Return the reset and signal codes read from the bank, failing on a dead bus."""
-    if found["bus_check_v"] < found["vdd_run"] / 2:
-        raise MeasureError("GRAY0 never rose in the reset window, so the counter did not run")
+    """Return the reset and signal codes read from the bank."""
     bits = read_bits([found[f"rbl_{bit}"] for bit in range(20)], found["vdd_run"])
     return gray_to_binary(word(bits, 0)), gray_to_binary(word(bits, 10))
+
+
+def window_times(plan):
+    """Return each bank's window, from its WEN rise to one period after its fall, and the sense instant."""
+    times = {}
+    for name, line in (("reset", "wen_rst"), ("signal", "wen_sig")):
+        start = plan.rise(line, -1)
+        times[f"t_{name}_start"] = start
+        times[f"t_{name}_end"] = plan.fall(line, -1) + plan.period
+        times[f"t_{name}_kick_end"] = plan.next_bus_edge(start)
+    times["t_sense"] = plan.sense()
+    times["t_stop"] = times["t_sense"] + STOP_AFTER_SENSE
+    return times
+
+
+def transfer_times(plan):
+    """Return the transfer pulse's start and width from TG's edges."""
+    start = plan.rise("tg", 0)
+    end = next((time for time in plan.edges("tg", 0) if time > start), None)
+    if end is None:
+        raise ScheduleError("TG never falls after the transfer")
+    return start, end - start
+
+
+def scaled(params, values):
+    merged = dict(params)
+    merged.update({name: repr(value) for name, value in values.items()})
+    return merged
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the channel bench behind the production trim.")
     parser.add_argument("--range-cases", action="store_true",
                         help="start the reset window below FD and place the signal window above it")
+    parser.add_argument("--reltol", type=float,
+                        help="tighten the transient's relative tolerance, for an agreement run")
     args = parser.parse_args(argv)
+    if args.reltol is not None:
+        if not 0 < args.reltol < 1e-4:
+            parser.error("--reltol must lie below the 1e-4 of the sign-off runs")
+        OPTIONS.append(f".option reltol={args.reltol:g}")
     if args.range_cases:
         return range_cases()
 
     try:
         folder, header, netlist, code, pad_na = prepare()
+        setup = (folder, header, netlist)
         params = bench.corner_params()
         params["trim_code"] = code
+        target = float(params.get("step_mv", DEFAULT_STEP_MV)) * 1e-3
 
-        # locate the reset trip and the FD step
-        bench.log("locating the trips")
-        params["locate"] = 1
-        located = bench.figures(bench.run(bench.compose(DECK, header, netlist, params), folder, "locate"))
-        require(located, NEEDED, "locate")
-        lsb = located["lsb_v"]
-        reset_guess = int((located["t_trip_reset"] - RESET_EDGE * CLOCK_SECONDS) // CLOCK_SECONDS)
-        step_rest = located["fd_before"] - located["fd_after"]
-        expected = reset_guess + round(GAIN * step_rest / lsb)
+        # take the trip buffer's static threshold
+        bench.log("sweeping OUT2 into the bank for the trip threshold")
+        threshold = trip_threshold(params, setup)
+        bench.log(f"trip threshold {threshold * 1e3:.1f} mV")
+
+        # locate the reset trip and the FD step with the nominal charge
+        bench.log("locating the reset trip and the FD step with the count bus held")
+        plan = schedule.run(IMAGE, folder, "locate_schedule", 0)
+        transfer, width = transfer_times(plan)
+        after = transfer + width + AFTER_TRANSFER
+        times = {"t_transfer": transfer, "transfer_width": width, "t_before": transfer - BEFORE_TRANSFER,
+                 "t_after": after, "t_hold_end": after, "t_stop": after + 0.05e-6,
+                 "t_reset_start": plan.rise("wen_rst", -1),
+                 "t_reset_end": plan.fall("wen_rst", -1) + plan.period}
+        located = simulate("locate", plan, times["t_stop"], scaled(dict(params, locate=1), times), setup,
+                           hold_bus=True)
+        require(located, LOCATED, "locate")
+        lsb = plan.lsb
+        reset_guess = code_at(plan.bus(), located["t_trip_reset"])
+        step_located = located["step_rest_uv"] * 1e-6
+        factor = charge_scale(step_located, target)
+        expected = reset_guess + round(GAIN * target / lsb)
         first = max(0, min(expected - WINDOW_CODES // 2, 1024 - WINDOW_CODES))
-        bench.log(f"reset trip near code {reset_guess}, FD step {step_rest * 1e3:.2f} mV, "
-                  f"signal window from code {first}")
+        bench.log(f"reset trip near code {reset_guess}, FD step {step_located * 1e3:.3f} mV, "
+                  f"charge scaled by {factor:.5f}, signal window from code {first}")
 
-        # convert
-        params["locate"] = 0
-        params["sig_first"] = first
-        found = bench.figures(bench.run(bench.compose(DECK, header, netlist, params), folder, "measure"))
-        require(found, MEASURED + READ, "measure")
+        # convert on the schedule for that window
+        plan = schedule.run(IMAGE, folder, "schedule", first)
+        if abs(transfer_times(plan)[0] - transfer) > 1e-12:
+            raise ScheduleError("the conversion's transfer moved from the locate run's")
+        times.update(window_times(plan))
+        times["t_hold_end"] = plan.rise("ramp_run", -1) - BEFORE_SIGNAL
+        times["charge_scale"] = factor
+        bench.log(f"converting to {times['t_stop'] * 1e6:.2f} us")
+        found = simulate("measure", plan, times["t_stop"], scaled(params, times), setup)
+        require(found, MEASURED, "measure")
+
+        # check the words against the codes at which the banks closed
+        bus = plan.bus()
         reset_code, signal_code = stored_words(found)
-        step_rest = found["fd_before"] - found["fd_after"]
-        step_trip = found["fd_trip_reset"] - found["fd_trip_signal"]
-        bench.log(f"reset code {reset_code}, signal code {signal_code} (window from {first}), "
-                  f"FD step {step_rest * 1e3:.3f} mV at rest, {step_trip * 1e3:.3f} mV at the trips")
+        reset_close = check_word(reset_code, bus, found["t_close_reset"], "reset")
+        signal_close = check_word(signal_code, bus, found["t_close_signal"], "signal")
+        bench.log(f"reset word {reset_code} (closed on {reset_close}), signal word {signal_code} "
+                  f"(closed on {signal_close}), window from {first}")
         window_code(reset_code, 0, "reset")
         window_code(signal_code, first, "signal")
-        error, difference = cds_error(reset_code, signal_code, step_rest, found["lsb_v"], GAIN)
-        trip_error, _ = cds_error(reset_code, signal_code, step_trip, found["lsb_v"])
-    except (bench.BenchError, TrimError, MeasureError, ScaleError, OSError) as failure:
+
+        # check the step at rest and FD's settling before each sample
+        step_rest = found["step_rest_uv"] * 1e-6
+        step_trip = found["step_trip_uv"] * 1e-6
+        miss = level_error(step_rest, target)
+        drift = settle([found["drift_before_uv"] * 1e-6, found["drift_after_uv"] * 1e-6],
+                       SETTLE_WINDOW)
+        bench.log(f"FD step {step_rest * 1e3:.3f} mV at rest ({miss * 100:+.2f} % from the level), "
+                  f"{step_trip * 1e3:.3f} mV at the trips, drift {drift:.2f} uV/us")
+        if drift > SETTLE_LIMIT_UV_US:
+            raise MeasureError(f"FD drifts {drift:.2f} uV/us before a rest sample, "
+                               f"above {SETTLE_LIMIT_UV_US:g}")
+
+        error, difference = cds_error(reset_code, signal_code, step_rest, lsb, GAIN)
+        trip_error, _ = cds_error(reset_code, signal_code, step_trip, lsb)
+        kicks = (found["kick_reset_v"], found["kick_signal_v"])
+        margin = kick_margin(threshold, kicks)
+        droop = abs(found["droop_uv"]) * 1e-6 / lsb
+    except (bench.BenchError, TrimError, MeasureError, ScaleError, ScheduleError, OSError) as failure:
         bench.log(f"failed: {failure}")
         return 1
 
@@ -111,12 +227,17 @@ def main(argv=None):
     print(f"reset_code = {reset_code}")
     print(f"signal_code = {signal_code}")
     print(f"signal_first_code = {first}")
+    print(f"step_target_mv = {target * 1e3:.3f}")
     print(f"step_rest_mv = {step_rest * 1e3:.3f}")
     print(f"step_trip_mv = {step_trip * 1e3:.3f}")
     print(f"gain_ratio = {step_trip / step_rest:.5f}")
     print(f"conversion_gain_uv_e = {step_rest * ELECTRON_C / found['injected_c'] * 1e6:.4f}")
-    print(f"fd_droop_lsb = {found['fd_droop_lsb']:.3f}")
-    print(f"wen_kick_margin_mv = {min(found['wen_kick_reset_mv'], found['wen_kick_signal_mv']):.1f}")
+    print(f"fd_settle_uv_us = {drift:.3f}")
+    print(f"fd_droop_lsb = {droop:.3f}")
+    print(f"trip_threshold_mv = {threshold * 1e3:.1f}")
+    print(f"wen_kick_reset_mv = {kicks[0] * 1e3:.1f}")
+    print(f"wen_kick_signal_mv = {kicks[1] * 1e3:.1f}")
+    print(f"wen_kick_margin_mv = {margin * 1e3:.1f}")
     print(f"pixel_power_nw = {found['pixel_power_nw']:.3f}")
     print(f"bias_power_uw = {found['bias_power_uw']:.4f}")
     print(f"trim_code = {code}")
@@ -130,18 +251,29 @@ def range_cases():
     """Run the under-range reset window and the over-range signal window."""
     try:
         folder, header, netlist, code, _ = prepare()
+        setup = (folder, header, netlist)
         params = bench.corner_params()
-        params.update({"trim_code": code, "range_case": 1, "top_mv": UNDER_TOP_MV,
-                       "sig_first": OVER_FIRST_CODE})
-        bench.log(f"previous word in both banks, reset window top {UNDER_TOP_MV} mV from V_AZ, "
-                  f"signal window from code {OVER_FIRST_CODE}")
-        found = bench.figures(bench.run(bench.compose(DECK, header, netlist, params), folder, "measure"))
+        params.update({"trim_code": code, "range_case": 1, "top_mv": UNDER_TOP_MV})
+        plan = schedule.run(IMAGE, folder, "schedule", OVER_FIRST_CODE, prior_word=PRIOR_WORD)
+        transfer, width = transfer_times(plan)
+        times = window_times(plan)
+        times.update({"t_transfer": transfer, "transfer_width": width,
+                      "t_before": transfer - BEFORE_TRANSFER,
+                      "t_after": transfer + width + AFTER_TRANSFER,
+                      "t_hold_end": plan.rise("ramp_run", -1) - BEFORE_SIGNAL})
+        bench.log(f"previous word {PRIOR_WORD} in both banks, reset window top {UNDER_TOP_MV} mV "
+                  f"from V_AZ, signal window from code {OVER_FIRST_CODE}")
+        found = simulate("measure", plan, times["t_stop"], scaled(params, times), setup)
         require(found, READ, "measure")
+        bus = plan.bus()
         reset_code, signal_code = stored_words(found)
-    except (bench.BenchError, TrimError, MeasureError, ScaleError, OSError) as failure:
+        reset_close = check_word(reset_code, bus, found["t_close_reset"], "reset")
+        signal_close = check_word(signal_code, bus, found["t_close_signal"], "signal")
+    except (bench.BenchError, TrimError, MeasureError, ScaleError, ScheduleError, OSError) as failure:
         bench.log(f"failed: {failure}")
         return 1
-    bench.log(f"reset word {reset_code}, signal word {signal_code}")
+    bench.log(f"reset word {reset_code} (closed on {reset_close}), "
+              f"signal word {signal_code} (closed on {signal_close})")
     print(f"under_range_code = {reset_code}")
     print(f"over_range_code = {signal_code - OVER_FIRST_CODE}")
     print(f"cpu_s = {bench.cpu_seconds():.1f}")

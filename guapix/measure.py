@@ -75,3 +75,70 @@ def cds_error(reset_code, signal_code, step_volts, lsb_volts, gain=1.0):
         raise MeasureError(f"bad LSB {lsb_volts!r}")
     difference = signal_code - reset_code
     return abs(difference - gain * step_volts / lsb_volts), difference
+
+
+def code_at(bus, time):
+    """Return the binary code on the bus at a time, from (start, end, code) intervals."""
+    if time is None or not math.isfinite(time):
+        raise MeasureError(f"bad time {time!r}")
+    for start, end, code in bus:
+        if start <= time < end:
+            return code
+    raise MeasureError(f"{time * 1e6:.4f} us lies outside the schedule's bus")
+
+
+def check_word(stored, bus, close_time, name):
+    """Return the bus code at which a bank closed, failing unless the stored word is it or a neighbour."""
+    expected = code_at(bus, close_time)
+    if abs(stored - expected) > 1:
+        raise MeasureError(f"{name} bank closed at {close_time * 1e6:.4f} us on code {expected} "
+                           f"but stored {stored}")
+    return expected
+
+
+def level_error(step_volts, target_volts, tolerance=0.01):
+    """Return the step's relative miss of its named level, failing beyond the tolerance."""
+    if not target_volts or target_volts <= 0:
+        raise MeasureError(f"bad target {target_volts!r}")
+    if step_volts is None or not math.isfinite(step_volts):
+        raise MeasureError(f"bad step {step_volts!r}")
+    miss = step_volts / target_volts - 1
+    if abs(miss) > tolerance:
+        raise MeasureError(f"FD step {step_volts * 1e3:.3f} mV misses {target_volts * 1e3:.3f} mV "
+                           f"by {miss * 100:+.2f} %")
+    return miss
+
+
+def charge_scale(step_volts, target_volts, scale_now=1.0):
+    """Return the charge scale that moves a measured step to its named level."""
+    if step_volts is None or not math.isfinite(step_volts) or step_volts <= 0:
+        raise MeasureError(f"bad located step {step_volts!r}")
+    if target_volts <= 0:
+        raise MeasureError(f"bad target {target_volts!r}")
+    return scale_now * target_volts / step_volts
+
+
+def drift(change_volts, seconds):
+    """Return the size of a node's drift over an interval in uV/us (which is V/s)."""
+    if seconds <= 0:
+        raise MeasureError(f"bad interval {seconds!r}")
+    if change_volts is None or not math.isfinite(change_volts):
+        raise MeasureError(f"bad change {change_volts!r}")
+    return abs(change_volts) / seconds
+
+
+def settle(changes_volts, seconds):
+    """Return the larger drift of several samples over the same interval, in uV/us."""
+    if not changes_volts:
+        raise MeasureError("no drift to judge")
+    return max(drift(change, seconds) for change in changes_volts)
+
+
+def kick_margin(threshold_volts, kicks_volts):
+    """Return the trip threshold less the larger kick, in volts."""
+    if not kicks_volts:
+        raise MeasureError("no kick to judge")
+    for value in [threshold_volts, *kicks_volts]:
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"bad level {value!r}")
+    return threshold_volts - max(kicks_volts)

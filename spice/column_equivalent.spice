@@ -5,8 +5,9 @@
 * lines. Those are two latch inputs on each count-bus line and one unselected read
 * port on each read line, each port holding the leakier stored 1. The banks'
 * enables and bits are not simulated, because simulating them tripled the
-* channel run time. Their supply current is a source, bank_supply, fitted to
-* bench/bank_supply.sp.
+* channel run time. Each bus line's two latch inputs drive a load that draws
+* the banks' charge per count edge instead, and their idle current is a source,
+* both fitted to bench/bank_supply.sp.
 .subckt column_equivalent VDD VSS FD RAMP AZ VBN_TAIL VBN_SS WEN_RST WEN_SIG
 + GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
@@ -17,8 +18,8 @@ Xcore VDD VSS FD RAMP AZ VBN_TAIL VBN_SS OUT1 OUT2 pixel_core_x399
 Xtrip VDD VSS OUT2 VBN_SS WEN_RST WEN_SIG OUT2_LOW latch_trip_x399
 Xenable OUT2_LOW VDD VSS enable_load
 
-* Supply current of the banks' enables and bits
-Xbanks VDD VSS GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0 bank_supply
+* Idle current of the banks' enables and bits
+Xbanks VDD VSS bank_leakage
 
 * Count bus and read lines
 Xbus9 GRAY9 VDD VSS bus_load
@@ -60,9 +61,12 @@ XMN VSS OUT2_LOW VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=798
 .ends enable_load
 
 * Two latch inputs of 399 banks
+* The inputs switch a load that stands for the nodes a bus edge moves inside an
+* open bank, so each edge draws the banks' charge from VDD and returns it to VSS.
 .subckt bus_load GRAY VDD VSS
-XMP VDD GRAY VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=798
-XMN VSS GRAY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=798
+XMP INNER GRAY VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=798
+XMN INNER GRAY VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=798
+XCINNER INNER VSS cparasitic c={399*bank_edge_load}
 .ends bus_load
 
 * Read ports of 399 banks, unselected
@@ -71,22 +75,21 @@ XMS RBL VSS INNER VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=399
 XMR INNER VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=399
 .ends port_load
 
-* Enables and bits of 399 banks, drawn from VDD into VSS
-* Figures from make bank-supply (bench/bank_supply.sp on the bank's schematic), each bank open
-* (WEN_RST high, OUT2 low) and then closed, over 16 count edges each. The deck
-* was run with the kit's corner libraries in front of it, as the bench runner
-* composes a deck, because the sign-off configuration has no row for it yet:
+* Enables and bits of 399 banks
+* Figures from make bank-supply (bench/bank_supply.sp on the bank's schematic),
+* each bank open (WEN_RST high, OUT2 low) and then closed, over 16 count edges:
 *   tt, 1.2 V, 27 C: 1.96 fC a bus edge open, 0.02 fC closed, 0.60 nA idle
 *   ff_hot, 1.32 V, 70 C: 4.56 fC a bus edge open, 0.38 fC closed, 23.0 nA idle
-* Every bank is taken as open and at the ff_hot effective capacitance (the
-* charge over the supply) at every corner, an upper bound on the edge current.
-* The idle current is interpolated exponentially in temperature between the
-* tt and ff_hot figures, because the model does not know the process corner.
-.param bank_edge_charge_tt=1.96f bank_edge_charge_ff_hot=4.56f
+* The edge load charges once for each rise and fall of its bus line, so it is
+* twice the open charge over the supply at tt (3.27 fF a bank). The inverter's
+* own crowbar and drain charge come on top, so every bank counts as open.
+* A behavioural source of the summed |dV/dt| of the bus stopped the channel
+* transient with a timestep too small at the first bus edge, so the load is
+* switched by devices. The idle current is interpolated exponentially in
+* temperature between the tt and ff_hot figures, because the source does not
+* know the process corner.
+.param bank_edge_load=3.27f
 .param bank_leak_tt=0.60n bank_leak_ff_hot=23.0n
-.subckt bank_supply VDD VSS GRAY9 GRAY8 GRAY7 GRAY6 GRAY5 GRAY4 GRAY3 GRAY2 GRAY1 GRAY0 banks=399
-Bedges VDD VSS I={banks*bank_edge_charge_ff_hot/1.32}*(abs(ddt(v(GRAY9,VSS))) + abs(ddt(v(GRAY8,VSS)))
-+ + abs(ddt(v(GRAY7,VSS))) + abs(ddt(v(GRAY6,VSS))) + abs(ddt(v(GRAY5,VSS))) + abs(ddt(v(GRAY4,VSS)))
-+ + abs(ddt(v(GRAY3,VSS))) + abs(ddt(v(GRAY2,VSS))) + abs(ddt(v(GRAY1,VSS))) + abs(ddt(v(GRAY0,VSS))))
+.subckt bank_leakage VDD VSS banks=399
 Bleak VDD VSS I={banks*bank_leak_tt}*pow({bank_leak_ff_hot/bank_leak_tt}, (temper - 27)/43)
-.ends bank_supply
+.ends bank_leakage

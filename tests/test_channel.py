@@ -1,0 +1,79 @@
+"""Channel bench tests."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from guapix import bench, channel
+from guapix.schedule import ScheduleError, parse
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def small():
+    return parse((CASES / "schedule_small.txt").read_text())
+
+
+def test_window_times_known():
+    times = channel.window_times(small())
+    assert times["t_reset_start"] == pytest.approx(500e-9)
+    assert times["t_reset_end"] == pytest.approx(900e-9)
+    assert times["t_reset_kick_end"] == pytest.approx(600e-9)
+    assert times["t_signal_start"] == pytest.approx(1300e-9)
+    assert times["t_signal_end"] == pytest.approx(1600e-9)
+    assert times["t_signal_kick_end"] == pytest.approx(1400e-9)
+    assert times["t_sense"] == pytest.approx(2.0e-6)
+    assert times["t_stop"] == pytest.approx(2.2e-6)
+
+
+def test_transfer_times_known():
+    start, width = channel.transfer_times(small())
+    assert start == pytest.approx(1000e-9)
+    assert width == pytest.approx(100e-9)
+
+
+def test_transfer_without_fall_fails():
+    text = (CASES / "schedule_small.txt").read_text().replace("1100.000 tg 0\n", "")
+    with pytest.raises(ScheduleError, match="TG"):
+        channel.transfer_times(parse(text))
+
+
+def test_deck_without_schedule_include_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "channel.sp"
+    deck.write_text(channel.DECK.read_text().replace(channel.INCLUDE, "* no schedule"))
+    monkeypatch.setattr(channel, "DECK", deck)
+    with pytest.raises(bench.BenchError, match="schedule.inc"):
+        channel.simulate("locate", small(), 2.1e-6, {}, (tmp_path, "header.spice", "cells.spice"))
+    assert (tmp_path / "locate.inc").is_file()
+    assert not (tmp_path / "locate.sp").exists()
+
+
+def test_deck_replays_the_schedule():
+    lines = channel.DECK.read_text().lower().splitlines()
+    text = "\n".join(line for line in lines if not line.startswith("*"))
+    assert channel.INCLUDE in text
+    for banned in ("d_cosim", "adc_bridge", "dac_bridge", "sg13g2_buf_4", "pulse(0 {vsup}", "klu"):
+        assert banned not in text, banned
+    assert re.search(r"^\.option chgtol=3e-16 trtol=1 pivrel=0\.1$", text, re.MULTILINE)
+    assert "xvdd_wire vdds vdd_col column_supply" in text
+    assert "xvss_wire 0 vss_col column_supply" in text
+
+
+def fake_run(output):
+    def run(text, folder, name):
+        assert "Guapix trip threshold" in text
+        return output
+    return run
+
+
+def test_trip_threshold_read(tmp_path, monkeypatch):
+    setup = (tmp_path, "header.spice", "cells.spice")
+    monkeypatch.setattr(bench, "run", fake_run("trip_threshold_v = 0.920619\nvdd_run = 1.2\n"))
+    assert channel.trip_threshold({"trim_code": 16}, setup) == pytest.approx(0.920619)
+    monkeypatch.setattr(bench, "run", fake_run("trip_threshold_v = \nvdd_run = 1.2\n"))
+    with pytest.raises(channel.MeasureError, match="trip_threshold_v"):
+        channel.trip_threshold({}, setup)
+    monkeypatch.setattr(bench, "run", fake_run("trip_threshold_v = 1.25\nvdd_run = 1.2\n"))
+    with pytest.raises(channel.MeasureError, match="outside"):
+        channel.trip_threshold({}, setup)
