@@ -6,7 +6,9 @@ working from the requirements and the plan alone, by reading and hand
 calculation. A second review of the plan added cases C1 to C3. The first whole
 channel was then reviewed from its netlists, decks and waveforms, with reruns
 of short benches at single corners, which gave F1 to F12, and the revised plan
-was reviewed once more (G1 to G4). The table keeps
+was reviewed once more (G1 to G4). The drawn core and the corner runs were
+reviewed from a clean clone's CI run, the netlists, decks and run logs, with
+reruns of three figures, which gave H1 to H11. The table keeps
 each finding that held for the plan, the fix in the design, and the run or test
 that covers it. A run named here is a ``signoff sim`` run of the bench behind
 the production trim procedure, on the schematic.
@@ -60,7 +62,7 @@ the production trim procedure, on the schematic.
        kicks on VBN_SS are missing.
      - A column-equivalent pixel core at m = 399 and the loads of 399 latch banks
        share every line with the measured pixel, which sits at the far end of
-       2 mm wires. VBN_SS is decoupled in each pixel.
+       the column's wires (see H5). VBN_SS is decoupled in each pixel.
      - channel and tail benches.
    * - R6
      - serious
@@ -154,8 +156,12 @@ the production trim procedure, on the schematic.
        rises, and the reset word is overwritten when OUT2 falls.
      - Each WEN falls during its window's last count, before RAMP returns or the
        bus changes. The channel bench drives WEN that way.
-     - channel bench. The sequencer that must keep the rule is not built yet and
-       stands in the pending list.
+     - The sequencer drops each WEN during its window's last count, with the
+       counter stopped on that count, and the channel bench takes WEN, AZ, TG
+       and RSEL from the sequencer's own Icarus run, so the channel meets this
+       case with the real sequencer. The logic bench checks the rule every
+       conversion, and the planted fault that holds WEN_RST until WEN_SIG rises
+       fails logic_failures.
    * - F1
      - serious
      - At fs_hot the 0.3/10 second-stage PMOS switched only with OUT1 near
@@ -193,7 +199,7 @@ the production trim procedure, on the schematic.
      - OUT2 jumped to 0.166 V when WEN_SIG rose at fs_hot, against a trip
        buffer that switched near 0.21 V.
      - The trip buffer is a 0.15/0.5 PMOS input over a sink of two 0.3/10
-       leaves on VBN_SS, so it switches 0.24 to 0.32 V below VDD. It is the
+       leaves on VBN_SS, so it switches 0.18 to 0.35 V below VDD (see H4). It is the
        bank's only gate on OUT2.
      - channel bench prints wen_kick_margin_mv (project row wen_kick_margin at
        every corner); latch_pattern prints kick_margin_mv.
@@ -234,19 +240,15 @@ the production trim procedure, on the schematic.
      - moderate
      - ngspice lowercases d_cosim's arguments, so a checkout under a path with
        capitals lost the counter and the run went on with a dead bus.
-     - The channel bench copies the compiled counter into its run folder and
-       names it without a path, and fails at once if the bus does not carry
-       the previous word.
-     - channel bench run from a clone under a path with capitals.
+     - The channel bench no longer co-simulates. It runs the compiled
+       sequencer and counter in its run folder before ngspice starts, and
+       fails on a schedule with a missing or garbled line (see H7).
+     - schedule tests; channel bench.
    * - F10
      - moderate
      - One channel run cost 700 to 1,580 CPU seconds, and CI 55 minutes.
-     - The trim reads a deck of the bias alone, and only the measured vectors
-       are saved. A conversion run that stopped after the transfer and went on
-       stored wrong words and was withdrawn, and the locate pass it would have
-       saved costs about 100 of a run's 1,650 CPU seconds. The latches still
-       need a tight charge tolerance (3e-16), and a run costs 1,500 to 2,000
-       CPU seconds. Open in the pending list.
+     - The trim reads a deck of the bias alone, only the measured vectors are
+       saved, and the bus and controls are replayed as PWL sources (see H7).
      - CI time recorded at each landing.
    * - F11
      - minor

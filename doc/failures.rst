@@ -272,9 +272,13 @@ partial run to 14 us at ``reltol=1e-4`` and a whole conversion at
 ``reltol=1e-3`` took the same timepoints and iterations with and without it
 (126,877 iterations, words 80 and 335), so the channel's step is not set by
 the truncation-error control and latch_pattern's remedy has no counterpart
-there. Every channel run checks its words against its trips instead, and a
-flipped bit fails the run, as the ``reltol=1e-3`` trial at 270 mV showed
-(see "Channel run time").
+there. Until the channel bench replayed the sequencer's schedule, its runs
+checked only that each word lay between codes 8 and 120 of its window, which
+caught the ``reltol=1e-3`` trial's word 249 at 270 mV (see "Channel run
+time") but would pass a flipped low bit. Each run now converts the instant
+at which each bank closes into the bus code and fails unless the stored word
+is that code or its neighbour, and the channel bench also sets ``trtol=1``
+(see "Held bits flipping as the signal bank closed").
 
 Seeded transient noise repeating one sequence
 ---------------------------------------------
@@ -401,3 +405,62 @@ signoff/guapix.toml channel --corner ff_hot`` on the same simulation inputs,
 with six runs on the eight cores. They gave 1.866, 2.874 and 2.842 LSB at 30,
 150 and 270 mV and a kick margin of 1,134.3 mV, as in the earlier CI run, in
 2,299 to 2,388 CPU s each.
+
+Photodiode charge short of the named levels
+-------------------------------------------
+
+The channel bench sized the photodiode charge as the level times 155 fF, but
+the pulse delivered 0.905 of its nominal charge and FD carries about 166 fF on
+the extracted core, so the steps at rest were 25.2, 127.0 and 228.8 mV at tt
+for the rows named 30, 150 and 270 mV, and 41 to 61 mV short at the top level
+over the corners. The locate run now measures the step with a nominal charge,
+the charge is scaled to the named level, and the conversion fails when its own
+step at rest misses the level by more than 1 %. At tt and 150 mV the step at
+rest is 150.002 mV.
+
+Held bits flipping as the signal bank closed
+--------------------------------------------
+
+With the words checked against the bus code at each bank's closing instant,
+the channel run at sf_cold and 270 mV failed: the reset bank closed on code 84
+and read back 653. Its held bits flipped as the signal bank closed at
+199.74 us, the same artefact as the trip edge in latch_pattern. The channel
+deck now sets ``trtol=1`` beside ``chgtol=3e-16``, and that run stores 84 and
+627. A whole run at 270 mV takes 413 to 423 CPU s with it against 235 to
+246 s without, before the other banks' supply current was added.
+
+Behavioural bank current stopping the transient
+-----------------------------------------------
+
+The column-equivalent pixel first drew the other 399 banks' charge per count
+edge through a behavioural source proportional to the summed ``abs(ddt())`` of
+the ten bus lines. The locate run then stopped with a timestep too small
+(named on the bias's supply sense) at 32.34 us, just after the reset trip, and
+with a smoothed absolute value the conversion stopped at the first bus edge.
+Each bus line's two latch inputs at m = 798 now drive a real load of 3.27 fF a
+bank, which draws the banks' measured charge (``make bank-supply``) through
+devices. The channel run at tt and 150 mV then takes 631 CPU s, against
+409 s without the banks' current.
+
+Trip buffer threshold from a DC sweep
+-------------------------------------
+
+The trip buffer holds its trip until WEN falls, so a DC sweep of OUT2 can
+start in either state. At ff_hot it started tripped with and without
+nodesets, and the measurement failed. The threshold now comes from a
+transient that raises WEN_RST with OUT2 low and lifts OUT2 at 0.5 mV/us. At tt
+it reads 920.6 mV, against 919.8 mV from a DC sweep that started untripped.
+The thresholds lie 0.18 V (ff_hot) to 0.35 V (ss_cold) below VDD, not 0.24 to
+0.32 V as the kick margin read at the trip had implied.
+
+Latch word at sf_cold with the longer bias wire
+-----------------------------------------------
+
+With the column wires sized for a 37.0 um pitch (14.8 mm), latch_pattern at
+sf_cold read the closed reset word wrong. The word flipped within one
+timestep at the trip buffer's regenerative edge, and swapping the wires one
+at a time traced it to the longer VBN_SS wire. latch_pattern now sets
+``chgtol=1e-16``, and it reads 0 of 120 bits wrong at the five corners. The
+same runs showed OUT2 settling 0.9 uV below ground at ss_cold, which the
+deck's marker for a failed measure (any level below zero) miscounted, so the
+marker is now -100 V.
