@@ -20,15 +20,16 @@ Guapix channel
 * Conversion settings
 * Latch nodes hold about 1 fC, below the default chgtol, and a held bit can then
 * jump to the other state within one accepted step as a bus line crosses
-* mid-rail. trtol=1 resolves the trip buffer's regenerative edge, as in
-* latch_pattern. Without it the reset bank's held bits flipped as the signal
-* bank closed at sf_cold and 270 mV (word 653 for a close on code 84). With it
-* a whole run at 270 mV takes 413 to 423 CPU s, against 235 to 246 s without.
+* mid-rail or as the trip buffer's regenerative edge closes EN, although no
+* device pulls it there. At sf_cold and 270 mV chgtol=3e-16 with trtol=1 still
+* let six held 1s of the signal word flip as its bank closed (word 0 stored
+* for a close on code 626), as latch_pattern had at sf_cold, so both benches
+* take chgtol=1e-16 and trtol=1. That costs about 13 % more CPU than 3e-16.
 * A flipped bit shows as a word that is not the bus code at which its bank
 * closed.
 * pivrel=0.1 halves the default solver's factorisation time at ff_hot with the
 * same words. KLU stored other words there, so it is not used.
-.option chgtol=3e-16 trtol=1 pivrel=0.1
+.option chgtol=1e-16 trtol=1 pivrel=0.1
 
 .param step_mv=150 eq_step_mv=150 vaz=0.76 top_mv=32 range_case=0 locate=0
 .param vtop={vaz+top_mv*1m}

@@ -287,3 +287,110 @@ the production trim procedure, on the schematic.
      - The CPU budget assumed 6 core-minutes a channel run.
      - The budget is the measured time of the CI run (see F10).
      - CI time recorded at each landing.
+   * - H1
+     - serious
+     - The photodiode charge was sized as step x 155 fF, but the pulse delivers
+       0.905 of it and FD carries about 166 fF, so the steps at rest were 25.2,
+       127.0 and 228.8 mV at tt for rows named 30, 150 and 270 mV, and the hold
+       before the signal window was short with them.
+     - A locate run measures the step at rest with a nominal charge, the charge
+       is scaled to the named level, and the conversion run fails when its own
+       step at rest misses the level by more than 1 %.
+     - channel bench prints step_target_mv and step_rest_mv at every corner
+       and level; schedule and channel tests.
+   * - H2
+     - serious
+     - The stored words were checked only against the window's range, so a
+       flipped low bit of a reset word passed.
+     - Each bank's closing instant (its EN falling) is converted into the bus
+       code from the sequencer's schedule, and the run fails unless the stored
+       word is that code or its neighbour.
+     - channel and channel_range benches; a test with a flipped bit.
+   * - H3
+     - serious
+     - A reset conversion opened 6 us after auto-zero stores code 0, because
+       OUT2 reaches VDD/2 only 2.7 to 3.5 us after the ramp step.
+     - The sequencer keeps two minimum intervals: 26 cycles (6.0 us) from the
+       ramp step to WEN_RST rising, and 32 cycles (7.4 us) from the reset
+       window's end to the transfer. The channel bench runs from the
+       sequencer's own schedule.
+     - logic bench checks both intervals; channel bench at every corner.
+   * - H4
+     - serious
+     - The kick margin read the trip buffer's threshold as OUT2's level when
+       OUT2_LOW fell at a real trip, after the buffer's delay, so it reported
+       911 to 1,134 mV.
+     - The threshold comes from a slow sweep of OUT2 into the bank with WEN
+       high at the run's corner and trim code, and the kick is OUT2's peak from
+       each WEN rise to the next bus edge.
+     - wen_kick_margin row at every corner.
+   * - H5
+     - serious
+     - The column wires were 2 mm long, from a 5 um pitch, while the drawn core
+       alone is 20.5 um tall, so every line's RC and the far-end VSS rise were
+       understated.
+     - The macro is drawn for a 37.0 um pitch along the column: the 20.48 um
+       core and an estimated 16.4 um latch bank below it, at the core's width.
+       Every column wire is 14.8 mm. A signal line is 0.5 um Metal2 (2.66 kohm,
+       2.96 pF), and each supply an 8 um TopMetal2 strap (20.4 ohm, 1.31 pF),
+       on which VSS rises 0.36 mV at the far end at tt.
+     - tail, channel and latch_pattern rows (latch_pattern needed
+       ``chgtol=1e-16``, see the failure notes).
+   * - H6
+     - serious
+     - The master ran at 212.9 nA at tt while the pad, a copy of ten tails,
+       read 251.5 nA, and each VBN_SS sink carried 10.7 nA.
+     - The tail mirror is 1.96/4 against the reference's 2/4, because the
+       diode's leaf sits 6 mV below the tails' and the pad copy's, the sink
+       mirror is 1:1 and the sinks 1:20, and the reference's resistors are
+       scaled by 0.838 so code 16 gives 250 nA at tt. There the master is
+       250.1 nA, the pad 251.3 nA, the tails 25.17 and 24.62 nA and each sink
+       12.51 nA.
+     - tail bench prints master_na and sink_na at every corner; startup row.
+   * - H7
+     - moderate
+     - A channel run cost 27 to 35 CPU minutes, most of it in the analog clock,
+       bridges and co-simulated counter.
+     - Every digital input of a conversion run is a PWL source written from the
+       sequencer's and counter's own Icarus run, through a 300 ohm driver with
+       1 ns edges. The sequencer reads nothing from the analog side, so the
+       replay is exact.
+     - each channel run prints cpu_s; CI time recorded.
+   * - H8
+     - moderate
+     - The rest step was sampled while the comparator was still recovering
+       from the reset trip, and the channel gain of C1 was left at 1.0.
+     - The sequencer leaves 32 cycles (7.4 us) from the ramp's return to the
+       transfer. FD is sampled 0.1 us before TG rises and 2 us after it falls,
+       both with RAMP at the top, and the run fails when FD drifts more than
+       20 uV/us in the microsecond before either sample (1.3 uV/us at tt). The
+       channel gain is 1.00279, the step at the trips over the step at rest
+       from the conversion at tt and 150 mV, and it is not fitted again.
+     - cds_error rows at every corner and level; fd_settle_uv_us, gain_ratio
+       and cds_trip_error_lsb printed beside them.
+   * - H9
+     - minor
+     - The column-equivalent pixel left out the other 399 banks' switching
+       current and leakage, and pixel_power left out the skipped codes.
+     - Each bus line's two latch inputs in the column-equivalent pixel switch
+       a load of 3.27 fF a bank, which draws the charge that one open bank
+       draws per count edge at tt (1.96 fC, ``make bank-supply``), and a
+       source carries the banks' idle current (0.60 nA a bank at 27 C, 23 nA at
+       ff_hot). The skipped codes' counting power is left for the model, which
+       is not built yet.
+     - channel rows; ``make bank-supply``.
+   * - H10
+     - minor
+     - t_d moves 260 ns over the swing on the extracted core, against the
+       plan's 90 ns.
+     - Left for the model's CDS error terms, which are not built yet. OUT1 was
+       not shortened.
+     - noise row prints t_d at both levels; model (pending).
+   * - H11
+     - moderate
+     - At ff_hot the channel's words depended on the linear solver (KLU stored
+       other words), and half the run was the default solver's factorisation.
+     - The channel deck keeps the default solver with ``pivrel=0.1``.
+     - channel options; ``make channel-reltol``, one run at ff_hot and 270 mV
+       with reltol at 1e-5 (see the failure notes, "Step at the trips under a
+       tighter reltol").

@@ -361,8 +361,17 @@ A copy of the 270 mV run with M1 and M2 shortened from 2 to 1 um, the
 extracted wiring kept, gave 1.83 LSB at gain ratio 1.0046 (against 2.71 LSB at
 1.0050). M1's gate is therefore a small part of FD's coupling, and the lower
 error is mostly the code's rounding (code 461 against a trip step of
-461.3 LSB). The layout was not changed. cds_error_tt stays open in
-``signoff/pending`` with these attempts.
+461.3 LSB). The layout was not changed.
+
+The fourth attempt rebuilt the channel bench on the sequencer's schedule. The
+sequencer opens the reset window 26 cycles (6.0 us) after the ramp step, so
+OUT2 has reset, and leaves 32 cycles (7.4 us) from the ramp's return to the
+transfer, so the comparator has recovered: FD drifts at most 1.3 uV/us at tt
+in the microsecond before each rest sample. The photodiode charge now gives
+the named step at rest, and the channel gain of case C1 is 1.00279, the step
+at the trips over the step at rest at tt and 150 mV, set once. At tt the CDS
+error is then 0.138, 0.355 and 0.779 LSB at 30, 150 and 270 mV (gain ratio
+1.0200, 1.0028 and 1.0037), and cds_error_tt is met.
 
 Stops that ngspice blamed on IMON
 ---------------------------------
@@ -429,6 +438,15 @@ deck now sets ``trtol=1`` beside ``chgtol=3e-16``, and that run stores 84 and
 627. A whole run at 270 mV takes 413 to 423 CPU s with it against 235 to
 246 s without, before the other banks' supply current was added.
 
+Once the other banks' supply current was in the column-equivalent pixel, the
+CI run at sf_cold and 270 mV failed again: the signal bank closed on code 626
+and read back 0. A copy of the run that saved the latch nodes showed the six
+bits that held a 1 jump to the other state in the same accepted step in which
+the trip buffer's output fell and closed EN (199.626 us), with no device able
+to pull them. With ``chgtol=1e-16``, the value latch_pattern needed at
+sf_cold, the same run stores 626, in 655 CPU s against 580 s. The channel deck
+now sets ``chgtol=1e-16`` with ``trtol=1``.
+
 Behavioural bank current stopping the transient
 -----------------------------------------------
 
@@ -464,3 +482,19 @@ at a time traced it to the longer VBN_SS wire. latch_pattern now sets
 same runs showed OUT2 settling 0.9 uV below ground at ss_cold, which the
 deck's marker for a failed measure (any level below zero) miscounted, so the
 marker is now -100 V.
+
+Step at the trips under a tighter reltol
+----------------------------------------
+
+``make channel-reltol`` ran the channel at ff_hot and 270 mV with reltol at
+1e-5 against the sign-off runs' 1e-4, with the default solver and
+``pivrel=0.1``. It stored the same words (66 and 608), the banks closed
+within 7 ns of the same instants, and the step at rest agreed within 16 uV,
+so the CDS error was 0.771 LSB against 0.770 LSB (1,093 CPU s against 633 s).
+FD sampled where OUT2 crosses VDD/2 in the signal window did not agree: it read
+500.30 mV against 493.99 mV, with the trip 3 ns apart, so the step at the
+trips came out 264.71 mV against 271.04 mV. FD moves fast at the signal trip at
+ff_hot, and the sample depends on the timestep there. gain_ratio and
+cds_trip_error_lsb at ff_hot are therefore not figures to rely on, while
+cds_error_lsb, which takes FD only at rest, is unchanged. The cause of the
+fast move was not traced.
