@@ -173,6 +173,14 @@ trip near code 78, and at trim code 0 its run stopped with a timestep too
 small at the signal trip, so ``reltol`` stays at 1e-4. At ff_hot and
 270 mV it gave 2.782 LSB (2.842 in CI) in 1,152 CPU s.
 
+The channel bench now replays the sequencer's and counter's own Icarus run as
+PWL sources behind 300 ohm, with no clock, bridge, co-simulation or buffer
+cell, and uses ``pivrel=0.1``. A whole conversion then took 235 to 246 CPU s
+at 270 mV. The latches' ``trtol=1`` and ``chgtol=1e-16`` and the other banks'
+count-edge load in the column-equivalent pixel brought a run to about
+10 CPU minutes (see "Held bits flipping as the signal bank closed" and
+"Behavioural bank current stopping the transient").
+
 Open IMON pad
 -------------
 
@@ -369,9 +377,10 @@ OUT2 has reset, and leaves 32 cycles (7.4 us) from the ramp's return to the
 transfer, so the comparator has recovered: FD drifts at most 1.3 uV/us at tt
 in the microsecond before each rest sample. The photodiode charge now gives
 the named step at rest, and the channel gain of case C1 is 1.00279, the step
-at the trips over the step at rest at tt and 150 mV, set once. At tt the CDS
-error is then 0.138, 0.355 and 0.779 LSB at 30, 150 and 270 mV (gain ratio
-1.0200, 1.0028 and 1.0037), and cds_error_tt is met.
+at the trips over the step at rest at tt and 150 mV, set once. In the CI run of
+commit c0d0c09 the CDS error at tt is then 0.135, 0.326 and 0.789 LSB at 30,
+150 and 270 mV (gain ratio 1.0199, 1.0028 and 1.0037), and cds_error_tt is
+met.
 
 Stops that ngspice blamed on IMON
 ---------------------------------

@@ -27,9 +27,9 @@ OPTIONS = []
 
 # channel gain of case C1, the FD step at the trips over the step at rest
 # Set once from the conversion at tt and 150 mV on the extracted core (signoff
-# sim bench/conversion.toml conversion --corner tt --at step_mv=150), 150.420 mV
-# at the trips over 150.002 mV at rest. It is common to every corner, level and
-# trim code, and is never fitted again.
+# sim bench/conversion.toml conversion --corner tt --at step_mv=150, with the
+# deck's chgtol then at 3e-16), 150.420 mV at the trips over 150.002 mV at rest.
+# It is common to every corner, level and trim code, and is never fitted again.
 GAIN = 1.00279
 
 # rest samples and hold, in seconds from the schedule's edges
