@@ -108,3 +108,17 @@ noise-transient: all
 
 bank-supply: all
 	signoff sim bench/characterise.toml bank_supply --corner tt,ff_hot --samples 0 --out build/signoff/bank_supply
+
+# the OpenROAD flow of the sequencer, read-out and Gray counter, as the flow bench runs it
+.PHONY: flow linearity plots
+
+flow: all
+	signoff sim signoff/guapix.toml flow --out build/signoff/flow
+
+# the model's records too long for CI, from the model bench's inputs at every corner
+linearity: all layout
+	$(PYTHON) -m guapix.linearity
+
+# the datasheet's plots
+plots: all layout
+	$(PYTHON) -m guapix.plots

@@ -9,10 +9,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/sequencer.sv", "rtl/gray_counter.sv"]
+TOP = ["rtl/conversion_logic.sv", *RTL, "rtl/readout.sv"]
 BENCHES = {
     "sequencer_tb": ["tb/sequencer_tb.sv", *RTL],
-    "sequencer_reset_tb": ["tb/sequencer_reset_tb.sv", *RTL],
+    "readout_tb": ["tb/readout_tb.sv", "rtl/readout.sv"],
+    "conversion_logic_tb": ["tb/conversion_logic_tb.sv", *TOP],
+    "sequencer_reset_tb": ["tb/sequencer_reset_tb.sv", *TOP],
 }
+CHECKED = ("sequencer_tb", "readout_tb", "conversion_logic_tb")
 RUN_SECONDS = 600
 TALLY = re.compile(r"^\s*(\d+) passed, (\d+) failed\s*$")
 
@@ -91,7 +95,7 @@ def count(output, name):
 
 
 def parse_sequencer(output):
-    """Return the checks and failures of the sequencer bench, checked against its tally."""
+    """Return the checks and failures of a self-checking bench, checked against its tally."""
     checks = count(output, "checks")
     failures = count(output, "failures")
     tallies = [TALLY.match(line) for line in output.splitlines()]
@@ -114,18 +118,31 @@ def parse_reset(output):
     return {"reset_unknowns": count(output, "reset_unknowns")}
 
 
+def combine(results):
+    """Add up the checks and failures of the self-checking benches and keep the reset count."""
+    missing = [name for name in (*CHECKED, "sequencer_reset_tb") if name not in results]
+    if missing:
+        raise LogicError("no figures from " + ", ".join(missing))
+    return {
+        "checks": sum(results[name]["checks"] for name in CHECKED),
+        "failures": sum(results[name]["failures"] for name in CHECKED),
+        "reset_unknowns": results["sequencer_reset_tb"]["reset_unknowns"],
+    }
+
+
 def run_benches(folder, root=ROOT):
-    """Run both benches and return their figures."""
-    found = {}
-    for name, parse in (("sequencer_tb", parse_sequencer), ("sequencer_reset_tb", parse_reset)):
+    """Run every bench and return their figures together."""
+    results = {}
+    for name in BENCHES:
+        parse = parse_reset if name == "sequencer_reset_tb" else parse_sequencer
         output = build_and_run(name, BENCHES[name], folder, root)
         try:
             figures = parse(output)
         except LogicError as failure:
             raise LogicError(f"{name}: {failure}, see {name}.log") from None
         log(f"{name}: " + ", ".join(f"{key} = {value}" for key, value in figures.items()))
-        found.update(figures)
-    return found
+        results[name] = figures
+    return combine(results)
 
 
 def main():

@@ -1,4 +1,4 @@
-// Sequencer reset test
+// Conversion logic reset test
 `timescale 1ns / 1ps
 
 module sequencer_reset_tb;
@@ -14,26 +14,32 @@ module sequencer_reset_tb;
   logic       rst_n = 1'bx;
   logic       start = 1'bx;
   logic [9:0] signal_first = 'x;
+  logic [19:0] rbl = 'x;
   logic       az, tg, wen_rst, wen_sig, precharge_n, rsel;
-  logic       count_load, count_enable, ramp_top, ramp_run, busy;
-  logic [9:0] count_preset, gray;
-  logic [30:0] outputs;
+  logic       ramp_top, ramp_run, busy;
+  logic [9:0] gray, reset_code, signal_code;
+  logic [10:0] cds_code;
+  logic       under_range, over_range, valid;
+  logic [64:0] outputs;
 
   int seed = SEED;
   int unknowns = 0;
   int samples = 0;
 
-  sequencer dut (
-    .clk, .rst_n, .start, .signal_first, .az, .tg, .wen_rst, .wen_sig, .precharge_n, .rsel,
-    .count_load, .count_enable, .count_preset, .ramp_top, .ramp_run, .busy
+  conversion_logic dut (
+    .clk, .rst_n, .start, .signal_first, .rbl, .az, .tg, .wen_rst, .wen_sig, .precharge_n,
+    .rsel, .ramp_top, .ramp_run, .busy, .gray, .reset_code, .signal_code, .cds_code,
+    .under_range, .over_range, .valid
   );
 
-  gray_counter counter (
-    .clk, .rst_n, .enable(count_enable), .load(count_load), .preset(count_preset), .gray
-  );
+  assign outputs = {az, tg, wen_rst, wen_sig, precharge_n, rsel, ramp_top, ramp_run, busy, gray,
+                    reset_code, signal_code, cds_code, under_range, over_range, valid,
+                    dut.count_load, dut.count_enable, dut.count_preset};
 
-  assign outputs = {az, tg, wen_rst, wen_sig, precharge_n, rsel, count_load, count_enable,
-                    count_preset, ramp_top, ramp_run, busy, gray};
+  // drive the read lines with known words while RSEL is high, and leave them
+  // partly unknown otherwise
+  always @(negedge clk)
+    rbl <= rsel === 1'b1 ? 20'($random(seed)) : {random_bits(), random_bits()};
 
   function automatic int unknown_bits();
     int found = 0;

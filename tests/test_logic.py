@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from guapix import logic
-from guapix.logic import LogicError, parse_reset, parse_sequencer, run_benches
+from guapix.logic import LogicError, combine, parse_reset, parse_sequencer, run_benches
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,3 +138,60 @@ def test_planted_fault_is_caught(tmp_path):
     run = tmp_path / "run"
     run.mkdir()
     assert run_benches(run, design)["failures"] > 0
+
+
+def bench_results():
+    return {
+        "sequencer_tb": {"checks": 1000, "failures": 0},
+        "readout_tb": {"checks": 300, "failures": 2},
+        "conversion_logic_tb": {"checks": 70, "failures": 5},
+        "sequencer_reset_tb": {"reset_unknowns": 4},
+    }
+
+
+def test_combine_adds_the_benches():
+    assert combine(bench_results()) == {"checks": 1370, "failures": 7, "reset_unknowns": 4}
+
+
+@pytest.mark.parametrize("name", ["readout_tb", "conversion_logic_tb", "sequencer_reset_tb"])
+def test_combine_needs_every_bench(name):
+    results = bench_results()
+    del results[name]
+    with pytest.raises(LogicError, match=name):
+        combine(results)
+
+
+def run_with_change(tmp_path, path, old, new):
+    design = copy_design(tmp_path / "design")
+    source = design / path
+    text = source.read_text()
+    assert old in text, f"{old!r} is not in {path}"
+    source.write_text(text.replace(old, new))
+    run = tmp_path / "run"
+    run.mkdir()
+    return run_benches(run, design)
+
+
+@pytest.mark.parametrize("old, new", [
+    # sample the read lines as RSEL falls, after the unselected ports have discharged them
+    ("captured <= rsel && !rsel_seen;", "captured <= !rsel && rsel_seen;"),
+    # swap the flags
+    ("under_range <= reset_offset", "over_range <= reset_offset"),
+    # drop the top Gray bit from the decoding
+    ("index < WIDTH; index++", "index < WIDTH - 1; index++"),
+    # take the read lines as active high
+    ("reset_gray <= ~rbl[WIDTH-1:0];", "reset_gray <= rbl[WIDTH-1:0];"),
+])
+def test_readout_fault_is_caught(tmp_path, old, new):
+    assert run_with_change(tmp_path, "rtl/readout.sv", old, new)["failures"] > 0
+
+
+def test_moving_signal_first_is_caught(tmp_path):
+    found = run_with_change(tmp_path, "rtl/conversion_logic.sv", ".window_first(count_preset)",
+                            ".window_first(signal_first)")
+    assert found["failures"] > 0
+
+
+def test_readout_reset_is_covered(tmp_path):
+    found = run_with_change(tmp_path, "rtl/readout.sv", "      valid <= 1'b0;\n", "")
+    assert found["reset_unknowns"] > 0
