@@ -1,6 +1,8 @@
 """Channel bench."""
 
 import argparse
+import os
+import re
 import sys
 
 from guapix import bench, schedule
@@ -24,6 +26,16 @@ DEFAULT_STEP_MV = 150
 
 # options after the deck's own, for agreement runs
 OPTIONS = []
+
+# waveforms of the conversion run, for the datasheet's plot only
+# Setting GUAPIX_WAVEFORMS saves these nodes as well and writes them with wrdata
+# into the run folder. The extra saves leave the deck's timesteps and figures
+# as they are.
+WAVEFORM_SWITCH = "GUAPIX_WAVEFORMS"
+WAVEFORM_FILE = "waveforms.txt"
+WAVEFORM_NODES = ["v(ramp)", "v(fd)", "v(xpixel.out1)", "v(xpixel.out2)", "v(az)", "v(tg)",
+                  "v(wen_rst)", "v(wen_sig)", "v(rsel)"]
+TRAN = re.compile(r"^tran\s.*$", re.MULTILINE)
 
 # channel gain of case C1, the FD step at the trips over the step at rest
 # Set once from the conversion at tt and 150 mV on the extracted core (signoff
@@ -75,6 +87,21 @@ def prepare():
     return folder, header, netlist, code, pad_na
 
 
+def waveforms_wanted():
+    return os.environ.get(WAVEFORM_SWITCH, "") not in ("", "0")
+
+
+def with_waveforms(text):
+    """Return the deck with the waveform nodes saved and written after its transient."""
+    found = TRAN.findall(text)
+    if len(found) != 1:
+        raise bench.BenchError(f"expected one tran line in {DECK.name}, found {len(found)}")
+    nodes = " ".join(WAVEFORM_NODES)
+    lines = [f"save {nodes}", found[0], "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {WAVEFORM_FILE} {nodes}"]
+    return TRAN.sub(lambda match: "\n".join(lines), text)
+
+
 def simulate(name, plan, stop, params, setup, hold_bus=False):
     """Write the schedule's sources for a run, run the channel deck and return its figures."""
     folder, header, netlist = setup
@@ -83,6 +110,9 @@ def simulate(name, plan, stop, params, setup, hold_bus=False):
     if INCLUDE not in text:
         raise bench.BenchError(f"{DECK.name} has no '{INCLUDE}' line")
     text = text.replace(INCLUDE, "\n".join([f".include {name}.inc"] + OPTIONS))
+    if name == "measure" and waveforms_wanted():
+        bench.log(f"writing {', '.join(WAVEFORM_NODES)} to {WAVEFORM_FILE}")
+        text = with_waveforms(text)
     return bench.figures(bench.run(text, folder, name))
 
 

@@ -1,0 +1,784 @@
+Guapix datasheet
+================
+
+Guapix is the per-pixel front end of a pixel-parallel single-slope ADC for a
+global-shutter eye-tracking sensor, on IHP SG13G2 with sg13_lv devices. One
+macro holds a trimmed 250 nA master reference, a distribution that biases one
+column of 400 pixels, and the pixel circuit. The ramp generator, the column
+drivers and pre-charge, and the photodiode are outside the macro, and you
+supply them.
+
+The pixel reads its floating diffusion (FD) directly into a subthreshold
+comparator, with no source follower. A common-source second stage with a
+cap_cmim load on its output limits the noise bandwidth, and a 20-bit latch
+bank stores the 10-bit Gray count at which each of the two ramps (reset and
+signal) trips the comparator. The CDS code is the binary signal word minus the
+binary reset word.
+
+The macro contains five leaf blocks:
+
+- ``bias_ref``, a subthreshold beta multiplier at 250 nA on rppd, with a
+  start-up branch and a 5-bit binary trim of its resistor;
+- ``bias_dist``, a cascoded distribution that sets VBN_TAIL for 25 nA pixel
+  tails and VBN_SS for 12.5 nA second-stage sinks, and sinks a copy of ten
+  tails from the IMON pad;
+- ``comparator``, an NMOS pair (FD on M1, RAMP on M2) with a PMOS mirror load,
+  an auto-zero switch from FD to OUT1 and a 150 fF cap_cmim on FD;
+- ``second_stage``, a PMOS common-source stage with its NMOS sink and the
+  cap_cmim that sets the noise bandwidth;
+- ``latch_bank``, a trip buffer with a PMOS input biased from VBN_SS,
+  write-enable gating and 20 static latch bits with one read port each.
+
+The comparator and the second stage form the pixel core, which is drawn in
+Magic (``layout/pixel_core.tcl``). The bias and the latch bank are schematics.
+The conversion sequencer, the Gray counter and the CDS read-out (Gray to
+binary decoding and range flags) are SystemVerilog in ``rtl/``, under the top
+``conversion_logic``.
+
+Pins
+----
+
+Levels are at the typical corner (1.2 V, 27 C) unless a range is given. VBN
+levels are from the operating point of the tail bench's netlist at tt with
+trim code 16. The supply range is 1.08 to 1.32 V over 0 to 70 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 8 34 32
+
+   * - Pin
+     - Block
+     - Direction
+     - Level or range
+     - Driven by
+   * - VDD, VSS
+     - every block
+     - supply
+     - 1.08 to 1.32 V. Each column carries an 8 um TopMetal2 strap (20.4 ohm
+       over 14.8 mm).
+     - the supply pads
+   * - EN
+     - bias_ref, bias_dist
+     - in
+     - static logic level. High enables the bias. Low pulls VBN_TAIL and
+       VBN_SS to VSS and opens the reference's resistor string.
+     - a static control line (tied to VDD in every testbench)
+   * - TRIM4 .. TRIM0
+     - bias_ref
+     - in
+     - static logic levels, binary code 0 to 31 (TRIM4 is the MSB). A higher
+       code gives a higher current. Code 16 is typical.
+     - the trim register, set once per die
+   * - IMON
+     - bias_dist
+     - out (current)
+     - sinks a copy of ten tails, 250 nA when trimmed. Hold it at 0.6 V while
+       you read it, and leave it open otherwise.
+     - the test pad
+   * - VBP, VBPC
+     - bias_ref to bias_dist
+     - internal
+     - PMOS gate and cascode bias of the reference
+     - bias_ref
+   * - VBN_TAIL
+     - bias_dist to comparator
+     - out
+     - about 0.196 V, NMOS gate bias of each 25 nA tail (a 4/1 device over a
+       1/10 leaf)
+     - bias_dist, along a 14.8 mm column line
+   * - VBN_SS
+     - bias_dist to second_stage, latch_bank
+     - out
+     - about 0.166 V, NMOS gate bias of each 12.5 nA sink and of the trip
+       buffer's input
+     - bias_dist, along a 14.8 mm column line
+   * - FD
+     - comparator
+     - in/out
+     - V_AZ plus the pair's offset after auto-zero (V_AZ is 0.76 to
+       0.80 V), then falls by the signal step, at most 300 mV
+     - the photodiode's transfer gate, and the auto-zero switch
+   * - RAMP
+     - comparator
+     - in
+     - steps to the window's top (V_AZ + 32 mV for the reset window) and
+       falls at 2161 V/s, 0.50027 mV a count
+     - the ramp generator (a 1 kohm source in the testbenches)
+   * - AZ
+     - comparator
+     - in
+     - logic level. High closes the auto-zero switch from FD to OUT1.
+     - the sequencer, through the column driver
+   * - TG
+     - outside the macro
+     - in
+     - logic level. High transfers the photodiode's charge to FD.
+     - the sequencer, to the photodiode's transfer gate
+   * - OUT1
+     - comparator to second_stage
+     - internal
+     - rests at V_AZ after auto-zero and falls at the trip
+     - comparator
+   * - OUT2
+     - second_stage to latch_bank
+     - internal
+     - reset low through the sink after each ramp step, rises at the trip
+     - second_stage
+   * - WEN_RST, WEN_SIG
+     - latch_bank
+     - in
+     - logic level. A bank is transparent while its WEN is high and OUT2 is
+       low, and loads the bus once as WEN rises.
+     - the sequencer, through the column driver
+   * - GRAY9 .. GRAY0
+     - latch_bank
+     - in
+     - Gray count at 4.32 MHz (231.5 ns a count), GRAY0 is the LSB
+     - the Gray counter, through the column driver
+   * - RSEL
+     - latch_bank
+     - in
+     - logic level. High puts the stored bits on the read lines.
+     - the sequencer, through the column driver
+   * - RBL19 .. RBL0
+     - latch_bank
+     - in/out
+     - pre-charged to VDD by the column. A stored 1 pulls its line low.
+       RBL9 .. RBL0 hold the reset word and RBL19 .. RBL10 the signal word,
+       each with its LSB at the lower number.
+     - the latch bank, sensed by the column read-out
+
+The testbenches model every column driver as 300 ohm with a 1 ns linear edge,
+and every column line as a 14.8 mm, 0.5 um Metal2 wire (2.66 kohm, 2.96 pF).
+
+Conversion
+----------
+
+The sequencer (``rtl/sequencer.sv``) runs on the 4.32 MHz count clock and
+starts a conversion on a start pulse. Its outputs are registered, and it reads
+nothing from the analog side. Each conversion runs auto-zero, a reset
+conversion over a 128-code window, the charge transfer, a signal conversion
+over a 128-code window and the read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Phase
+     - Cycles
+     - What happens
+   * - Pixel reset
+     - 19
+     - AZ and TG are high, so FD and the photodiode settle at V_AZ.
+   * - Auto-zero
+     - 3
+     - TG falls and AZ stays high.
+   * - Ramp step
+     - 2 + 24
+     - AZ falls, then RAMP steps to the reset window's top and OUT2 resets
+       through the sink.
+   * - Reset window
+     - 2 + 128
+     - The first count (0) is put on the bus one cycle before WEN_RST rises.
+       RAMP falls for 128 codes, the counter stops on the last code and
+       WEN_RST falls during it.
+   * - Recovery
+     - 1 + 32
+     - RAMP returns to the top and the comparator recovers.
+   * - Transfer
+     - 5
+     - TG pulses for 1.157 us and FD falls by the signal step.
+   * - Hold
+     - 8 + skipped codes
+     - RAMP stays at the top and the bus stays still for as long as the signal
+       ramp would take to reach the window.
+   * - Signal window
+     - 2 + 128
+     - The counter is preset to the window's first code, WEN_SIG rises and
+       RAMP falls for 128 codes. WEN_SIG falls during the last code.
+   * - Read
+     - 5
+     - The read lines are released and RSEL rises one cycle later.
+
+You must keep two minimum intervals, both set by the slowest corner:
+
+- 26 cycles (6.0 us) from RAMP's step to WEN_RST rising, because OUT2 takes
+  2.7 to 3.5 us to reset through the 12.5 nA sink, and a bank opened earlier
+  stores the window's first code;
+- 32 cycles (7.4 us) from the reset window's end to the transfer, because the
+  comparator must have recovered from the reset trip and FD must be settled
+  when its rest level is sampled.
+
+The first count stays on the bus for one cycle (231.5 ns) after each WEN rises.
+Each WEN must fall before RAMP returns to the top or the bus changes, so a
+bank never reopens on its own word. Because a bank loads the bus once as its
+WEN rises, an input below the reset window's start stores the window's first
+count, and an input that the signal window never reaches stores its last
+count. Gray coding limits a capture on a count edge to one of two adjacent
+codes.
+
+To read a pixel, pre-charge RBL19 .. RBL0, release them and raise RSEL. A
+line below VDD/2 reads 1. The channel bench senses the lines 0.3 us after RSEL
+rises, and the read-out (``rtl/readout.sv``) samples them on the first clock
+edge after RSEL rises. Both words are Gray codes, so convert each to binary
+before you subtract the reset word from the signal word. The read-out does
+that for you and registers the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 8 60
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - rbl
+     - in
+     - 20
+     - read lines, low for a stored 1 (bits 0 to 9 the reset word, 10 to 19
+       the signal word)
+   * - reset_code, signal_code
+     - out
+     - 10
+     - binary words
+   * - cds_code
+     - out
+     - 11
+     - signal word minus reset word, two's complement
+   * - under_range
+     - out
+     - 1
+     - the reset word is 0, or the signal word is at most the signal window's
+       first code, so the ramp started below FD
+   * - over_range
+     - out
+     - 1
+     - the reset word is 127, or the signal word is at least the signal
+       window's first code plus 127, so the ramp never reached FD
+   * - valid
+     - out
+     - 1
+     - high for one cycle, two clock edges after RSEL rises
+
+The signal window's first code (signal_first) must be at most 896, so that
+the window ends at code 1023. A trip that falls exactly on a window's first
+or last count is flagged too, because the bank stores the same word.
+
+In the product the signal ramp spans up to 1024 codes from the same top level.
+The channel bench reproduces that mapping with its 128-code windows and holds
+FD for the skipped codes before the signal window.
+
+Trimming the bias
+-----------------
+
+Production sets each die once with one trim code. The trim procedure
+(``guapix/trim.py``) reads the IMON pad at 27 C and 1.2 V with the pad held at
+0.6 V through 1 kohm (``bench/trim.sp``). The pad sinks a copy of ten tails,
+so 250 nA at the pad means 25 nA in every tail. To trim a die:
+
+1. Set EN high and apply a code on TRIM4 .. TRIM0.
+2. Read the current into IMON. The procedure takes the reading in amperes as
+   text.
+3. Search the five bits from the MSB down for the highest code that reads at
+   most 250 nA.
+4. Check that codes 0 and 31 bracket 250 nA, then compare the code with its
+   two neighbours and move to a neighbour while it reads nearer to 250 nA.
+5. Store the code and leave the pad open.
+
+A search takes about six readings. At tt the pad reads 209.0 nA at code 0 and
+307.9 nA at code 31 (``make plots``, trim deck on the tail bench's netlist),
+and the procedure picks code 16. It picks 24 at ss_cold and 5 or 6 at ff_hot.
+
+The procedure stops with an error, and no code is stored, when a reading is
+missing, empty, not text or not a number, or lies outside 50 to 1,000 nA (an
+open contact or a unit slip), when code 0 already reads above 250 nA or code
+31 still reads below it, or when the neighbour walk does not settle.
+
+Every testbench of a row that the specification sets after trim runs this
+procedure on its own netlist and sample before it measures, unless the row
+fixes a code (trim codes 0 and 31 for ``cds_error_trim``).
+
+Performance
+-----------
+
+Every figure in the table comes from the clean-clone CI run of commit 3a30115
+(``make check``), behind the trim procedure, except the logic, flow and model
+rows, which name their own runs. In that run the comparator and
+the second stage were simulated as extracted by Magic from the drawn core
+(capacitance only), and the bias and the latch bank from their schematics.
+Note that signoff's own table writes "met on the schematic" for every row of
+this configuration, although the netlist of every bench that lists the
+comparator holds its Magic extraction. The noise figures are estimates from
+``.noise`` at the trip point, with FD at the reset level and 300 mV below,
+the larger reported. The CDS rows give the error at 30, 150 and 270 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 10 10 10 10 10 8 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Status
+     - Bench and source
+   * - CDS error, typical (LSB)
+     - 2
+     - 0.135, 0.326, 0.789
+     -
+     -
+     -
+     -
+     - met
+     - channel, extracted core
+   * - CDS error, every corner (LSB)
+     - 4
+     - 0.135, 0.326, 0.789
+     - 0.825, 1.340, 1.765
+     - 0.855, 1.324, 0.767
+     - 0.863, 0.320, 0.779
+     - 0.138, 0.320, 0.781
+     - met
+     - channel, extracted core
+   * - CDS error at trim codes 0 and 31 (LSB)
+     - 4
+     - code 0: 0.863, 1.324, 1.787; code 31: 0.864, 1.328, 0.791
+     -
+     -
+     -
+     -
+     - met
+     - channel, extracted core
+   * - Pixel power (nW)
+     - 100
+     - 54.4, 46.2, 42.1
+     -
+     -
+     -
+     -
+     - met
+     - channel, extracted core
+   * - Master and distribution power (uW)
+     - 2.5
+     - 1.27
+     -
+     -
+     -
+     -
+     - met
+     - channel, schematic bias
+   * - Noise after CDS at 70 C (uV rms, estimate)
+     - 500
+     - 256.7
+     - 260.9
+     - 249.9
+     - 264.0
+     - 258.7
+     - met
+     - noise, extracted core
+   * - Noise after CDS at 27 C (uV rms, estimate, stretch)
+     - 350
+     - 233.6
+     - 237.2
+     - 230.0
+     - 239.8
+     - 242.1
+     - met
+     - noise, extracted core
+   * - Tail current at 27 C, FD at V_AZ and 300 mV below (nA)
+     - 23 to 27
+     - 24.62
+     - 24.34
+     - 25.29
+     - 24.43
+     - 24.37
+     - met
+     - tail, extracted core
+   * - Tail current at 0 and 70 C, 27 C code (nA, stretch)
+     - 20 to 31
+     - 22.42, 28.89
+     - 22.11, 28.64
+     - 22.54, 29.91
+     - 22.23, 28.64
+     - 22.19, 28.73
+     - met
+     - tail, extracted core
+   * - Tail current sigma over mean (%)
+     - 8
+     - 2.30 to 3.55 (5 seeds)
+     -
+     -
+     -
+     -
+     - met
+     - tail_mismatch, extracted core
+   * - Reference start-up error 100 us after the ramp (%)
+     - 2
+     - 0.00004
+     - 0.00015
+     - 0.00009
+     - 0.00002
+     - 0.00009
+     - met
+     - startup, schematic bias
+   * - Input pair saturation margin (mV)
+     - 0
+     -
+     - 133.1
+     -
+     -
+     -
+     - met
+     - headroom, extracted core
+   * - Auto-zero loop phase margin (deg)
+     - 45
+     - 88.5
+     - 73.4
+     - 89.0
+     - 81.5
+     - 88.7
+     - met
+     - az_loop, extracted core
+   * - Latch bank bits read wrong, bits read
+     - 0, at least 80
+     - 0, 120
+     - 0, 120
+     - 0, 120
+     - 0, 120
+     - 0, 120
+     - met
+     - latch_pattern, schematic bank
+   * - Logic bench failures, checks, unknowns after reset
+     - 0, at least 100, 0
+     - 0, 127,999, 0
+     -
+     -
+     -
+     -
+     - met
+     - logic, Icarus RTL (sequencer, Gray counter and read-out), ``signoff sim`` on 2a2d3e2
+   * - Noise model against the noise estimate (%)
+     - 20
+     - not run
+     -
+     -
+     -
+     -
+     - pending
+     - model
+   * - Flow setup and hold slack (ns), derate (%), route violations
+     - 0, 0, 5, 0
+     - 159.80, 0.138, 5, 0
+     -
+     -
+     -
+     -
+     - met
+     - flow, stock OpenROAD flow at the slow and fast Liberty corners, ``signoff sim`` on 2a2d3e2
+   * - Saturation margin at V_AZ 0.76 and 0.80 V (mV, project row)
+     - 0
+     -
+     -
+     -
+     -
+     - 56.1, 21.3
+     - met
+     - headroom, extracted core
+   * - Auto-zero phase margin with FD 30 mV above V_AZ (deg, project row)
+     - 45
+     -
+     - 60.5
+     -
+     -
+     -
+     - met
+     - az_loop, extracted core
+   * - Trip buffer threshold over OUT2's kick (mV, project row)
+     - 0
+     - 896.1 to 897.2
+     - 719.5 to 719.7
+     - 1,070.3 to 1,071.4
+     - 816.8 to 817.1
+     - 777.0 to 777.2
+     - met
+     - channel, extracted core
+   * - Under-range reset word, over-range signal word (project rows)
+     - 0, 127
+     - 0, 127
+     -
+     -
+     -
+     -
+     - met
+     - channel_range, extracted core
+
+The over-range figure is the signal word less the window's first code, so 127
+is the word 227 from a window starting at code 100. Both banks held the word
+682 before that run.
+
+The CDS error is the code difference less the FD step at rest times the
+channel gain, in LSB (0.50027 mV). The step at rest is FD sampled 0.1 us before
+the transfer pulse and 2 us after it, both with RAMP at the top, so FD's droop
+over the hold counts as error. The channel gain is 1.00279, the step at the
+trips over the step at rest in one conversion at tt and 150 mV on the
+extracted core (``signoff sim bench/conversion.toml conversion --corner tt
+--at step_mv=150``, made while the channel deck still set ``chgtol=3e-16``).
+It was set once and is the same for every corner, level and trim code.
+
+Conversion gain and noise in electrons
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The conversion gain is FD's step at rest over the charge that the channel
+bench's photodiode injects, from the 150 mV channel run of each corner in the
+same CI run. It follows the cap_cmim corner of FD's 150 fF capacitor (wcs at
+ss_cold, bcs at ff_hot). The noise in electrons is the noise estimate over the
+conversion gain of the same process corner. The channel runs were at each
+corner's own temperature, and the noise at 27 C and 70 C takes the same gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Corner
+     - Conversion gain (uV/e-)
+     - Noise at 70 C (uV rms)
+     - Noise at 70 C (e- rms)
+     - Noise at 27 C (uV rms)
+     - Noise at 27 C (e- rms)
+   * - tt
+     - 0.967
+     - 256.7
+     - 265
+     - 233.6
+     - 242
+   * - ss_cold
+     - 0.886
+     - 260.9
+     - 295
+     - 237.2
+     - 268
+   * - ff_hot
+     - 1.067
+     - 249.9
+     - 234
+     - 230.0
+     - 216
+   * - sf_cold
+     - 0.967
+     - 264.0
+     - 273
+     - 239.8
+     - 248
+   * - fs_hot
+     - 0.967
+     - 258.7
+     - 268
+     - 242.1
+     - 250
+
+Plots
+-----
+
+``guapix/plots.py`` (``make plots``) runs the sweeps below with ``signoff
+sim`` into ``build/signoff/plots-*`` and draws the PNGs in ``doc/``, which are
+committed with the script. It takes the CDS points from a sign-off run's
+``spec/values.csv`` (``--values``, by default that of the last ``make check``
+in the checkout), and ``--reuse`` draws from sweeps already run. The script
+stops with an error on a missing run, figure or record. The PNGs here were
+drawn with ``--values`` pointing at a copy of the table of the clean-clone CI
+run of commit 3a30115.
+
+.. figure:: conversion.png
+
+   One conversion at tt and 150 mV on the extracted core, trim code 16:
+   RAMP, FD, OUT1, OUT2 and the sequencer's lines. From ``signoff sim
+   bench/conversion.toml conversion --corner tt --samples 0 --at step_mv=150``
+   with ``GUAPIX_WAVEFORMS=1``, which writes these nodes with ``wrdata`` and
+   leaves the run's figures as they are (the same words, CDS error and kick
+   margin as the CI run). During both windows each count edge kicks FD by
+   30 to 45 mV and RAMP by about 17 mV at the far end, and FD is back within
+   1 mV of its level about 7 ns later, so the traces look thick there.
+
+.. figure:: cds_error.png
+
+   CDS error against the FD step. The points are the channel bench at every
+   corner on the extracted core, from the clean-clone CI run of commit
+   3a30115. The lines are the model's record over the whole swing
+   (``make linearity``).
+
+.. figure:: noise_temperature.png
+
+   Noise after CDS at tt against temperature, the ``.noise`` estimate of the
+   noise bench on the extracted core at 0, 27, 50 and 70 C with FD at V_AZ
+   and 300 mV below, and the model's curve. The right axis is in electrons at
+   the conversion gain of the plot's own channel run.
+
+.. figure:: tail_current.png
+
+   Tail current at tt, tail bench on the extracted core with the schematic
+   bias. Left, against temperature with the 27 C code (16). Right,
+   against the trim code at 27 C, with the IMON pad current over ten from the
+   trim deck on the same netlist.
+
+.. figure:: pixel_core.png
+
+   The drawn pixel core (``make picture``).
+
+Area and pitch
+--------------
+
+The drawn parts pass DRC and LVS in their own configurations
+(``signoff/comparator.toml``, ``signoff/second_stage.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Part
+     - Size (um)
+     - Area (um2)
+     - Source
+   * - Comparator
+     - 26.29 x 20.48
+     - 538.4
+     - drawn
+   * - Second stage
+     - 21.25 x 8.53
+     - 181.3
+     - drawn
+   * - Placed pixel core
+     - 49.54 x 20.48
+     - 1,014.6
+     - drawn
+   * - Latch bank
+     - 49.54 x 16.4
+     - 814
+     - estimate
+   * - Pixel pitch along the column
+     - 37.0
+     -
+     - drawn core plus the estimate
+
+The latch bank is not drawn. Its area is estimated from the kit's D latch
+density for its 286 transistors, its seven 10 um long devices, 40 % for
+wiring and its two 4 x 4 um cap_cmim, placed below the core at the core's
+width. The pitch, and the 14.8 mm column wires that the testbenches take from
+it, therefore rest on that estimate. OUT2's run to the bank keeps an estimated
+2 fF.
+
+Testbenches
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Bench
+     - Where
+     - What it measures
+   * - logic
+     - ``signoff/guapix.toml``
+     - the sequencer and the Gray counter in Icarus: self-check failures,
+       checks made, unknown outputs after reset
+   * - flow
+     - ``signoff/guapix.toml``
+     - the OpenROAD flow of the logic: setup and hold slack, derate, route
+       violations
+   * - model
+     - ``signoff/guapix.toml``
+     - the noise and error model against the transistor noise estimate
+   * - startup
+     - ``signoff/guapix.toml``
+     - the reference current 100 us after the supply ramp against its final
+       value
+   * - az_loop
+     - ``signoff/guapix.toml``
+     - phase margin of the comparator in its auto-zero loop
+   * - headroom
+     - ``signoff/guapix.toml``
+     - the input pair's drain-source margin over saturation at the trips
+   * - latch_pattern
+     - ``signoff/guapix.toml``
+     - bits written and read back wrong by a pattern into the bank
+   * - channel
+     - ``signoff/guapix.toml``
+     - one whole conversion: CDS error, power, kick margin, conversion gain
+   * - channel_range
+     - ``signoff/guapix.toml``
+     - the under-range reset word and the over-range signal word
+   * - noise
+     - ``signoff/guapix.toml``
+     - noise after CDS from ``.noise`` at the trip point, and the trip delay
+   * - tail
+     - ``signoff/guapix.toml``
+     - tail current with FD at V_AZ and 300 mV below, master and sink current
+   * - tail_mismatch
+     - ``signoff/guapix.toml``
+     - tail current sigma over mean of 16 comparators, fixed seeds
+   * - comparator_dc, second_stage_dc
+     - ``signoff/comparator.toml``, ``signoff/second_stage.toml``
+     - DC gain of the extracted comparator, switching point of the extracted
+       second stage
+   * - conversion, conversion_reltol
+     - ``bench/conversion.toml``
+     - the channel bench at one corner, and with reltol at 1e-5
+   * - bank_supply
+     - ``bench/characterise.toml``
+     - one bank's supply charge per count edge and its idle current
+   * - noise_transient
+     - ``bench/noise_transient.toml``
+     - 30 seeded transient-noise conversions against the ``.noise`` estimate
+   * - crossings
+     - ``bench/crossings.toml``
+     - each block's shortest bench at five crossings of the specification's
+       ranges
+   * - ``make channel``
+     - Makefile
+     - one conversion at tt and 150 mV
+   * - ``make channel-reltol``
+     - Makefile
+     - the conversion at ff_hot and 270 mV with reltol at 1e-5
+   * - ``make mismatch``
+     - Makefile
+     - the conversion at tt and 150 mV with mismatch seeds 1, 2 and 3
+   * - ``make crossings``
+     - Makefile
+     - the crossings runs (``doc/crossings.rst``)
+   * - ``make noise-transient``
+     - Makefile
+     - the transient-noise check at tt on the schematic
+   * - ``make bank-supply``
+     - Makefile
+     - the bank characterisation at tt and ff_hot
+   * - ``make linearity``
+     - Makefile
+     - the model's records over the whole swing, into ``doc/linearity/``
+   * - ``make flow``
+     - Makefile
+     - the flow bench alone
+   * - ``make plots``
+     - Makefile
+     - the sweeps and PNGs of this datasheet
+
+Runs that are missing or out of date
+------------------------------------
+
+These runs were made before the latest changes to the design or the benches,
+or not at all. Their figures are not in the performance table.
+
+- ``make crossings`` and ``make noise-transient`` ran before the distribution
+  and the column wires were resized, and have not been run since.
+- No channel run has been made on the schematic since the channel bench was
+  rebuilt on the sequencer's schedule. Every channel figure is from the
+  extracted core.
+- ``make mismatch``, ``make channel-reltol`` and the conversion that set the
+  channel gain ran while the channel deck still set ``chgtol=3e-16``. None of
+  them has been repeated at the present ``chgtol=1e-16``.
+- The sequencer's minimum intervals (26 and 32 cycles) were not varied, so
+  the margin of each rule is not known from a run.
+- Mismatch is simulated only in ``tail_mismatch`` and ``make mismatch``.
+- The latch bank is not drawn, so the pitch, the column wires and OUT2's wire
+  load are estimates.

@@ -21,6 +21,10 @@ bank senses OUT2 with a PMOS input biased from VBN_SS, which switches 0.18 to
 0.35 V below VDD over the corners and draws a few nA. FD carries a 150 fF
 cap_cmim, so the conversion gain is about 0.97 uV/e- on the extracted core.
 
+The datasheet, `doc/datasheet.rst`, is the guide for integrating the macro. It
+gives the pins, the conversion's timing rules, the trim procedure, every
+figure with the run that made it, and the plots.
+
 ```
  TRIM[4:0] EN          RAMP (2161 V/s)                    GRAY[9:0] (4.32 MHz)
     |       |               |                                   |
@@ -30,6 +34,29 @@ cap_cmim, so the conversion gain is about 0.97 uV/e- on the extracted core.
  +-------------+      +-----+-----+           FD ^    ^ AZ       +--------------+      +--^-----^---+
                             | IMON (pad)         |                               WEN_RST/SIG  RSEL
 ```
+
+## Pins
+
+| Pin | Block | Direction | Driven by |
+|---|---|---|---|
+| VDD, VSS | every block | supply, 1.08 to 1.32 V | the supply pads |
+| EN | bias_ref, bias_dist | in, static, high enables | a static control line |
+| TRIM4 .. TRIM0 | bias_ref | in, static binary code (TRIM4 the MSB) | the trim register |
+| IMON | bias_dist | out, sinks 250 nA when trimmed, held at 0.6 V when read | the test pad |
+| VBN_TAIL, VBN_SS | bias_dist to the pixels | out, tail and sink gate bias | bias_dist, along the column |
+| FD | comparator | in/out, V_AZ (0.76 to 0.80 V) less the signal step | the photodiode's transfer gate |
+| RAMP | comparator | in, 2161 V/s from the window's top | the ramp generator |
+| AZ | comparator | in, high closes the auto-zero switch | the sequencer, through the column driver |
+| TG | outside the macro | in, high transfers the charge to FD | the sequencer |
+| WEN_RST, WEN_SIG | latch_bank | in, high opens a bank | the sequencer, through the column driver |
+| GRAY9 .. GRAY0 | latch_bank | in, Gray count at 4.32 MHz | the Gray counter, through the column driver |
+| RSEL | latch_bank | in, high reads the bank | the sequencer, through the column driver |
+| RBL19 .. RBL0 | latch_bank | in/out, pre-charged, a stored 1 pulls low | the bank, sensed by the column read-out |
+
+OUT1 (comparator to second stage), OUT2 (second stage to latch bank) and VBP
+and VBPC (reference to distribution) are internal. RBL9 .. RBL0 hold the
+reset word and RBL19 .. RBL10 the signal word, each with its LSB at the lower
+number.
 
 ## The conversion
 
@@ -56,10 +83,39 @@ must be settled when its rest step is sampled. The first count stays on the
 bus one cycle (231.5 ns) after WEN rises, and each WEN falls before RAMP
 returns or the bus changes, so a bank never reopens on its own word.
 
+## The read-out
+
+The read-out (`rtl/readout.sv`) samples the read lines once, on the first
+clock edge after RSEL rises, decodes both Gray words to binary and registers
+them with their difference. VALID is high for one cycle, two edges after RSEL
+rises. The signal window's first code is taken from the sequencer's preset,
+which holds it through the read. signal_first must be at most 896, so that the
+signal window ends at code 1023. `rtl/conversion_logic.sv` holds the
+sequencer, the Gray counter and the read-out, and is the block that the flow
+takes.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| rbl | in | 20 | read lines, low for a stored 1 (bits 0 to 9 the reset word, 10 to 19 the signal word) |
+| reset_code, signal_code | out | 10 | binary words |
+| cds_code | out | 11 | signal minus reset, two's complement |
+| under_range, over_range | out | 1 | range flags |
+| valid | out | 1 | one-cycle strobe with new words |
+
+| Flag | Set when | Because |
+|---|---|---|
+| under_range | the reset word is 0, or the signal word is at most signal_first | the ramp started below FD and the bank stored the window's first count |
+| over_range | the reset word is 127, or the signal word is at least signal_first + 127 | the ramp never reached FD and the bank stored the window's last count |
+
+A trip that falls exactly on a first or last count is flagged too, because
+the bank stores the same word.
+
 ## Results
 
 Every figure below comes from the clean-clone CI run of commit c0d0c09
-(`bash .ci/run`), behind the production trim procedure. The comparator and the
+(`bash .ci/run`), behind the production trim procedure, except the logic and
+flow rows, which come from `signoff sim` runs of the logic and flow benches on
+the commit that added the read-out and the flow (2a2d3e2). The comparator and the
 second stage are simulated as extracted from `layout/pixel_core.tcl`, and the
 bias and the latch bank from their schematics. The noise figures are
 estimates from `.noise` at the trip point, with FD at the reset level and
@@ -83,7 +139,8 @@ estimates from `.noise` at the trip point, with FD at the reset level and
 | Latch bank bit errors (0) and bits read (80) | 0 errors, 120 bits, no enable dip | every corner | latch_pattern bench, schematic bank |
 | Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 719.5 to 1,071.4 mV (thresholds 726.6 to 1,143.0 mV) | every corner | channel bench, extracted core |
 | Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel_range bench, extracted core |
-| Sequencer checks, failures and unknown outputs after reset (at least 100, 0, 0) | 107,414 checks, 0 failures, 0 unknowns | tt | logic bench, Icarus |
+| Logic checks, failures and unknown outputs after reset (at least 100, 0, 0) | 127,999 checks (sequencer 107,414, read-out 20,513, whole logic 72), 0 failures, 0 unknowns | tt | logic bench, Icarus |
+| Flow: setup and hold slack at the slow and fast Liberty corners with a 5 % derate (at least 0 ns), derate (at least 5 %), route violations (0) | setup 159.80 ns, hold 0.138 ns (fast corner), derate 5 %, 0 violations | Liberty slow and fast | flow bench, stock OpenROAD flow |
 
 At every corner the stored words are the bus codes at which their banks
 closed, the steps at rest lie within 0.07 % of their levels, and FD drifts at
@@ -200,6 +257,8 @@ Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 | `make bank-supply` | characterises one latch bank's supply charge per count edge at tt and ff_hot |
 | `make noise-transient` | checks the noise estimate with 30 seeded transient-noise conversions at tt on the schematic |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (see `doc/crossings.rst`) |
+| `make flow` | takes the sequencer, read-out and Gray counter through the stock OpenROAD flow and prints the flow rows' figures |
+| `make plots` | runs the datasheet's sweeps and draws its PNGs in `doc/` |
 | `make check` | the test command: build, `pytest`, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 `make check` took 46 min 52 s on 8 cores in the clean-clone CI run of commit
@@ -207,8 +266,10 @@ c0d0c09. Its 21 channel runs took 698 to 834 CPU s each and the range-case run
 703 s. The other benches take 2 to 3 (tail, startup), 6 to 7 (tail_mismatch), 12 to 19 (az_loop, headroom) and 34 to 45 (noise) CPU s a run, latch_pattern 123 to 135 s of wall time and the logic bench about a second. The 30-minute aim for CI is not met,
 and this is listed in `signoff/pending`.
 
-The project needs ngspice 45, xschem, Icarus Verilog, Magic, netgen and KLayout,
-the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest,
+The project needs ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout,
+OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`,
+the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and
+matplotlib (for `make plots`),
 and the `signoff` command, which is the project's sign-off. Only a run whose
 last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in `signoff/pending`. `.ci/run` installs the Python
@@ -221,9 +282,10 @@ packages and the Debian packages it uses and then runs `make check`.
 | `cells/` | the five leaf blocks as xschem schematics and symbols (the latch bank with its three sub-cells) |
 | `spice/` | hand-written levels above them: bias, pixel core, pixel, column wires, column-equivalent pixel |
 | `bench/` | plain ngspice decks, one for each bench, and the configurations of `make channel`, `make mismatch`, `make bank-supply`, `make noise-transient` and `make crossings` |
-| `guapix/` | the trim procedure, the bench runner, the channel, schedule, logic and transient-noise measurements and the column-equivalent netlist |
-| `rtl/`, `tb/` | the conversion sequencer and the Gray counter, their self-checking testbenches, the reset test and the schedule run that the channel bench replays |
+| `guapix/` | the trim procedure, the bench runner, the channel, schedule, logic and transient-noise measurements, the column-equivalent netlist and the datasheet's plots |
+| `rtl/`, `tb/` | the conversion sequencer, the Gray counter, the read-out and the top that holds them, their self-checking testbenches, the reset test and the schedule run that the channel bench replays |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and hooks for the conversion logic |
 | `layout/` | the Magic Tcl script of the pixel core and its render script |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest suites, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failure notes, the crossing runs and the layout picture |
+| `doc/` | the datasheet and its plots, the design review table, the design failure notes, the crossing runs and the layout picture |
