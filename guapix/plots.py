@@ -33,11 +33,12 @@ SIZE_IN = (6.4, 4.2)
 DPI = 100
 
 # the model's records, as the linearity target writes them
-CDS_RECORD = "cds_{corner}.csv"
+CDS_RECORD = "cds_linearity.csv"
 CDS_STEP = "step_mv"
-CDS_ERROR = "error_lsb"
-NOISE_RECORD = "noise_temperature.csv"
-NOISE_TEMP = "temp_c"
+CDS_ERROR = "{corner}_error_lsb"
+NOISE_RECORD = "noise_sweeps.csv"
+NOISE_PARAMETER = "temperature_c"
+NOISE_TEMP = "value"
 NOISE_VALUE = "noise_uv"
 
 # the benches each plot needs, as signoff sim arguments
@@ -193,6 +194,24 @@ def read_record(path, columns):
     return result
 
 
+def read_sweep(path, parameter, columns):
+    """Return the named columns of one parameter's rows in a model sweep record."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"missing {path}, made by make linearity")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not lines or "parameter" not in lines[0].split(","):
+        raise PlotError(f"{path} has no parameter column")
+    rows = [line for line in lines[1:] if line.split(",")[0] == parameter]
+    if not rows:
+        raise PlotError(f"{path} has no rows for {parameter}")
+    folder = RUNS / "plots-records"
+    folder.mkdir(parents=True, exist_ok=True)
+    subset = folder / f"{path.stem}.{parameter}.csv"
+    subset.write_text("\n".join([lines[0], *rows]) + "\n")
+    return read_record(subset, columns)
+
+
 def pad_readings(folder, codes):
     """Read the IMON pad at each trim code with the trim deck, on a tail run's own cells."""
     target = RUNS / "plots-pad"
@@ -259,12 +278,15 @@ def plot_conversion(folder):
 def plot_cds_error(values_path, values_label):
     """Plot the CDS error of the sign-off runs and the model's record against the FD step."""
     points = sign_off_values(values_path, "cds_error", CORNERS, LEVELS_MV)
-    records = {corner: read_record(LINEARITY / CDS_RECORD.format(corner=corner), [CDS_STEP, CDS_ERROR])
-               for corner in CORNERS}
+    records = {}
+    for corner in CORNERS:
+        error = CDS_ERROR.format(corner=corner)
+        record = read_record(LINEARITY / CDS_RECORD, [CDS_STEP, error])
+        records[corner] = {CDS_STEP: record[CDS_STEP], "error": record[error]}
     figure, axes = plt.subplots(figsize=SIZE_IN)
     for corner in CORNERS:
         record = records[corner]
-        line, = axes.plot(record[CDS_STEP], [abs(value) for value in record[CDS_ERROR]],
+        line, = axes.plot(record[CDS_STEP], [abs(value) for value in record["error"]],
                           linewidth=0.8, label=f"{corner} model")
         axes.plot(LEVELS_MV, [points[(corner, float(level))] for level in LEVELS_MV], "o",
                   color=line.get_color(), label=f"{corner} channel bench")
@@ -285,7 +307,7 @@ def plot_noise(spec, gain_uv_e):
     """Plot the noise estimate at tt against temperature, with the model's curve."""
     names = ["noise_reset_uv", "noise_low_uv", "noise_uv", "t_d_us"]
     runs = swept(spec, "noise", "temp", NOISE_TEMPS, names)
-    record = read_record(LINEARITY / NOISE_RECORD, [NOISE_TEMP, NOISE_VALUE])
+    record = read_sweep(LINEARITY / NOISE_RECORD, NOISE_PARAMETER, [NOISE_TEMP, NOISE_VALUE])
     temps = list(runs)
     for temp in temps:
         log(f"noise at {temp:g} C: {runs[temp]['noise_uv']:.1f} uV, "

@@ -1,0 +1,212 @@
+"""Model records too long for CI."""
+
+import csv
+import re
+import subprocess
+import sys
+
+from guapix import bench, model
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+OUT = bench.ROOT / "build/signoff/linearity"
+DOC = bench.ROOT / "doc/linearity"
+LEVELS = ["reset", "low"]
+SWING_V = 0.3
+STEP_V = 0.5e-3
+CHANNEL_GAIN = 1.00279
+WINDOW_CODES = 128
+WINDOW_MIDDLE = 64
+LAST_FIRST = 1024 - WINDOW_CODES
+SOURCE = "guapix/linearity.py (make linearity)"
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+EXTRA = ["t_d_reset_us", "t_d_low_us", "channel_gain", "reset_code", "in_period_s", "in_hold_ref_s",
+         "in_reference_first", "noise_model_uv", "noise_transistor_uv", "agreement_pct"]
+
+
+def log(message):
+    print(f"[linearity] {message}", file=sys.stderr, flush=True)
+
+
+def parse(text):
+    """Return the model bench's inputs per level and its other figures, failing on a gap."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("["):
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise model.ModelError(f"line {number} is not a figure: {line!r}")
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise model.ModelError(f"line {number}: {match.group(1)} is {match.group(2)!r}") from None
+    missing = [name for name in EXTRA if name not in found]
+    if missing:
+        raise model.ModelError(f"the model bench printed no {', '.join(missing)}")
+    inputs = {}
+    for level in LEVELS:
+        prefix = f"in_{level}_"
+        inputs[level] = model.build({name[len(prefix):]: value for name, value in found.items()
+                                     if name.startswith(prefix)})
+    return inputs, found
+
+
+def run_corner(corner):
+    """Run the model bench at one corner and return its printed output."""
+    folder = OUT / corner
+    command = ["signoff", "sim", "signoff/guapix.toml", "model", "--corner", corner, "--out", str(folder)]
+    log(f"running the model bench at {corner}")
+    done = subprocess.run(command, cwd=bench.ROOT, capture_output=True, text=True)
+    output = folder / "spec/model" / corner / "command.log"
+    if done.returncode != 0 or not output.is_file():
+        raise model.ModelError(f"the model bench failed at {corner}: {done.stdout.strip()[-300:]}")
+    return output.read_text()
+
+
+def record(inputs, found):
+    """Return the CDS record over the swing: code difference and error per step."""
+    period = found["in_period_s"]
+    lsb = inputs["reset"].ramp_v_s * period
+    t_d_reset, t_d_low = found["t_d_reset_us"] * 1e-6, found["t_d_low_us"] * 1e-6
+    reset_code = int(found["reset_code"])
+    rows = []
+    for index in range(round(SWING_V / STEP_V) + 1):
+        step = index * STEP_V
+        share = step / SWING_V
+
+        # place the window as the sequencer does, so the hold grows with it
+        first = min(max(reset_code + round(CHANNEL_GAIN * step / lsb) - WINDOW_MIDDLE, 0), LAST_FIRST)
+        hold = found["in_hold_ref_s"] + (first - found["in_reference_first"]) * period
+        leak = inputs["reset"].fd_leak_a + (inputs["low"].fd_leak_a - inputs["reset"].fd_leak_a) * share
+        fall = leak * max(hold, 0.0) / inputs["low"].fd_c_f
+        shift = model.cds_error_v(inputs["reset"], t_d_reset, t_d_reset + (t_d_low - t_d_reset) * share)
+
+        difference = round((step * found["channel_gain"] + shift + fall) / lsb)
+        signal_code = reset_code + difference - first
+        rows.append({"step_mv": step * 1e3, "first_code": first, "signal_code": signal_code,
+                     "in_window": int(0 <= signal_code < WINDOW_CODES), "code_difference": difference,
+                     "error_lsb": difference - CHANNEL_GAIN * step / lsb, "t_d_shift_lsb": shift / lsb,
+                     "droop_lsb": fall / lsb})
+    return rows
+
+
+def sweeps(inputs, found):
+    """Return the noise at tt against temperature, tail current, C_BL and ramp slope."""
+    base = inputs["reset"]
+    measured = found["t_d_reset_us"] * 1e-6
+    anchor = model.t_d(base)
+    cases = {
+        "temperature_c": [0, 10, 20, 27, 40, 55, 70],
+        "tail_a": [value * 1e-9 for value in (15, 20, 25, 30, 35, 40)],
+        "c_bl_f": [base.c_bl_f * factor for factor in (0.1, 0.25, 0.5, 1, 1.5, 2, 3)],
+        "ramp_v_s": [1000, 1500, 2161, 3000, 4000, 5000],
+    }
+    rows = []
+    for name, values in cases.items():
+        for value in values:
+            changed = model.build(dict(vars(base), **{name: value}))
+            # scale the measured t_d by the model's own change
+            t_d = measured * model.t_d(changed) / anchor
+            rows.append({"parameter": name, "value": value, "t_d_us": t_d * 1e6,
+                         "noise_uv": model.noise_after_cds(changed, t_d) * 1e6})
+    return rows
+
+
+def write_csv(path, rows, note):
+    with path.open("w", newline="") as handle:
+        handle.write(f"# generated by {SOURCE}; {note}\n")
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
+                             for key, value in row.items()})
+
+
+def plot_linearity(path, records):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axis = pyplot.subplots(figsize=(6, 4), dpi=100)
+    for corner, rows in records.items():
+        axis.plot([row["step_mv"] for row in rows], [row["error_lsb"] for row in rows], label=corner, lw=0.8)
+    axis.set_xlabel("FD step (mV)")
+    axis.set_ylabel("CDS error (LSB)")
+    axis.set_title("CDS error over the swing, model (generated by make linearity)", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def plot_sweeps(path, rows):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    labels = {"temperature_c": ("temperature (C)", 1), "tail_a": ("tail current (nA)", 1e9),
+              "c_bl_f": ("C_BL (fF)", 1e15), "ramp_v_s": ("ramp slope (V/s)", 1)}
+    figure, axes = pyplot.subplots(2, 2, figsize=(6, 4), dpi=100)
+    for axis, (name, (label, scale)) in zip(axes.flat, labels.items()):
+        chosen = [row for row in rows if row["parameter"] == name]
+        axis.plot([row["value"] * scale for row in chosen], [row["noise_uv"] for row in chosen], "o-", ms=3)
+        axis.set_xlabel(label, fontsize=8)
+        axis.set_ylabel("noise (uV)", fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(alpha=0.3)
+    figure.suptitle("Noise after CDS at tt, model (generated by make linearity)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main():
+    DOC.mkdir(parents=True, exist_ok=True)
+    records, parsed, failures = {}, {}, []
+    for corner in CORNERS:
+        try:
+            parsed[corner] = parse(run_corner(corner))
+        except model.ModelError as failure:
+            log(f"failed at {corner}: {failure}")
+            failures.append(corner)
+            continue
+        records[corner] = record(*parsed[corner])
+        worst = max(records[corner], key=lambda row: abs(row["error_lsb"]))
+        outside = sum(1 for row in records[corner] if not row["in_window"])
+        log(f"{corner}: largest CDS error {worst['error_lsb']:.3f} LSB at {worst['step_mv']:.1f} mV, "
+            f"{outside} steps outside their window")
+    if failures:
+        log(f"no record written: the model bench failed at {', '.join(failures)}")
+        return 1
+
+    # one table with every corner's code difference and error
+    steps = [row["step_mv"] for row in records[CORNERS[0]]]
+    table = []
+    for index, step in enumerate(steps):
+        row = {"step_mv": step}
+        for corner in CORNERS:
+            row[f"{corner}_difference"] = records[corner][index]["code_difference"]
+            row[f"{corner}_error_lsb"] = records[corner][index]["error_lsb"]
+            row[f"{corner}_in_window"] = records[corner][index]["in_window"]
+        table.append(row)
+    write_csv(DOC / "cds_linearity.csv", table,
+              "CDS code difference and error against the FD step, model with each corner's model-bench inputs")
+    plot_linearity(DOC / "cds_linearity.png", records)
+
+    noise_rows = sweeps(*parsed["tt"])
+    write_csv(DOC / "noise_sweeps.csv", noise_rows,
+              "noise after CDS at tt, model with one input moved at a time, t_d scaled from the measured")
+    plot_sweeps(DOC / "noise_sweeps.png", noise_rows)
+    for corner in CORNERS:
+        found = parsed[corner][1]
+        log(f"{corner}: model {found['noise_model_uv']:.1f} uV, transistor {found['noise_transistor_uv']:.1f} uV, "
+            f"agreement {found['agreement_pct']:.1f} %")
+    log(f"wrote {DOC}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
