@@ -462,13 +462,14 @@ the larger reported. The CDS rows give the error at 30, 150 and 270 mV.
      - logic, Icarus RTL (sequencer, Gray counter and read-out), ``signoff sim`` on 2a2d3e2
    * - Noise model against the noise estimate (%)
      - 20
-     - not run
-     -
-     -
-     -
-     -
-     - pending
-     - model
+     - 2.0
+     - 2.0
+     - 2.3
+     - 2.7
+     - 2.5
+     - met
+     - model bench, model against the ``.noise`` estimate on the extracted
+       core, ``make linearity`` on 87318cf
    * - Flow setup and hold slack (ns), derate (%), route violations
      - 0, 0, 5, 0
      - 159.80, 0.138, 5, 0
@@ -578,6 +579,125 @@ corner's own temperature, and the noise at 27 C and 70 C takes the same gain.
      - 268
      - 242.1
      - 250
+
+Noise and error model
+~~~~~~~~~~~~~~~~~~~~~
+
+``guapix/model.py`` computes the noise after CDS from the circuit model of
+"Noise Analysis of Pixel-Parallel ADC" (Section III), carried to the second
+stage and its load. The model bench (``model``) simulates the blocks at each
+corner's own temperature on the extracted core and passes the model its
+inputs: tail current, ramp slope, the load on OUT2 (C_BL, the latch bank's
+input and the wiring), the trip voltage, t_d, FD's leakage and hold, and
+each device's slope factor, noise factor and flicker density from a copy of
+that device at its trip bias. The model's power spectral density is then
+integrated over the noise bench's own band (500 Hz to 1/(2 t_d)) and doubled
+for CDS. The transistor figure is the noise bench's ``.noise`` estimate, run
+by the same bench. Every figure below comes from the runs of ``make
+linearity`` on the tree of commit 87318cf, and all but the transistor noise
+and the measured t_d are the model's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Noise, model (uV rms)
+     - 228.9
+     - 221.7
+     - 244.2
+     - 220.9
+     - 254.9
+   * - Noise, ``.noise`` estimate (uV rms)
+     - 233.6
+     - 225.8
+     - 249.9
+     - 222.8
+     - 258.7
+   * - Agreement (%)
+     - 2.0
+     - 2.0
+     - 2.3
+     - 2.7
+     - 2.5
+   * - Noise with the subthreshold noise factor and no flicker (uV rms)
+     - 206.5
+     - 200.7
+     - 219.4
+     - 199.2
+     - 229.8
+   * - t_d, model and measured (us)
+     - 3.50, 3.66
+     - 3.50, 3.64
+     - 3.27, 3.45
+     - 3.43, 3.55
+     - 3.21, 3.41
+   * - Channel gain
+     - 1.00255
+     - 1.00229
+     - 1.00294
+     - 1.00253
+     - 1.00269
+   * - Conversion gain (uV/e-)
+     - 0.987
+     - 0.904
+     - 1.087
+     - 0.987
+     - 0.986
+   * - CDS error from the change of t_d at 270 mV (LSB)
+     - 1.27
+     - 1.75
+     - 0.71
+     - 1.42
+     - 1.18
+   * - FD droop over the hold at 270 mV (LSB)
+     - 0.07
+     - 0.005
+     - 0.87
+     - 0.01
+     - 0.09
+   * - Frame power, skipped codes included (nW)
+     - 56.2
+     - 43.7
+     - 113.6
+     - 44.5
+     - 59.1
+
+The corners run at their own temperatures (27, 0, 70, 0 and 70 C). Note
+these differences from the transistor benches:
+
+- The model's conversion gain is q/C_FD alone, 1.5 to 1.7 % above the
+  channel bench's, which measures FD's step over the injected charge.
+- The model's droop at ff_hot (0.87 LSB) is above the channel bench's
+  (0.48 LSB), because it takes FD's DC leakage at the two operating points
+  and interpolates between them.
+- The model's CDS error from the change of t_d at 270 mV (1.18 to 1.42 LSB at
+  tt, sf_cold and fs_hot) is larger than the channel bench's whole error there
+  (0.78 to 0.79 LSB), and close to it at ss_cold (1.75 against 1.77 LSB) and
+  ff_hot (0.71 against 0.77 LSB). The model's linearity record is therefore a
+  pessimistic estimate at three corners, not a prediction of the words.
+- The frame power is an upper bound. It counts the second stage at its sink
+  current for the whole conversion, and it counts the bank's counting power
+  over the skipped codes (4.3 to 15.8 nW) that the channel bench's
+  pixel_power leaves out.
+
+The subthreshold theory alone, with a noise factor of 1/(2 kappa) and no
+flicker noise, reads 10 to 12 % low. The PMOS mirror carries about 65 % of the
+noise, and the kit's PMOS white noise is about 1.7 times its subthreshold shot
+noise.
+
+``make linearity`` also writes the model's records in ``doc/linearity/``: the
+CDS code difference over the whole 300 mV swing in 0.5 mV steps at every
+corner (largest error 1.66 LSB at tt, 1.87 at ss_cold, 0.70 at ff_hot, 1.78 at
+sf_cold and 1.23 at fs_hot), and the noise at tt against temperature (217 to
+247 uV over 0 to 70 C), tail current (262 to 205 uV over 15 to 40 nA), C_BL
+(255 to 214 uV over a tenth to three times its size) and ramp slope (208 to
+254 uV over 1000 to 5000 V/s).
 
 Plots
 -----
@@ -782,3 +902,8 @@ or not at all. Their figures are not in the performance table.
 - Mismatch is simulated only in ``tail_mismatch`` and ``make mismatch``.
 - The latch bank is not drawn, so the pitch, the column wires and OUT2's wire
   load are estimates.
+- The conversion logic was taken through the stock flow to a routed design
+  only. Its DRC and LVS were not run (the flow's ``make lvs`` fails as
+  installed), and the routed logic was not simulated.
+- The model's noise sweeps (temperature, tail current, C_BL, ramp slope) were
+  made at tt only.

@@ -148,8 +148,10 @@ the production trim procedure, on the schematic.
      - Before each signal window the bench holds FD with RAMP at the top and the
        bus still for the skipped codes times 231.5 ns. FD leakage was cut to at
        most 5.9 mV/ms at ff_hot (see the failure notes).
-     - channel bench at 270 mV at every corner. The model, which should take FD
-       leakage among its inputs, is not built yet.
+     - channel bench at 270 mV at every corner. The model bench takes FD's
+       leakage and the hold from the sequencer's schedule among its inputs
+       (droop at 270 mV 0.005 to 0.87 LSB, above the channel bench's 0.48 LSB
+       at ff_hot).
    * - C3
      - serious
      - With no rule for WEN falling, a sequencer can hold WEN_RST until WEN_SIG
@@ -376,16 +378,19 @@ the production trim procedure, on the schematic.
        a load of 3.27 fF a bank, which draws the charge that one open bank
        draws per count edge at tt (1.96 fC, ``make bank-supply``), and a
        source carries the banks' idle current (0.60 nA a bank at 27 C, 23 nA at
-       ff_hot). The skipped codes' counting power is left for the model, which
-       is not built yet.
-     - channel rows; ``make bank-supply``.
+       ff_hot). The model's frame power counts every count of both ramps,
+       the skipped codes included (4.3 to 15.8 nW of 43.7 to 113.6 nW).
+     - channel rows; ``make bank-supply``; the model bench's frame_power_nw
+       and skipped_power_nw.
    * - H10
      - minor
      - t_d moves 260 ns over the swing on the extracted core, against the
        plan's 90 ns.
-     - Left for the model's CDS error terms, which are not built yet. OUT1 was
-       not shortened.
-     - noise row prints t_d at both levels; model (pending).
+     - The model's CDS error takes the change of t_d between the two FD
+       levels (0.71 to 1.75 LSB at 270 mV over the corners). OUT1 was not
+       shortened.
+     - noise row prints t_d at both levels; the model bench's
+       cds_t_d_error_270_lsb; ``make linearity``.
    * - H11
      - moderate
      - At ff_hot the channel's words depended on the linear solver (KLU stored

@@ -507,3 +507,39 @@ ff_hot, and the sample depends on the timestep there. gain_ratio and
 cds_trip_error_lsb at ff_hot are therefore not figures to rely on, while
 cds_error_lsb, which takes FD only at rest, is unchanged. The cause of the
 fast move was not traced.
+
+Noise model short of the estimate with subthreshold theory alone
+----------------------------------------------------------------
+
+The first model took each device's noise factor as 1/(2 kappa), the
+subthreshold shot-noise value, and had no flicker noise. At tt and 70 C it
+gave 187 uV against the ``.noise`` estimate's 257 uV, 27 % low and outside
+the model_agreement row's 20 %. The estimate's breakdown by device showed the
+PMOS mirror carrying about 65 % of the noise, with strong flicker noise below
+about 20 kHz, and the kit's PMOS white noise at about 1.7 times its shot noise
+(noise factor about 1.2 against 0.71). The model bench now measures each
+device's noise factor and flicker density on a copy of that device at its trip
+bias, and the model agrees within 2.0 to 2.7 % at every corner. The pure
+subthreshold figure is still printed beside it (noise_subthreshold_gamma_uv,
+10 to 12 % low).
+
+Model inputs from fixed-size device copies
+------------------------------------------
+
+The first model bench copied each device at its drawn size from a table in
+the bench. With the mirror loads drawn at 0.13 um it read 270.7 uV against
+the estimate's 526.3 uV, 48.7 % apart, because its copies kept the 2 um
+length. The bench now reads every device's size from the netlist that signoff
+hands over, and on that fault reads 521.5 against 526.3 uV.
+
+Model fault on C_BL
+-------------------
+
+C_BL drawn at a tenth of its size was tried as the planted fault that moves a
+figure of the model. The model put it at 260 uV at tt and 27 C against 233 uV,
+far from the noise row's 500 uV, and the layout script then left C_BL's top
+plate unconnected (Magic extracted it on a net of its own), so the noise runs
+stopped in the trim's operating point instead of missing the row. The layout
+script's connection to C_BL holds only at its drawn size. The planted fault is
+now the mirror loads drawn at the minimum length (0.13 um against 2 um), which
+gave 526.3 uV at fs_hot and 70 C in a copy of the tree.

@@ -113,9 +113,10 @@ the bank stores the same word.
 ## Results
 
 Every figure below comes from the clean-clone CI run of commit c0d0c09
-(`bash .ci/run`), behind the production trim procedure, except the logic and
-flow rows, which come from `signoff sim` runs of the logic and flow benches on
-the commit that added the read-out and the flow (2a2d3e2). The comparator and the
+(`bash .ci/run`), behind the production trim procedure, except the logic,
+flow and model rows, which come from `signoff sim` runs of those benches on
+the commits that added the read-out and the flow (2a2d3e2) and the model
+(87318cf). The comparator and the
 second stage are simulated as extracted from `layout/pixel_core.tcl`, and the
 bias and the latch bank from their schematics. The noise figures are
 estimates from `.noise` at the trip point, with FD at the reset level and
@@ -140,6 +141,7 @@ estimates from `.noise` at the trip point, with FD at the reset level and
 | Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 719.5 to 1,071.4 mV (thresholds 726.6 to 1,143.0 mV) | every corner | channel bench, extracted core |
 | Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel_range bench, extracted core |
 | Logic checks, failures and unknown outputs after reset (at least 100, 0, 0) | 127,999 checks (sequencer 107,414, read-out 20,513, whole logic 72), 0 failures, 0 unknowns | tt | logic bench, Icarus |
+| Noise model against the `.noise` estimate (20 %) | 2.0, 2.0, 2.3, 2.7 and 2.5 % (model 228.9, 221.7, 244.2, 220.9 and 254.9 uV against 233.6, 225.8, 249.9, 222.8 and 258.7 uV) | tt, ss_cold, ff_hot, sf_cold, fs_hot at their own temperatures | model bench, model against the extracted core, `make linearity` on 87318cf |
 | Flow: setup and hold slack at the slow and fast Liberty corners with a 5 % derate (at least 0 ns), derate (at least 5 %), route violations (0) | setup 159.80 ns, hold 0.138 ns (fast corner), derate 5 %, 0 violations | Liberty slow and fast | flow bench, stock OpenROAD flow |
 
 At every corner the stored words are the bus codes at which their banks
@@ -242,6 +244,20 @@ again from the extracted core, before the distribution and the column wires
 were resized. On the extracted core every row was met at the five crossings.
 They have not been run since.
 
+`make linearity` ran the model bench at every corner on the tree of commit
+87318cf (114 to 158 CPU s a run) and wrote the model's records into
+`doc/linearity/`. Over the whole 300 mV swing in 0.5 mV steps, the largest CDS
+error is 1.66 LSB at tt, 1.87 at ss_cold, 0.70 at ff_hot, 1.78 at sf_cold and
+1.23 at fs_hot. It comes mostly from the change of t_d over the swing, which
+the model makes larger than the channel bench measures at tt, sf_cold and
+fs_hot. The datasheet gives the model's figures.
+
+`make plots` drew the datasheet's plots. Its waveform run of the channel at
+tt and 150 mV stored the CI run's words and figures. It shows each count edge
+kicking FD by 30 to 45 mV and RAMP by about 17 mV at the far end for about
+7 ns during both windows. The cause was not traced by a run. The stored words
+are the bus codes at which the banks closed at every corner.
+
 Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
 ## Using it
@@ -258,6 +274,7 @@ Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 | `make noise-transient` | checks the noise estimate with 30 seeded transient-noise conversions at tt on the schematic |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (see `doc/crossings.rst`) |
 | `make flow` | takes the sequencer, read-out and Gray counter through the stock OpenROAD flow and prints the flow rows' figures |
+| `make linearity` | runs the model bench at every corner and writes the model's CDS record over the whole swing and its noise sweeps into `doc/linearity/` |
 | `make plots` | runs the datasheet's sweeps and draws its PNGs in `doc/` |
 | `make check` | the test command: build, `pytest`, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
@@ -282,7 +299,7 @@ packages and the Debian packages it uses and then runs `make check`.
 | `cells/` | the five leaf blocks as xschem schematics and symbols (the latch bank with its three sub-cells) |
 | `spice/` | hand-written levels above them: bias, pixel core, pixel, column wires, column-equivalent pixel |
 | `bench/` | plain ngspice decks, one for each bench, and the configurations of `make channel`, `make mismatch`, `make bank-supply`, `make noise-transient` and `make crossings` |
-| `guapix/` | the trim procedure, the bench runner, the channel, schedule, logic and transient-noise measurements, the column-equivalent netlist and the datasheet's plots |
+| `guapix/` | the trim procedure, the bench runner, the noise and error model and its bench, the channel, schedule, logic, flow and transient-noise measurements, the column-equivalent netlist and the datasheet's plots |
 | `rtl/`, `tb/` | the conversion sequencer, the Gray counter, the read-out and the top that holds them, their self-checking testbenches, the reset test and the schedule run that the channel bench replays |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and hooks for the conversion logic |
 | `layout/` | the Magic Tcl script of the pixel core and its render script |
