@@ -301,9 +301,10 @@ fixes a code (trim codes 0 and 31 for ``cds_error_trim``).
 Performance
 -----------
 
-Every figure in the table comes from the clean-clone CI run of commit 3a30115
-(``make check``), behind the trim procedure, except the logic, flow and model
-rows, which name their own runs. In that run the comparator and
+Every figure in the table comes from the clean-clone CI run of commit a1d1429
+(``make check``), behind the trim procedure. The CI run of commit 3a30115,
+whose table the plots below use, gave the same figure for every row that it
+had. In that run the comparator and
 the second stage were simulated as extracted by Magic from the drawn core
 (capacitance only), and the bias and the latch bank from their schematics.
 Note that signoff's own table writes "met on the schematic" for every row of
@@ -459,7 +460,7 @@ the larger reported. The CDS rows give the error at 30, 150 and 270 mV.
      -
      -
      - met
-     - logic, Icarus RTL (sequencer, Gray counter and read-out), ``signoff sim`` on 2a2d3e2
+     - logic, Icarus RTL (sequencer, Gray counter and read-out)
    * - Noise model against the noise estimate (%)
      - 20
      - 2.0
@@ -469,7 +470,7 @@ the larger reported. The CDS rows give the error at 30, 150 and 270 mV.
      - 2.5
      - met
      - model bench, model against the ``.noise`` estimate on the extracted
-       core, ``make linearity`` on 87318cf
+       core
    * - Flow setup and hold slack (ns), derate (%), route violations
      - 0, 0, 5, 0
      - 159.80, 0.138, 5, 0
@@ -478,7 +479,7 @@ the larger reported. The CDS rows give the error at 30, 150 and 270 mV.
      -
      -
      - met
-     - flow, stock OpenROAD flow at the slow and fast Liberty corners, ``signoff sim`` on 2a2d3e2
+     - flow, stock OpenROAD flow at the slow and fast Liberty corners
    * - Saturation margin at V_AZ 0.76 and 0.80 V (mV, project row)
      - 0
      -
@@ -594,7 +595,8 @@ that device at its trip bias. The model's power spectral density is then
 integrated over the noise bench's own band (500 Hz to 1/(2 t_d)) and doubled
 for CDS. The transistor figure is the noise bench's ``.noise`` estimate, run
 by the same bench. Every figure below comes from the runs of ``make
-linearity`` on the tree of commit 87318cf, and all but the transistor noise
+linearity`` on the tree of commit 87318cf, whose agreement figures the CI run
+of commit a1d1429 repeated, and all but the transistor noise
 and the measured t_d are the model's.
 
 .. list-table::

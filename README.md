@@ -112,11 +112,11 @@ the bank stores the same word.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit c0d0c09
-(`bash .ci/run`), behind the production trim procedure, except the logic,
-flow and model rows, which come from `signoff sim` runs of those benches on
-the commits that added the read-out and the flow (2a2d3e2) and the model
-(87318cf). The comparator and the
+Every figure below comes from the clean-clone CI run of commit a1d1429
+(`bash .ci/run`), behind the production trim procedure. The CI runs of
+commits c0d0c09 and 3a30115 gave the same figures for every row that they
+had, and the `signoff sim` runs of the logic, flow and model benches on
+commits 2a2d3e2 and 87318cf the same figures for theirs. The comparator and the
 second stage are simulated as extracted from `layout/pixel_core.tcl`, and the
 bias and the latch bank from their schematics. The noise figures are
 estimates from `.noise` at the trip point, with FD at the reset level and
@@ -141,7 +141,7 @@ estimates from `.noise` at the trip point, with FD at the reset level and
 | Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 719.5 to 1,071.4 mV (thresholds 726.6 to 1,143.0 mV) | every corner | channel bench, extracted core |
 | Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel_range bench, extracted core |
 | Logic checks, failures and unknown outputs after reset (at least 100, 0, 0) | 127,999 checks (sequencer 107,414, read-out 20,513, whole logic 72), 0 failures, 0 unknowns | tt | logic bench, Icarus |
-| Noise model against the `.noise` estimate (20 %) | 2.0, 2.0, 2.3, 2.7 and 2.5 % (model 228.9, 221.7, 244.2, 220.9 and 254.9 uV against 233.6, 225.8, 249.9, 222.8 and 258.7 uV) | tt, ss_cold, ff_hot, sf_cold, fs_hot at their own temperatures | model bench, model against the extracted core, `make linearity` on 87318cf |
+| Noise model against the `.noise` estimate (20 %) | 2.0, 2.0, 2.3, 2.7 and 2.5 % (model 228.9, 221.7, 244.2, 220.9 and 254.9 uV against 233.6, 225.8, 249.9, 222.8 and 258.7 uV) | tt, ss_cold, ff_hot, sf_cold, fs_hot at their own temperatures | model bench, model against the extracted core |
 | Flow: setup and hold slack at the slow and fast Liberty corners with a 5 % derate (at least 0 ns), derate (at least 5 %), route violations (0) | setup 159.80 ns, hold 0.138 ns (fast corner), derate 5 %, 0 violations | Liberty slow and fast | flow bench, stock OpenROAD flow |
 
 At every corner the stored words are the bus codes at which their banks
@@ -258,6 +258,16 @@ kicking FD by 30 to 45 mV and RAMP by about 17 mV at the far end for about
 7 ns during both windows. The cause was not traced by a run. The stored words
 are the bus codes at which the banks closed at every corner.
 
+Four planted faults, each a patch in `tests/faults/` that signoff applies to
+a copy, were caught in the CI run of commit a1d1429:
+
+| Fault | Row that catches it | Figure under the fault |
+|---|---|---|
+| the pixel tail's leaf drawn short | tail_current | 31.6 to 38.5 nA at 27 C, every corner outside 23 to 27 nA |
+| the comparator's mirror loads drawn at 0.13 um instead of 2 um | noise | 461.7 to 553.4 uV at 70 C, three corners over 500 uV |
+| the sequencer holding WEN_RST | logic_failures | 8,316 failures |
+| a drain via missing in the second stage's layout | LVS of `signoff/second_stage.toml` | 6 nets in the layout against 5 in the schematic, OUT2 short of a PMOS drain |
+
 Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 
 ## Using it
@@ -278,9 +288,14 @@ Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 | `make plots` | runs the datasheet's sweeps and draws its PNGs in `doc/` |
 | `make check` | the test command: build, `pytest`, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make check` took 46 min 52 s on 8 cores in the clean-clone CI run of commit
-c0d0c09. Its 21 channel runs took 698 to 834 CPU s each and the range-case run
-703 s. The other benches take 2 to 3 (tail, startup), 6 to 7 (tail_mismatch), 12 to 19 (az_loop, headroom) and 34 to 45 (noise) CPU s a run, latch_pattern 123 to 135 s of wall time and the logic bench about a second. The 30-minute aim for CI is not met,
+`make check` took 59 min 50 s on 8 cores in the clean-clone CI run of commit
+a1d1429 (46 min 52 s for commit c0d0c09, before the model, the flow and the
+read-out). Its 21 channel runs took 849 to 1,029 CPU s each with the cores
+shared and the range-case run 862 s. The other benches take 2.5 to 4.6 (tail),
+2.5 to 3.0 (startup), 6.8 to 10.4 (tail_mismatch), 12 to 19 (az_loop,
+headroom), 43 to 60 (noise) and 144 to 156 (model) CPU s a run, the flow
+272 CPU s (218 s of wall time) and the logic bench about a second. The fault
+phase took 121 s. The 30-minute aim for CI is not met,
 and this is listed in `signoff/pending`.
 
 The project needs ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout,
