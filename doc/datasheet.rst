@@ -218,9 +218,9 @@ count. Gray coding limits a capture on a count edge to one of two adjacent
 codes.
 
 To read a pixel, pre-charge RBL19 .. RBL0, release them and raise RSEL. A
-line below VDD/2 reads 1. The channel bench senses the lines 0.3 us after RSEL
-rises, and the read-out (``rtl/readout.sv``) samples them on the first clock
-edge after RSEL rises. Both words are Gray codes, so convert each to binary
+line below VDD/2 reads 1. The read-out (``rtl/readout.sv``) samples the lines
+on the first clock edge after RSEL rises (231.5 ns), and the channel bench
+senses them at that edge. Both words are Gray codes, so convert each to binary
 before you subtract the reset word from the signal word. The read-out does
 that for you and registers the result.
 

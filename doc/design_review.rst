@@ -102,7 +102,9 @@ the production trim procedure, on the schematic.
      - minor
      - 399 unselected read ports discharge a pre-charged line within 1.3 to 3 us
        at ff_hot.
-     - The column senses 0.3 us after releasing pre-charge.
+     - The read-out samples the lines on the first clock edge after RSEL
+       rises, 463 ns after pre-charge is released, and the channel bench
+       senses them at that edge.
      - latch_pattern bench at every corner, with 399 ports holding the leakier
        stored 1.
    * - R12

@@ -543,3 +543,15 @@ stopped in the trim's operating point instead of missing the row. The layout
 script's connection to C_BL holds only at its drawn size. The planted fault is
 now the mirror loads drawn at the minimum length (0.13 um against 2 um), which
 gave 526.3 uV at fs_hot and 70 C in a copy of the tree.
+
+Read lines sensed later than the read-out samples them
+------------------------------------------------------
+
+The channel bench read the lines 0.3 us after RSEL rose, while the read-out
+samples them on the first clock edge after RSEL rises, 231.5 ns later. A slow
+discharge could then pass the bench and still give the read-out a wrong word.
+The bench now senses at the read-out's edge. At ss_cold and 150 mV a
+discharged line reads 8.3 mV there (1.0 mV at 0.3 us), and the words of
+``signoff sim signoff/guapix.toml channel --corner ss_cold --at step_mv=150``
+and of the sf_cold run at 270 mV were the same as in the CI run of commit
+a1d1429 (89 and 391, 84 and 626).

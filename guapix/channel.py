@@ -7,8 +7,8 @@ import sys
 
 from guapix import bench, schedule
 from guapix.measure import (MeasureError, cds_error, charge_scale, check_word, code_at,
-                            gray_to_binary, kick_margin, level_error, read_bits, settle,
-                            window_code, word)
+                            gray_to_binary, kick_margin, level_error, read_bits, require,
+                            settle, window_code, word)
 from guapix.scale import ScaleError, scale
 from guapix.schedule import ScheduleError
 from guapix.trim import TrimError
@@ -69,12 +69,6 @@ READ = ["vdd_run", "t_close_reset", "t_close_signal"] + [f"rbl_{bit}" for bit in
 MEASURED = LOCATED + READ + ["drift_before_uv", "drift_after_uv", "t_trip_signal", "step_trip_uv",
                              "kick_reset_v", "kick_signal_v", "droop_uv", "injected_c",
                              "pixel_power_nw", "bias_power_uw"]
-
-
-def require(found, names, run):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{run} run gave no {', '.join(missing)}")
 
 
 def prepare():

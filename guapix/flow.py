@@ -2,11 +2,12 @@
 
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
+
+from guapix.logic import LogicError, run_folder, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow/config.mk"
@@ -66,29 +67,12 @@ puts "derate_early_arrivals = [lindex $early 2] [arrival_between {{*}}[lrange $e
 """
 
 
-class FlowError(Exception):
+class FlowError(LogicError):
     """A flow run that did not give its figures."""
 
 
 def log(message):
     print(f"[flow] {message}", file=sys.stderr, flush=True)
-
-
-def run_folder():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError:
-        raise FlowError("SIGNOFF_DIR is not set; run through signoff") from None
-    if not folder.is_dir():
-        raise FlowError(f"missing run folder {folder}")
-    return folder
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise FlowError(f"{name} is not on the PATH")
-    return path
 
 
 def flow_home():
@@ -274,7 +258,7 @@ def main():
         log(f"detailed route: {violations} violations")
         corners = {corner: time_corner(folder, files, corner, home) for corner in LIBERTY}
         found = combine(corners, violations)
-    except FlowError as failure:
+    except LogicError as failure:
         log(f"failed: {failure}")
         return 1
     cpu = os.times()

@@ -12,6 +12,16 @@ class MeasureError(Exception):
     """A measurement that cannot give a figure."""
 
 
+def require(found, names, run):
+    """Fail unless a run printed every named figure as a finite number."""
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{run} run gave no {', '.join(missing)}")
+    for name in names:
+        if not math.isfinite(found[name]):
+            raise MeasureError(f"{run} run gave {name} = {found[name]!r}")
+
+
 def gray_to_binary(gray):
     """Return the binary value of a Gray code."""
     if gray < 0:

@@ -7,7 +7,7 @@ import sys
 
 from guapix import bench, model, schedule
 from guapix.channel import AFTER_TRANSFER, BEFORE_SIGNAL, IMAGE, transfer_times
-from guapix.measure import MeasureError
+from guapix.measure import MeasureError, require
 from guapix.trim import TrimError
 
 NOISE_DECK = bench.ROOT / "bench/noise.sp"
@@ -46,15 +46,6 @@ WIRE = re.compile(r"^\s*C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)\s*$")
 PARASITIC = re.compile(r"^\s*X\S+\s+(\S+)\s+(\S+)\s+cparasitic\s+c=([0-9.eE+-]+)([fp]?)", re.IGNORECASE)
 
 
-def require(found, names, what):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"the {what} run gave no {', '.join(missing)}")
-    for name in names:
-        if not math.isfinite(found[name]):
-            raise MeasureError(f"{name} is {found[name]!r}")
-
-
 def subcircuit(text, name):
     """Return the lines of one subcircuit of a netlist."""
     lines, inside = [], False
@@ -73,11 +64,15 @@ def subcircuit(text, name):
     return lines
 
 
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
 def size(text, key):
-    match = re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)(u?)", text)
-    if not match:
-        raise MeasureError(f"cap_cmim without {key}")
-    return float(match.group(1)) * (1e-6 if match.group(2) else 1.0)
+    """Return an instance's width or length in metres, with its SPICE scale letter."""
+    match = re.search(rf"\b{key}\s*=\s*([0-9.]+(?:[eE][+-]?\d+)?)([a-zA-Z]?)", text)
+    if not match or match.group(2).lower() not in SCALE:
+        raise MeasureError(f"no readable {key}= in '{text.strip()}'")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
 def load_parts(netlist_text, core_text):

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from guapix import bench
-from guapix.measure import MeasureError, window_code
+from guapix.measure import MeasureError, require, window_code
 from guapix.trim import TrimError
 
 DECK = bench.ROOT / "bench/noise_transient.sp"
@@ -200,12 +200,6 @@ def source_params(white, flicker, seed, step=NOISE_STEP, corners=CORNERS, capaci
         start = stationary_sigma(sigma, corner, step) * random.standard_normal()
         params[f"flicker_start{index}"] = f"{start:.6e}"
     return params
-
-
-def require(found, names, run):
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{run} run gave no {', '.join(missing)}")
 
 
 def density_run(header, netlist, folder, params, drop, name):

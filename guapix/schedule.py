@@ -14,7 +14,6 @@ SLOPE_V_S = 2161.0
 DRIVER_OHMS = 300
 RAMP_OHMS = 1000
 EDGE_S = 1e-9
-SENSE_DELAY_S = 0.3e-6
 HEADER = re.compile(r"^# period_ns (\d+(?:\.\d*)?)$")
 RUN_SECONDS = 60
 
@@ -86,7 +85,8 @@ class Schedule:
         raise ScheduleError(f"no bus change after {time * 1e6:.3f} us")
 
     def sense(self):
-        return self.rise("rsel", -1) + SENSE_DELAY_S
+        """Return the read-out's sampling edge, the first clock edge after RSEL rises."""
+        return self.rise("rsel", -1) + self.period
 
 
 def parse(text):

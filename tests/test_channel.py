@@ -23,8 +23,8 @@ def test_window_times_known():
     assert times["t_signal_start"] == pytest.approx(1300e-9)
     assert times["t_signal_end"] == pytest.approx(1600e-9)
     assert times["t_signal_kick_end"] == pytest.approx(1400e-9)
-    assert times["t_sense"] == pytest.approx(2.0e-6)
-    assert times["t_stop"] == pytest.approx(2.2e-6)
+    assert times["t_sense"] == pytest.approx(1.8e-6)
+    assert times["t_stop"] == pytest.approx(2.0e-6)
 
 
 def test_transfer_times_known():

@@ -11,7 +11,7 @@ from guapix.flow import (FlowError, combine, corner_figures, derate_pct, route_v
 CASES = Path(__file__).parent / "cases"
 SLOW = (CASES / "flow_timing_slow.txt").read_text()
 FAST = (CASES / "flow_timing_fast.txt").read_text()
-ROUTE = (CASES / "flow_route.log").read_text()
+ROUTE = (CASES / "flow_route.txt").read_text()
 
 
 def test_slow_known_answer():

@@ -188,3 +188,18 @@ def test_device_sizes_without_mirror_fails():
     text = (CASES / "model_core_netlist.spice").read_text().replace("VDD mir mir VDD", "VDD mir x VDD")
     with pytest.raises(MeasureError, match="gate mir"):
         model_bench.device_sizes(text)
+
+
+def test_size_reads_spice_scale_letters():
+    line = "X3 tail RAMP mir VSS sg13_lv_nmos w=0.5u l=2u pre_layout=0"
+    assert model_bench.size(line, "w") == pytest.approx(0.5e-6)
+    assert model_bench.size(line, "l") == pytest.approx(2e-6)
+    assert model_bench.size("XC1 OUT2 VSS cap_cmim w=5600n l=5.6e-6", "w") == pytest.approx(5.6e-6)
+    assert model_bench.size("XC1 OUT2 VSS cap_cmim w=5600n l=5.6e-6", "l") == pytest.approx(5.6e-6)
+
+
+def test_size_fails_on_garbled_value():
+    with pytest.raises(MeasureError):
+        model_bench.size("X3 tail RAMP mir VSS sg13_lv_nmos w=0.5x l=2u", "w")
+    with pytest.raises(MeasureError):
+        model_bench.size("X3 tail RAMP mir VSS sg13_lv_nmos l=2u", "w")

@@ -18,7 +18,7 @@ def make_run(folder, text):
 
 def test_run_figures_from_folder(tmp_path):
     print("reading the conversion run's figures")
-    shutil.copy(CASES / "plots_channel.log", tmp_path / "command.log")
+    shutil.copy(CASES / "plots_channel.txt", tmp_path / "command.log")
     found = plots.run_figures(tmp_path, ["step_rest_mv", "conversion_gain_uv_e"])
     assert found["step_rest_mv"] == pytest.approx(150.0)
     assert found["conversion_gain_uv_e"] == pytest.approx(0.9673)

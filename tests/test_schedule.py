@@ -48,7 +48,7 @@ def test_header_and_times():
     assert plan.fall("wen_sig") == pytest.approx(1500e-9)
     assert plan.rise("tg") == pytest.approx(1000e-9)
     assert plan.fall("tg", -1) == pytest.approx(1100e-9)
-    assert plan.sense() == pytest.approx(2.0e-6)
+    assert plan.sense() == pytest.approx(1.8e-6)
     assert plan.next_bus_edge(500e-9) == pytest.approx(600e-9)
 
 
