@@ -113,9 +113,9 @@ the bank stores the same word.
 ## Results
 
 Every figure below comes from the clean-clone CI run of commit a1d1429
-(`bash .ci/run`), behind the production trim procedure. The CI runs of
-commits c0d0c09 and 3a30115 gave the same figures for every row that they
-had, and the `signoff sim` runs of the logic, flow and model benches on
+(`bash .ci/run`), behind the production trim procedure. The CI run of commit
+dd39e1f gave the same figures, and those of commits c0d0c09 and 3a30115 the
+same figures for every row that they had, and the `signoff sim` runs of the logic, flow and model benches on
 commits 2a2d3e2 and 87318cf the same figures for theirs. The comparator and the
 second stage are simulated as extracted from `layout/pixel_core.tcl`, and the
 bias and the latch bank from their schematics. The noise figures are
@@ -288,14 +288,16 @@ Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 | `make plots` | runs the datasheet's sweeps and draws its PNGs in `doc/` |
 | `make check` | the test command: build, `pytest`, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make check` took 59 min 50 s on 8 cores in the clean-clone CI run of commit
-a1d1429 (46 min 52 s for commit c0d0c09, before the model, the flow and the
-read-out). Its 21 channel runs took 849 to 1,029 CPU s each with the cores
-shared and the range-case run 862 s. The other benches take 2.5 to 4.6 (tail),
-2.5 to 3.0 (startup), 6.8 to 10.4 (tail_mismatch), 12 to 19 (az_loop,
-headroom), 43 to 60 (noise) and 144 to 156 (model) CPU s a run, the flow
-272 CPU s (218 s of wall time) and the logic bench about a second. The fault
-phase took 121 s. The 30-minute aim for CI is not met,
+`make check` took 49 min 35 s on 8 cores in the clean-clone CI run of commit
+dd39e1f, and 59 min 50 s in that of a1d1429, whose runs of the same decks took about
+25 % more CPU time (46 min 52 s for
+commit c0d0c09, before the model, the flow and the read-out). In the run of
+dd39e1f the 21 channel runs took 704 to 870 CPU s each with the cores shared,
+and the range-case run 700 s. The other benches took 2.6 to 3.8 (tail),
+2.5 to 2.9 (startup), 6.6 to 7.7 (tail_mismatch), 11 to 17 (az_loop,
+headroom), 38 to 49 (noise) and 114 to 119 (model) CPU s a run, the flow
+212 CPU s (168 s of wall time) and the logic bench about a second. The fault
+phase took 108 s. The 30-minute aim for CI is not met,
 and this is listed in `signoff/pending`.
 
 The project needs ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout,
