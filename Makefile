@@ -47,17 +47,17 @@ check: all test signoff
 	@cat signoff/pending
 
 # the main job: one conversion at tt
-channel: all
+channel: all layout
 	signoff sim bench/conversion.toml conversion --corner tt --samples 0 --at step_mv=150
 
 # one conversion at ff_hot and 270 mV with reltol at 1e-5, against the channel row's figure
 .PHONY: channel-reltol
 
-channel-reltol: all
+channel-reltol: all layout
 	signoff sim bench/conversion.toml conversion_reltol --corner ff_hot --samples 0 --at step_mv=270 --out build/signoff/channel_reltol
 
 # the channel at tt with three fixed mismatch seeds
-mismatch: all
+mismatch: all layout
 	signoff sim bench/conversion.toml conversion --corner tt --samples 3 -j 3 --out build/signoff/mismatch
 
 # each block's shortest bench at the crossings of the supply, temperature and
@@ -65,7 +65,7 @@ mismatch: all
 CROSSINGS := ss_cold_fastpass:0 ff_hot_low:70 ff_cold_high:0 tt_reswcs_capbcs:27 tt_resbcs_capwcs:27
 CROSSING_BENCHES := startup tail headroom az_loop latch_pattern noise
 
-crossings: all
+crossings: all layout
 	@for pair in $(CROSSINGS); do corner=$${pair%%:*}; temp=$${pair##*:}; \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "== $$bench at $$corner, $$temp C"; \
@@ -80,17 +80,24 @@ clean:
 
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS := build/layout/comparator.gds build/layout/second_stage.gds build/layout/pixel_core.gds
+LAYOUT_GDS := $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds)
 
 .PHONY: layout picture
 
 layout: $(LAYOUT_GDS)
 
-# draw the core in batch Magic
-$(LAYOUT_GDS) &: layout/pixel_core.tcl
-	rm -rf build/layout && mkdir -p build/layout
-	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/pixel_core.tcl < /dev/null
-	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "Magic wrote no $$gds"; exit 1; }; done
+# Draw one script's cells in batch Magic in a folder of their own, because the
+# kit's device generators name their cells alike in every script.
+define draw
+	rm -rf build/layout/$(1) && mkdir -p build/layout/$(1)
+	LAYOUT_OUT=build/layout/$(1) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl < /dev/null
+	@for cell in $(2); do \
+	  test -s build/layout/$(1)/$$cell.gds || { echo "Magic wrote no $$cell.gds"; exit 1; }; \
+	  cp build/layout/$(1)/$$cell.gds build/layout/; done
+endef
+
+$(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds) &: layout/pixel_core.tcl layout/draw.tcl
+	$(call draw,pixel_core,comparator second_stage pixel_core)
 
 # render the drawn core for the documents
 picture: build/layout/pixel_core.gds
@@ -99,14 +106,14 @@ picture: build/layout/pixel_core.gds
 # the .noise estimate against 30 seeded transient conversions at tt, on the schematic
 .PHONY: noise-transient
 
-noise-transient: all
+noise-transient: all layout
 	signoff sim bench/noise_transient.toml noise_transient --corner tt --samples 0 --schematic --out build/signoff/noise_transient
 
 # one latch bank's supply charge per count edge and its idle current, which
 # the column-equivalent pixel's bank_supply source carries
 .PHONY: bank-supply
 
-bank-supply: all
+bank-supply: all layout
 	signoff sim bench/characterise.toml bank_supply --corner tt,ff_hot --samples 0 --out build/signoff/bank_supply
 
 # the OpenROAD flow of the sequencer, read-out and Gray counter, as the flow bench runs it
