@@ -3,8 +3,10 @@
 Xcomparator VDD VSS FD RAMP AZ VBN_TAIL OUT1 comparator
 Xsecond VDD VSS OUT1 VBN_SS OUT2 second_stage
 
-* Estimated run from OUT2 to the latch bank
-* The comparator and second stage carry their own wiring from extraction. The
-* bank is not drawn, so its input wire stays an estimate.
-XCOUT2 OUT2 VSS cparasitic c=2f
+* Estimated runs from the second stage to the latch bank
+* Each leaf carries its own wiring from extraction, but the runs between them
+* in the placed pixel are extracted by nothing. They are sized at 0.2 fF/um
+* from the shortest run between the leaves' ports (make layout prints them).
+XCOUT2 OUT2 VSS cparasitic c=5.0f
+XCVBN_SS VBN_SS VSS cparasitic c=2.3f
 .ends pixel_core
