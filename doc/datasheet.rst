@@ -701,6 +701,64 @@ sf_cold and 1.23 at fs_hot), and the noise at tt against temperature (217 to
 (255 to 214 uV over a tenth to three times its size) and ramp slope (208 to
 254 uV over 1000 to 5000 V/s).
 
+Count-edge kicks
+~~~~~~~~~~~~~~~~
+
+In the channel bench each count edge lifts the far end of the column's VSS
+strap by about 30 mV for a few nanoseconds. FD returns its capacitor to VSS
+and follows within 0.4 mV, while RAMP follows about half of it through the
+input pair, so FD moves against RAMP by 16 to 21 mV. The current comes from
+the bus inputs of the other 399 latch banks, which the column-equivalent
+pixel lumps at the far end of the strap as plain inverters. The table gives
+the kicks over 13 count edges (median and largest) in copies of the
+conversion deck of ``signoff sim bench/conversion.toml conversion --corner tt
+--samples 0 --at step_mv=150``, run to 17 us. They were run on the design before
+the latch bank and the bias were drawn (37 um pitch, 8 um straps of 20.4 ohm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Copy of the conversion
+     - FD (mV)
+     - RAMP (mV)
+     - FD against RAMP (mV)
+   * - as the channel bench runs it
+     - 30.4, 38.8
+     - 15.0, 18.5
+     - 16.2, 20.7
+   * - supply straps without resistance
+     - 0.00, 0.00
+     - 0.14, 0.18
+     - 0.14, 0.18
+   * - the other banks' bus inputs removed
+     - 0.10, 0.10
+     - 0.14, 0.17
+     - 0.14, 0.17
+   * - bus inputs kept, their edge charge removed
+     - 36.5, 36.6
+     - 18.5, 18.6
+     - 19.0, 19.1
+   * - each bus input as one open clocked input and one closed
+     - 12.8, 25.7
+     - 6.4, 13.1
+     - 6.5, 12.8
+
+A whole conversion with supply straps without resistance stored words 80 and
+381, against 79 and 380 with the straps. Both trips move by one code
+together, and the CDS code (301) is the same.
+
+A real column sees less of it. During a window only one bank of each pixel is
+open, its input is a clocked inverter whose stack carries less crowbar
+current than the bench's plain inverter, and the banks are spread along the
+strap, which halves the drop at the far end for an even load. The bench keeps
+the lumped plain inverters as the pessimistic case. At the drawn pitch the
+column wires are 31.4 mm, so each supply strap is 16 um of TopMetal2
+(21.6 ohm), which keeps the drop per count edge at what the 8 um strap had on
+a 37 um pitch. Every channel run checks each stored word against the bus
+code at which its bank closed, so a kick that closed a bank on a wrong code
+fails the run.
+
 Plots
 -----
 
@@ -722,7 +780,8 @@ run of commit 3a30115.
    leaves the run's figures as they are (the same words, CDS error and kick
    margin as the CI run). During both windows each count edge kicks FD by
    30 to 45 mV and RAMP by about 17 mV at the far end, and FD is back within
-   1 mV of its level about 7 ns later, so the traces look thick there.
+   1 mV of its level about 7 ns later, so the traces look thick there (see
+   "Count-edge kicks").
 
 .. figure:: cds_error.png
 
