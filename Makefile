@@ -80,7 +80,7 @@ clean:
 
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS := $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds)
+LAYOUT_GDS := $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds latch_bank.gds)
 
 .PHONY: layout picture
 
@@ -98,6 +98,9 @@ endef
 
 $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds) &: layout/pixel_core.tcl layout/draw.tcl
 	$(call draw,pixel_core,comparator second_stage pixel_core)
+
+build/layout/latch_bank.gds: layout/latch_bank.tcl layout/draw.tcl
+	$(call draw,latch_bank,latch_bank)
 
 # render the drawn core for the documents
 picture: build/layout/pixel_core.gds
