@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias_ref bias_dist comparator second_stage latch_bank
-NETLISTS := $(CELLS:%=build/cells/%.spice)
+NETLISTS := $(CELLS:%=build/cells/%.spice) build/cells/trip_buffer.spice
 
 .PHONY: all netlists rtl check test signoff channel mismatch crossings clean
 
@@ -24,6 +24,12 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 
 # the bank's sub-schematics are netlisted into its file
 build/cells/latch_bank.spice: $(wildcard cells/latch_*.sch cells/latch_*.sym)
+
+# The trip buffer alone under a name of its own, for the column-equivalent
+# pixel and the bank's supply bench, because a drawn bank holds no latch_trip.
+build/cells/trip_buffer.spice: build/cells/latch_trip.spice
+	sed -e 's/^\.subckt latch_trip /.subckt trip_buffer /' $< > $@
+	@grep -q '^\.subckt trip_buffer ' $@ || { echo "no subcircuit trip_buffer in $@"; rm -f $@; exit 1; }
 
 rtl: build/rtl/channel_schedule.vvp
 

@@ -13,7 +13,8 @@ Vrbl RBL 0 {vsup}
 * The column-equivalent pixel already holds 399 trip buffers, so only the
 * enables and the bits are characterised here.
 Vdd_trip VDD_TRIP 0 {vsup}
-Xtrip VDD_TRIP 0 OUT2 VBN_SS WEN_RST 0 TRIP_OUT latch_trip
+.include build/cells/trip_buffer.spice
+Xtrip VDD_TRIP 0 OUT2 VBN_SS WEN_RST 0 TRIP_OUT trip_buffer
 
 * OUT2 low, so the bank stays transparent while WEN_RST is high
 Vout2 OUT2 0 0

@@ -95,10 +95,9 @@ Xequivalent VDD_EQ VSS_COL FD_EQ RAMP AZ VBN_TAIL_FAR VBN_SS_FAR WEN_RST WEN_SIG
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
 + RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0 column_equivalent
 
-* Start the measured bank's latches from a defined state; at the operating point
-* they can otherwise rest halfway and draw milliamperes.
-.nodeset v(xpixel.xbank.xbit0.x)=0 v(xpixel.xbank.xbit1.x)=0 v(xpixel.xbank.xbit2.x)=0 v(xpixel.xbank.xbit3.x)=0 v(xpixel.xbank.xbit4.x)=0 v(xpixel.xbank.xbit5.x)=0 v(xpixel.xbank.xbit6.x)=0 v(xpixel.xbank.xbit7.x)=0 v(xpixel.xbank.xbit8.x)=0 v(xpixel.xbank.xbit9.x)=0
-.nodeset v(xpixel.xbank.xbit10.x)=0 v(xpixel.xbank.xbit11.x)=0 v(xpixel.xbank.xbit12.x)=0 v(xpixel.xbank.xbit13.x)=0 v(xpixel.xbank.xbit14.x)=0 v(xpixel.xbank.xbit15.x)=0 v(xpixel.xbank.xbit16.x)=0 v(xpixel.xbank.xbit17.x)=0 v(xpixel.xbank.xbit18.x)=0 v(xpixel.xbank.xbit19.x)=0
+* The channel bench sets the measured bank's latch nodes low with .nodeset
+* lines under the names the run's netlist has; at the operating point the
+* latches can otherwise rest halfway and draw milliamperes.
 
 * Read lines, pre-charged at the near end
 .subckt read_line FAR NEAR PCH VDD

@@ -28,8 +28,7 @@ Xbank VDD 0 OUT2 VBN_SS WEN_RST WEN_SIG
 + RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL
 + RBL RBL RBL RBL RBL RBL RBL RBL RBL RBL latch_bank
 
-.nodeset v(xbank.xbit0.x)=0 v(xbank.xbit1.x)=0 v(xbank.xbit2.x)=0 v(xbank.xbit3.x)=0 v(xbank.xbit4.x)=0 v(xbank.xbit5.x)=0 v(xbank.xbit6.x)=0 v(xbank.xbit7.x)=0 v(xbank.xbit8.x)=0 v(xbank.xbit9.x)=0
-.nodeset v(xbank.xbit10.x)=0 v(xbank.xbit11.x)=0 v(xbank.xbit12.x)=0 v(xbank.xbit13.x)=0 v(xbank.xbit14.x)=0 v(xbank.xbit15.x)=0 v(xbank.xbit16.x)=0 v(xbank.xbit17.x)=0 v(xbank.xbit18.x)=0 v(xbank.xbit19.x)=0
+* The channel bench adds .nodeset lines that start the latches low.
 
 .csparam half={vsup/2} vdd_run={vsup} t_end={3u+t_sweep}
 

@@ -4,12 +4,13 @@ import argparse
 import os
 import re
 import sys
+from pathlib import Path
 
 from guapix import bench, schedule
 from guapix.measure import (MeasureError, cds_error, charge_scale, check_word, code_at,
                             gray_to_binary, kick_margin, level_error, read_bits, require,
                             settle, window_code, word)
-from guapix.scale import ScaleError, scale
+from guapix.scale import ScaleError, logical_lines, scale
 from guapix.schedule import ScheduleError
 from guapix.trim import TrimError
 
@@ -18,6 +19,8 @@ TRIM_DECK = bench.ROOT / "bench/trim.sp"
 THRESHOLD_DECK = bench.ROOT / "bench/trip_threshold.sp"
 IMAGE = bench.ROOT / "build/rtl/channel_schedule.vvp"
 LEVELS = [bench.ROOT / "spice/pixel_core.spice", bench.ROOT / "spice/pixel.spice"]
+TRIP_BUFFER = bench.ROOT / "build/cells/trip_buffer.spice"
+LATCH_BITS = 20
 INCLUDE = ".include schedule.inc"
 COLUMN_PIXELS = 399
 WINDOW_CODES = 128
@@ -75,10 +78,58 @@ def prepare():
     """Set up the run folder and return it with the header, netlist and trim code."""
     folder, header, netlist = bench.environment()
     bench.write_spiceinit(folder)
-    text = netlist.read_text() + "".join(level.read_text() for level in LEVELS)
+    text = netlist.read_text() + TRIP_BUFFER.read_text() + "".join(level.read_text() for level in LEVELS)
     (folder / "column_x399.spice").write_text(scale(text, COLUMN_PIXELS, f"_x{COLUMN_PIXELS}"))
     code, pad_na = bench.choose_code(TRIM_DECK, header, netlist, folder)
     return folder, header, netlist, code, pad_na
+
+
+def latch_nodes(text, prefix, bits=LATCH_BITS):
+    """Return each bit's latch node X under the bank instance prefix, as the netlist names it.
+
+    A drawn bank is one flat subcircuit with xbitN_x among its nets; the
+    schematic keeps xbitN as an instance of a subcircuit with a net x.
+    """
+    bodies = {}
+    body = None
+    for line in logical_lines(text):
+        words = [word for word in line.lower().split() if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and len(words) > 1:
+            body = bodies.setdefault(words[1], [])
+            body.append(words[2:])
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None:
+            body.append(words)
+    if "latch_bank" not in bodies:
+        raise bench.BenchError("the netlist has no latch_bank subcircuit")
+    ports, *lines = bodies["latch_bank"]
+    nets = set(ports).union(*(words[1:] for words in lines))
+    models = {words[0]: words[-1] for words in lines if len(words) > 2}
+
+    nodes = []
+    for bit in range(bits):
+        flat = f"xbit{bit}_x"
+        model = models.get(f"xbit{bit}")
+        if flat in nets:
+            nodes.append(f"{prefix}.{flat}")
+        elif model in bodies and "x" in set(bodies[model][0]).union(*(words[1:] for words in bodies[model][1:])):
+            nodes.append(f"{prefix}.xbit{bit}.x")
+        else:
+            raise bench.BenchError(f"latch_bank names no latch node for bit {bit} ({flat} or xbit{bit}.x)")
+    return nodes
+
+
+def with_nodesets(text, nodes):
+    """Return the deck with every latch node set low for the operating point."""
+    marker = "\n.control\n"
+    if marker not in text:
+        raise bench.BenchError("deck has no control block")
+    lines = [".nodeset " + " ".join(f"v({node})=0" for node in nodes[start:start + 10])
+             for start in range(0, len(nodes), 10)]
+    return text.replace(marker, "\n" + "\n".join(lines) + marker, 1)
 
 
 def waveforms_wanted():
@@ -103,6 +154,7 @@ def simulate(name, plan, stop, params, setup, hold_bus=False):
     text = bench.compose(DECK, header, netlist, params)
     if INCLUDE not in text:
         raise bench.BenchError(f"{DECK.name} has no '{INCLUDE}' line")
+    text = with_nodesets(text, latch_nodes(Path(netlist).read_text(), "xpixel.xbank"))
     text = text.replace(INCLUDE, "\n".join([f".include {name}.inc"] + OPTIONS))
     if name == "measure" and waveforms_wanted():
         bench.log(f"writing {', '.join(WAVEFORM_NODES)} to {WAVEFORM_FILE}")
@@ -114,6 +166,9 @@ def trip_threshold(params, setup):
     """Return the trip buffer's static threshold in volts from a slow sweep of OUT2."""
     folder, header, netlist = setup
     text = bench.compose(THRESHOLD_DECK, header, netlist, params)
+    nodes = latch_nodes(Path(netlist).read_text(), "xbank")
+    bench.log(f"latches start low at {nodes[0]} to {nodes[-1]}")
+    text = with_nodesets(text, nodes)
     found = bench.figures(bench.run(text, folder, "trip_threshold"))
     require(found, ["trip_threshold_v", "vdd_run"], "trip threshold")
     threshold = found["trip_threshold_v"]

@@ -69,8 +69,9 @@ proc prune {channels keep} {
 }
 
 # Group a channel's nets into tracks, left to right, so that nets whose
-# spans (pins and reach) stay 0.65 um apart share one track.
-proc pack {name} {
+# spans (pins and reach) stay 0.65 um apart share one track. The nets in
+# first take the tracks nearest the row.
+proc pack {name {first {}}} {
     global pins reach
     set xs [dict create]
     foreach pin $pins($name) {
@@ -83,7 +84,10 @@ proc pack {name} {
     }
     set groups {}
     set ends {}
-    foreach span [lsort -real -index 1 $spans] {
+    set spans [lsort -real -index 1 $spans]
+    set spans [concat [lsearch -all -inline -regexp $spans "^([join $first |]) "] \
+        [lsearch -all -inline -not -regexp $spans "^([join $first |]) "]]
+    foreach span $spans {
         lassign $span net x1 x2
         set i 0
         while {$i < [llength $groups] && [lindex $ends $i] + 0.65 > $x1} {incr i}
@@ -160,11 +164,11 @@ proc place_p {name y segments x0} {
 # stack one strip: NMOS gates, NMOS row, both source-drain channels, PMOS row, PMOS gates
 proc strip {tag y0 row_n row_p x0} {
     global gap pitch nets level
-    lassign [row_extent down $row_n] n_below n_above
+    lassign [row_extent down [concat {*}[lmap {x entries} $row_n {set entries}]]] n_below n_above
     lassign [row_extent up [concat {*}$row_p]] p_below p_above
     set y_n_gate [expr {$y0 + [track_span $nets(${tag}n_gate)]}]
     set y_n [expr {$y_n_gate + $gap + $n_below}]
-    row ${tag}n $y_n down $row_n $x0
+    foreach {x entries} $row_n {row ${tag}n $y_n down $entries $x}
     set y_n_sd [expr {$y_n + $n_above + $gap}]
     set y_p_sd [expr {$y_n_sd + [track_span $nets(${tag}n_sd)] + $pitch + $gap + [track_span $nets(${tag}p_sd)]}]
     set y_p [expr {$y_p_sd + $gap + $p_below}]
@@ -284,34 +288,39 @@ proc wen_rows {tag} {
 lassign [wen_rows RST] wen_rst_n wen_rst_p wen_rst_delay
 lassign [wen_rows SIG] wen_sig_n wen_sig_p wen_sig_delay
 set trip_n [list \
-    [list sg13_lv_nmos $size(delay) SHUT VBN_SS VSS] \
     [list sg13_lv_nmos $size(sink) VSS VBN_SS STACK] \
     [list sg13_lv_nmos $size(sink) STACK VBN_SS SINK] \
-    [list sg13_lv_nmos $size(min) SINK ACTIVE SENSE] \
-    [list sg13_lv_nmos $size(min) SHUT SENSE TRIP] \
-    [list sg13_lv_nmos $size(min) TRIP IDLE VSS] \
-    [list sg13_lv_nmos $size(min) VSS TRIP SINK] \
-    [list sg13_lv_nmos $size(min) OUT2_LOW TRIP VSS] \
-    [list sg13_lv_nmos $size(min) VSS IDLE ACTIVE] \
+    [list sg13_lv_nmos $size(min) SINK TRIP VSS] \
+    [list sg13_lv_nmos $size(min) VSS TRIP OUT2_LOW] \
+    [list sg13_lv_nmos $size(min) ACTIVE IDLE VSS] \
     [list sg13_lv_nmos $size(min) VSS WEN_RST IDLE] \
-    [list sg13_lv_nmos $size(min) IDLE WEN_SIG VSS]]
+    [list sg13_lv_nmos $size(min) IDLE WEN_SIG VSS] \
+    [list sg13_lv_nmos $size(min) SINK ACTIVE SENSE] \
+    [list sg13_lv_nmos $size(min) VSS IDLE TRIP] \
+    [list sg13_lv_nmos $size(min) TRIP SENSE SHUT] \
+    [list sg13_lv_nmos $size(delay) SHUT VBN_SS VSS]]
 set trip_p [list \
+    [list sg13_lv_pmos $size(min) VDD TRIP OUT2_LOW] \
     [list sg13_lv_pmos $size(min) VDD WEN_RST n1] \
     [list sg13_lv_pmos $size(min) n1 WEN_SIG IDLE] \
     [list sg13_lv_pmos $size(min) ACTIVE IDLE VDD] \
-    [list sg13_lv_pmos $size(input) VDD OUT2 SENSE] \
-    [list sg13_lv_pmos $size(min) SENSE ACTIVE VDD] \
-    [list sg13_lv_pmos $size(min) VDD SENSE TRIP] \
-    [list sg13_lv_pmos $size(min) OUT2_LOW TRIP VDD]]
+    [list sg13_lv_pmos $size(min) VDD ACTIVE SENSE] \
+    [list sg13_lv_pmos $size(input) SENSE OUT2 VDD] \
+    [list sg13_lv_pmos $size(min) VDD SENSE TRIP]]
 
-# Two strips: the trip NMOS under the reset gate's PMOS and the trip PMOS,
-# and both gates' NMOS under the signal gate's PMOS. Each gate's short PMOS
-# sit near its NMOS, and the delay's long PMOS beside them.
-set rows(c1n) $trip_n
-set rows(c1p) [list [concat $wen_rst_p [lrange $wen_rst_delay 0 0]] [concat [lrange $wen_rst_delay 1 1] $trip_p]]
-set rows(c2n) [concat $wen_rst_n $wen_sig_n]
-set rows(c2p) [list [concat [lrange $wen_sig_delay 0 0] $wen_sig_p] [lrange $wen_sig_delay 1 1]]
+# Two strips. The trip buffer's short devices sit above one another between
+# its long sinks, so that SENSE, SINK and SHUT stay short: the trip takes
+# about 1.5 us at tt behind 12.5 nA, and wiring on those nodes slows it.
+# The reset gate sits at the right of the strips and the signal gate at
+# their left, each gate's short PMOS above its NMOS.
 set x0 1.6
+lassign $wen_rst_delay rst_d1 rst_d2
+lassign $wen_sig_delay sig_d1 sig_d2
+set rst_d2 [lreplace $rst_d2 2 4 d2_RST d1_RST VDD]
+set rows(c1n) [list $x0 $trip_n]
+set rows(c1p) [list [list $rst_d1] [concat [list $rst_d2] $trip_p $wen_rst_p]]
+set rows(c2n) [list 12.0 $wen_sig_n 33.0 $wen_rst_n]
+set rows(c2p) [list [concat [list $sig_d1] $wen_sig_p] [list $sig_d2]]
 set x_taps_left 0.6
 set channels {c1n_gate c1n_sd c1p_sd c1p_gate c2n_gate c2n_sd c2p_sd c2p_gate}
 
@@ -324,7 +333,9 @@ set ports {OUT2 VBN_SS WEN_RST WEN_SIG}
 # Take the pins from a trial placement in a scratch cell, to choose the
 # strap columns and pack the tracks before the strips are stacked.
 new_cell bank_trial
-foreach name {c1n c2n} {row $name 0 down $rows($name) $x0}
+foreach name {c1n c2n} {
+    foreach {x entries} $rows($name) {row $name 0 down $entries $x}
+}
 foreach name {c1p c2p} {place_p $name 0 $rows($name) $x0}
 foreach name {c1n c1p c2n c2p} {bridge ${name}_sd}
 prune $channels [concat $ports [dict keys $fixed] $enables]
@@ -356,7 +367,7 @@ for {set c 1} {$c < 80} {incr c} {
 }
 place_straps $enables $channels $clear
 place_straps $strapped $channels
-foreach ch $channels {set nets($ch) [pack $ch]}
+foreach ch $channels {set nets($ch) [pack $ch {SENSE SINK TRIP}]}
 set trial_reach [array get reach]
 
 # strips

@@ -1,7 +1,7 @@
 * Column-equivalent pixel
 * The other 399 pixels of a column as one instance: the pixel core and the trip
-* buffer with every device at m = 399 (pixel_core_x399 and latch_trip_x399, written
-* from the run's own netlists), and the loads of their latch banks on the shared
+* buffer with every device at m = 399 (pixel_core_x399 from the run's own netlist,
+* trip_buffer_x399 from the trip buffer's schematic), and the loads of their latch banks on the shared
 * lines. Those are two latch inputs on each count-bus line and one unselected read
 * port on each read line, each port holding the leakier stored 1. The banks'
 * enables and bits are not simulated, because simulating them tripled the
@@ -15,7 +15,7 @@
 Xcore VDD VSS FD RAMP AZ VBN_TAIL VBN_SS OUT1 OUT2 pixel_core_x399
 
 * Trip buffers, whose sink and crowbar currents flow in the column's VSS
-Xtrip VDD VSS OUT2 VBN_SS WEN_RST WEN_SIG OUT2_LOW latch_trip_x399
+Xtrip VDD VSS OUT2 VBN_SS WEN_RST WEN_SIG OUT2_LOW trip_buffer_x399
 Xenable OUT2_LOW VDD VSS enable_load
 
 * Idle current of the banks' enables and bits

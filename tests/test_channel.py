@@ -68,7 +68,10 @@ def fake_run(output):
 
 
 def test_trip_threshold_read(tmp_path, monkeypatch):
-    setup = (tmp_path, "header.spice", "cells.spice")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt latch_bank VDD VSS\n"
+                     + "".join(f"X{bit} xbit{bit}_x VSS VSS VSS sg13_lv_nmos\n" for bit in range(20)) + ".ends\n")
+    setup = (tmp_path, "header.spice", cells)
     monkeypatch.setattr(bench, "run", fake_run("trip_threshold_v = 0.920619\nvdd_run = 1.2\n"))
     assert channel.trip_threshold({"trim_code": 16}, setup) == pytest.approx(0.920619)
     monkeypatch.setattr(bench, "run", fake_run("trip_threshold_v = \nvdd_run = 1.2\n"))
