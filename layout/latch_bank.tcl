@@ -70,8 +70,9 @@ proc prune {channels keep} {
 
 # Group a channel's nets into tracks, left to right, so that nets whose
 # spans (pins and reach) stay 0.65 um apart share one track. The nets in
-# first take the tracks nearest the row.
-proc pack {name {first {}}} {
+# first take the tracks nearest the row, and those in last a track each
+# farthest from it, in their order.
+proc pack {name {first {}} {last {}}} {
     global pins reach
     set xs [dict create]
     foreach pin $pins($name) {
@@ -79,6 +80,7 @@ proc pack {name {first {}}} {
     }
     set spans {}
     dict for {net points} $xs {
+        if {$net in $last} continue
         if {[info exists reach($net)]} {lappend points {*}$reach($net)}
         lappend spans [list $net [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points]]
     }
@@ -98,6 +100,9 @@ proc pack {name {first {}}} {
             lset groups $i [concat [lindex $groups $i] [list $net]]
             lset ends $i $x2
         }
+    }
+    foreach net $last {
+        if {[dict exists $xs $net]} {lappend groups [list $net]}
     }
     return $groups
 }
@@ -140,6 +145,63 @@ proc port_label {net layer x y} {
     port make
 }
 
+# Place a run of devices, each entry flagged 1 in a sixth place turned
+# over, so that its gate faces the other row and its source and drain the
+# outer channel. Only a device whose outer pins reach a track that way, or
+# are bridged, may be turned, because its stubs would pass its gate contact.
+proc place_run {name y side entries x} {
+    global rowend flipped
+    set other [expr {$side eq "up" ? "down" : "up"}]
+    set run {}
+    set turned 0
+    foreach entry [concat $entries [list end]] {
+        set flag [expr {$entry ne "end" && [lindex $entry 5] eq "1"}]
+        if {[llength $run] && ($entry eq "end" || $flag != $turned)} {
+            row $name $y [expr {$turned ? $other : $side}] $run $x
+            if {$turned} {lappend flipped($name) [list $x $rowend($name)]}
+            set x $rowend($name)
+            set run {}
+        }
+        set turned $flag
+        lappend run $entry
+    }
+}
+
+# find how far a row with turned devices reaches below and above its line
+proc extent {side entries} {
+    set other [expr {$side eq "up" ? "down" : "up"}]
+    set below 0
+    set above 0
+    foreach entry $entries {
+        lassign $entry model params
+        set info [device $model $params [expr {[lindex $entry 5] eq "1" ? $other : $side}]]
+        set below [expr {max($below, [dict get $info below])}]
+        set above [expr {max($above, [dict get $info above])}]
+    }
+    return [list $below $above]
+}
+
+# move the pins of turned devices between the row's two channels
+proc turn {name} {
+    global pins flipped
+    if {![info exists flipped($name)]} return
+    foreach from {sd gate} to {gate sd} {
+        set kept {}
+        foreach pin $pins(${name}_$from) {
+            set x [lindex $pin 1]
+            set inside 0
+            foreach range $flipped($name) {
+                if {$x > [lindex $range 0] && $x < [lindex $range 1]} {set inside 1}
+            }
+            if {$inside} {lappend moved($to) $pin} else {lappend kept $pin}
+        }
+        set pins(${name}_$from) $kept
+    }
+    foreach to {sd gate} {
+        if {[info exists moved($to)]} {lappend pins(${name}_$to) {*}$moved($to)}
+    }
+}
+
 # Place a PMOS row in segments, closer than the cells' own wells allow,
 # with a well tap between segments, and return the taps' x.
 proc place_p {name y segments x0} {
@@ -154,7 +216,7 @@ proc place_p {name y segments x0} {
             lappend taps [expr {$edge + 0.54}]
             set x [expr {$edge + 1.08}]
         }
-        row $name $y up $segment $x
+        place_run $name $y up $segment $x
         set x $rowend($name)
     }
     set gap $kept
@@ -164,11 +226,11 @@ proc place_p {name y segments x0} {
 # stack one strip: NMOS gates, NMOS row, both source-drain channels, PMOS row, PMOS gates
 proc strip {tag y0 row_n row_p x0} {
     global gap pitch nets level
-    lassign [row_extent down [concat {*}[lmap {x entries} $row_n {set entries}]]] n_below n_above
-    lassign [row_extent up [concat {*}$row_p]] p_below p_above
+    lassign [extent down [concat {*}[lmap {x entries} $row_n {set entries}]]] n_below n_above
+    lassign [extent up [concat {*}$row_p]] p_below p_above
     set y_n_gate [expr {$y0 + [track_span $nets(${tag}n_gate)]}]
     set y_n [expr {$y_n_gate + $gap + $n_below}]
-    foreach {x entries} $row_n {row ${tag}n $y_n down $entries $x}
+    foreach {x entries} $row_n {place_run ${tag}n $y_n down $entries $x}
     set y_n_sd [expr {$y_n + $n_above + $gap}]
     set y_p_sd [expr {$y_n_sd + [track_span $nets(${tag}n_sd)] + $pitch + $gap + [track_span $nets(${tag}p_sd)]}]
     set y_p [expr {$y_p_sd + $gap + $p_below}]
@@ -290,37 +352,37 @@ lassign [wen_rows SIG] wen_sig_n wen_sig_p wen_sig_delay
 set trip_n [list \
     [list sg13_lv_nmos $size(sink) VSS VBN_SS STACK] \
     [list sg13_lv_nmos $size(sink) STACK VBN_SS SINK] \
-    [list sg13_lv_nmos $size(min) SINK TRIP VSS] \
-    [list sg13_lv_nmos $size(min) VSS TRIP OUT2_LOW] \
+    [list sg13_lv_nmos $size(min) SINK TRIP VSS 1] \
+    [list sg13_lv_nmos $size(min) VSS TRIP OUT2_LOW 1] \
     [list sg13_lv_nmos $size(min) ACTIVE IDLE VSS] \
     [list sg13_lv_nmos $size(min) VSS WEN_RST IDLE] \
     [list sg13_lv_nmos $size(min) IDLE WEN_SIG VSS] \
     [list sg13_lv_nmos $size(min) SINK ACTIVE SENSE] \
     [list sg13_lv_nmos $size(min) VSS IDLE TRIP] \
-    [list sg13_lv_nmos $size(min) TRIP SENSE SHUT] \
+    [list sg13_lv_nmos $size(min) TRIP SENSE SHUT 1] \
     [list sg13_lv_nmos $size(delay) SHUT VBN_SS VSS]]
 set trip_p [list \
-    [list sg13_lv_pmos $size(min) VDD TRIP OUT2_LOW] \
+    [list sg13_lv_pmos $size(min) VDD TRIP OUT2_LOW 1] \
     [list sg13_lv_pmos $size(min) VDD WEN_RST n1] \
     [list sg13_lv_pmos $size(min) n1 WEN_SIG IDLE] \
     [list sg13_lv_pmos $size(min) ACTIVE IDLE VDD] \
     [list sg13_lv_pmos $size(min) VDD ACTIVE SENSE] \
     [list sg13_lv_pmos $size(input) SENSE OUT2 VDD] \
-    [list sg13_lv_pmos $size(min) VDD SENSE TRIP]]
+    [list sg13_lv_pmos $size(min) VDD SENSE TRIP 1]]
 
 # Two strips. The trip buffer's short devices sit above one another between
-# its long sinks, so that SENSE, SINK and SHUT stay short: the trip takes
-# about 1.5 us at tt behind 12.5 nA, and wiring on those nodes slows it.
-# The reset gate sits at the right of the strips and the signal gate at
-# their left, each gate's short PMOS above its NMOS.
+# its long sinks, and its strip carries only the reset gate's delay besides,
+# so that SENSE, TRIP, SINK and SHUT stay short: the trip follows OUT2 behind
+# 12.5 nA, and every femtofarad on SENSE delays it. Both gates' NMOS and
+# short PMOS share the other strip.
 set x0 1.6
 lassign $wen_rst_delay rst_d1 rst_d2
 lassign $wen_sig_delay sig_d1 sig_d2
 set rst_d2 [lreplace $rst_d2 2 4 d2_RST d1_RST VDD]
 set rows(c1n) [list $x0 $trip_n]
-set rows(c1p) [list [list $rst_d1] [concat [list $rst_d2] $trip_p $wen_rst_p]]
-set rows(c2n) [list 12.0 $wen_sig_n 33.0 $wen_rst_n]
-set rows(c2p) [list [concat [list $sig_d1] $wen_sig_p] [list $sig_d2]]
+set rows(c1p) [list [list $rst_d1] [concat [list $rst_d2] $trip_p]]
+set rows(c2n) [list 12.6 $wen_sig_n 21.2 $wen_rst_n]
+set rows(c2p) [list [concat [list $sig_d1] $wen_sig_p $wen_rst_p] [list $sig_d2]]
 set x_taps_left 0.6
 set channels {c1n_gate c1n_sd c1p_sd c1p_gate c2n_gate c2n_sd c2p_sd c2p_gate}
 
@@ -333,11 +395,15 @@ set ports {OUT2 VBN_SS WEN_RST WEN_SIG}
 # Take the pins from a trial placement in a scratch cell, to choose the
 # strap columns and pack the tracks before the strips are stacked.
 new_cell bank_trial
+array unset flipped
 foreach name {c1n c2n} {
-    foreach {x entries} $rows($name) {row $name 0 down $entries $x}
+    foreach {x entries} $rows($name) {place_run $name 0 down $entries $x}
 }
 foreach name {c1p c2p} {place_p $name 0 $rows($name) $x0}
-foreach name {c1n c1p c2n c2p} {bridge ${name}_sd}
+foreach name {c1n c1p c2n c2p} {
+    bridge ${name}_sd
+    turn $name
+}
 prune $channels [concat $ports [dict keys $fixed] $enables]
 set x_end [expr {max($rowend(c1n), $rowend(c1p), $rowend(c2n), $rowend(c2p))}]
 set x_taps [list $x_taps_left [expr {$x_end + 0.5}]]
@@ -367,15 +433,25 @@ for {set c 1} {$c < 80} {incr c} {
 }
 place_straps $enables $channels $clear
 place_straps $strapped $channels
-foreach ch $channels {set nets($ch) [pack $ch {SENSE SINK TRIP}]}
+foreach ch $channels {
+    if {$ch in {c1n_sd c1p_sd}} {
+        set nets($ch) [pack $ch {SINK} {TRIP SENSE}]
+    } else {
+        set nets($ch) [pack $ch {TRIP}]
+    }
+}
 set trial_reach [array get reach]
 
 # strips
 new_cell latch_bank
+array unset flipped
 array set reach $trial_reach
 strip c1 0 $rows(c1n) $rows(c1p) $x0
 strip c2 [expr {[dict get $level(c1) top] + $pitch}] $rows(c2n) $rows(c2p) $x0
-foreach name {c1n c1p c2n c2p} {bridge ${name}_sd}
+foreach name {c1n c1p c2n c2p} {
+    bridge ${name}_sd
+    turn $name
+}
 prune $channels [concat $ports [dict keys $fixed] $enables]
 foreach tag {c1 c2} {
     foreach part {n_gate n_sd p_sd p_gate} dir {-1 1 -1 1} {
