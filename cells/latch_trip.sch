@@ -76,12 +76,12 @@ C {lab_pin.sym} 1140 -290 0 1 {name=l33 lab=SENSE}
 C {lab_pin.sym} 1100 -260 0 0 {name=l34 lab=ACTIVE}
 C {lab_pin.sym} 1140 -230 0 1 {name=l35 lab=SINK}
 C {lab_pin.sym} 1140 -260 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -120 0 0 {name=MNL1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -120 0 0 {name=MNL1 l=10u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 -150 0 1 {name=l37 lab=SINK}
 C {lab_pin.sym} 1100 -120 0 0 {name=l38 lab=VBN_SS}
 C {lab_pin.sym} 1140 -90 0 1 {name=l39 lab=STACK}
 C {lab_pin.sym} 1140 -120 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 20 0 0 {name=MNL2 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 20 0 0 {name=MNL2 l=10u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 -10 0 1 {name=l41 lab=STACK}
 C {lab_pin.sym} 1100 20 0 0 {name=l42 lab=VBN_SS}
 C {lab_pin.sym} 1140 50 0 1 {name=l43 lab=VSS}

@@ -30,7 +30,8 @@ The macro contains five leaf blocks:
   write-enable gating and 20 static latch bits with one read port each.
 
 The comparator and the second stage form the pixel core, which is drawn in
-Magic (``layout/pixel_core.tcl``). The bias and the latch bank are schematics.
+Magic (``layout/pixel_core.tcl``). The latch bank is drawn in Magic as one cell
+(``layout/latch_bank.tcl``), and the bias is a schematic.
 The conversion sequencer, the Gray counter and the CDS read-out (Gray to
 binary decoding and range flags) are SystemVerilog in ``rtl/``, under the top
 ``conversion_logic``.

@@ -555,3 +555,20 @@ discharged line reads 8.3 mV there (1.0 mV at 0.3 us), and the words of
 ``signoff sim signoff/guapix.toml channel --corner ss_cold --at step_mv=150``
 and of the sf_cold run at 270 mV were the same as in the CI run of commit
 a1d1429 (89 and 391, 84 and 626).
+
+Drawn latch bank without trips at ss_cold
+-----------------------------------------
+
+The first drawn bank stored no word at ss_cold in the latch pattern (106 bit
+errors, no trip in any window) and read 60 bits wrong at tt, where the
+schematic passed at every corner. The trip buffer discharges SENSE through a
+sink of about 2 nA (MNL1 and MNL2, 0.3/10 in series), and the drawing put
+5.5 fF of wiring on SENSE, 2.6 fF on SINK and 10 fF on SHUT, whose track
+crossed the long sinks. In a scratch deck of the pattern's first window at tt,
+OUT2_LOW fell at 3.26 us against 2.59 us on the schematic, and the bus moves at
+3.2 us. Moving the short devices between the long sinks and turning those on
+SENSE and TRIP so that their gates face the channels between the rows brought
+SENSE to 2.5 fF and SHUT to 0.1 fF, which was still too slow at ss_cold. MNL1
+and MNL2 are now 1.2/10, four times the sink current, and the drawn bank trips
+at 2.62 us (tt) and 2.82 us (ss_cold) in that deck, against 2.59 and 2.91 us
+for the schematic before the change.

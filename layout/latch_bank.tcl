@@ -5,7 +5,7 @@ set size(min)    {w 0.15 l 0.13}
 set size(wide)   {w 0.3 l 0.13}
 set size(input)  {w 0.15 l 0.5}
 set size(delay)  {w 0.15 l 10}
-set size(sink)   {w 0.3 l 10}
+set size(sink)   {w 1.2 l 10}
 set size(cdelay) {w 4 l 4}
 
 # grid
