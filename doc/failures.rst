@@ -559,17 +559,16 @@ a1d1429 (89 and 391, 84 and 626).
 Drawn latch bank without trips at ss_cold
 -----------------------------------------
 
-The first drawn bank stored no word at ss_cold in the latch pattern (106 bit
-errors, no trip in any window) and read 60 bits wrong at tt, where the
-schematic passed at every corner. The trip buffer discharges SENSE through a
-sink of about 2 nA (MNL1 and MNL2, 0.3/10 in series), and the drawing put
-5.5 fF of wiring on SENSE, 2.6 fF on SINK and 10 fF on SHUT, whose track
-crossed the long sinks. In a scratch deck of the pattern's first window at tt,
-OUT2_LOW had not fallen by 3.3 us, against 2.59 us on the schematic, and the
-bus moves at 3.2 us. Moving the short devices between the long sinks and
-turning those on SENSE and TRIP so that their gates face the channels between
-the rows brought SENSE to 2.5 fF and SHUT to 0.1 fF. The trip then came at
-2.97 us at tt and not within the window at ss_cold. MNL1
-and MNL2 are now 1.2/10, four times the sink current, and the drawn bank trips
-at 2.62 us (tt) and 2.82 us (ss_cold) in that deck, against 2.59 and 2.91 us
-for the schematic before the change.
+The first drawn bank made no trip in any window of the latch pattern at tt and
+ss_cold (106 bit errors), where the schematic passed at every corner. The trip
+buffer discharges SENSE through its sink (MNL1 and MNL2, 0.3/10 in series on
+VBN_SS), and the drawing put 5.5 fF of wiring on SENSE, 2.6 fF on SINK and
+10 fF on SHUT, whose track crossed the long sinks. In a scratch deck of the
+pattern's first window at tt, OUT2_LOW had not fallen by 3.3 us, against
+2.59 us on the schematic, and the bus moves at 3.2 us. Moving the short
+devices between the long sinks and turning those on SENSE and TRIP so that
+their gates face the channels between the rows brought SENSE to 2.5 fF and
+SHUT to 0.1 fF. The trip then came at 2.97 us at tt and not within the window
+at ss_cold. MNL1 and MNL2 are now 1.2/10, four times the sink current, and the
+drawn bank trips at 2.62 us (tt) and 2.82 us (ss_cold) in that deck, against
+2.59 and 2.91 us for the schematic before the change.
