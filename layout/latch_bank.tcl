@@ -372,9 +372,9 @@ set trip_p [list \
 
 # Two strips. The trip buffer's short devices sit above one another between
 # its long sinks, and its strip carries only the reset gate's delay besides,
-# so that SENSE, TRIP, SINK and SHUT stay short: the trip follows OUT2 behind
-# 12.5 nA, and every femtofarad on SENSE delays it. Both gates' NMOS and
-# short PMOS share the other strip.
+# so that SENSE, TRIP, SINK and SHUT stay short: once OUT2 rises only the
+# sink discharges SENSE, and each femtofarad there delays the trip. Both
+# gates' NMOS and short PMOS share the other strip.
 set x0 1.6
 lassign $wen_rst_delay rst_d1 rst_d2
 lassign $wen_sig_delay sig_d1 sig_d2
