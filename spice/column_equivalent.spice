@@ -76,20 +76,20 @@ XMR INNER VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=399
 .ends port_load
 
 * Enables and bits of 399 banks
-* Figures from make bank-supply (bench/bank_supply.sp on the bank's schematic),
+* Figures from make bank-supply (bench/bank_supply.sp on the extracted bank),
 * each bank open (WEN_RST high, OUT2 low) and then closed, over 16 count edges:
-*   tt, 1.2 V, 27 C: 1.96 fC a bus edge open, 0.02 fC closed, 0.60 nA idle
-*   ff_hot, 1.32 V, 70 C: 4.56 fC a bus edge open, 0.38 fC closed, 23.0 nA idle
+*   tt, 1.2 V, 27 C: 6.93 fC a bus edge open, 0.03 fC closed, 0.64 nA idle
+*   ff_hot, 1.32 V, 70 C: 9.56 fC a bus edge open, 0.43 fC closed, 22.7 nA idle
 * The edge load charges once for each rise and fall of its bus line, so it is
-* twice the open charge over the supply at tt (3.27 fF a bank). The inverter's
+* twice the open charge over the supply at tt (11.55 fF a bank). The inverter's
 * own crowbar and drain charge come on top, so every bank counts as open.
 * A behavioural source of the summed |dV/dt| of the bus stopped the channel
 * transient with a timestep too small at the first bus edge, so the load is
 * switched by devices. The idle current is interpolated exponentially in
 * temperature between the tt and ff_hot figures, because the source does not
 * know the process corner.
-.param bank_edge_load=3.27f
-.param bank_leak_tt=0.60n bank_leak_ff_hot=23.0n
+.param bank_edge_load=11.55f
+.param bank_leak_tt=0.64n bank_leak_ff_hot=22.7n
 .subckt bank_leakage VDD VSS banks=399
 Bleak VDD VSS I={banks*bank_leak_tt}*pow({bank_leak_ff_hot/bank_leak_tt}, (temper - 27)/43)
 .ends bank_leakage

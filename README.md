@@ -228,8 +228,10 @@ cds_trip_error_lsb at ff_hot depend on the timestep (design failure notes,
 "Step at the trips under a tighter reltol").
 
 `make bank-supply` characterises one latch bank for the column-equivalent
-pixel: 1.96 fC a count edge with the bank open and 0.02 fC closed at tt, 4.56
-and 0.38 fC at ff_hot, and 0.60 and 23.0 nA idle.
+pixel. On the extracted bank it gave 6.93 fC a count edge with the bank open
+and 0.03 fC closed at tt, 9.56 and 0.43 fC at ff_hot, and 0.64 and 22.7 nA
+idle (the schematic gave 1.96, 0.02, 4.56 and 0.38 fC, 0.60 and 23.0 nA).
+The open bank's charge grew with the wiring of each bit's latch nodes.
 
 `make noise-transient` checked the noise estimate on the schematic at tt and 27
 C before the distribution and the column wires were resized (trim code 18). A
