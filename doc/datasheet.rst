@@ -777,20 +777,20 @@ The drawn parts pass DRC and LVS in their own configurations
      - 1,014.6
      - drawn
    * - Latch bank
-     - 49.54 x 16.4
-     - 814
-     - estimate
+     - 46.50 x 58.07
+     - 2,700.0
+     - drawn
    * - Pixel pitch along the column
      - 37.0
      -
-     - drawn core plus the estimate
+     - drawn core plus the earlier estimate of the bank (16.4 um)
 
-The latch bank is not drawn. Its area is estimated from the kit's D latch
-density for its 286 transistors, its seven 10 um long devices, 40 % for
-wiring and its two 4 x 4 um cap_cmim, placed below the core at the core's
-width. The pitch, and the 14.8 mm column wires that the testbenches take from
-it, therefore rest on that estimate. OUT2's run to the bank keeps an estimated
-2 fF.
+The latch bank is drawn (``layout/latch_bank.tcl``) in rows of devices joined
+by metal2 channels and metal3 straps, with its 20 bits in four mirrored rows
+that share wells and rails. It is more than three times the area of the
+estimate from the kit's D latch density (49.54 x 16.4 um), so the pitch, and
+the 14.8 mm column wires that the testbenches take from it, are short of the
+drawn pixel. OUT2's run to the bank keeps an estimated 2 fF.
 
 Testbenches
 -----------
@@ -903,8 +903,8 @@ or not at all. Their figures are not in the performance table.
 - The sequencer's minimum intervals (26 and 32 cycles) were not varied, so
   the margin of each rule is not known from a run.
 - Mismatch is simulated only in ``tail_mismatch`` and ``make mismatch``.
-- The latch bank is not drawn, so the pitch, the column wires and OUT2's wire
-  load are estimates.
+- The pitch, the column wires and OUT2's wire load still rest on the
+  estimate of the bank made before it was drawn.
 - The conversion logic was taken through the stock flow to a routed design
   only. Its DRC and LVS were not run (the flow's ``make lvs`` fails as
   installed), and the routed logic was not simulated.
