@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := bias_ref bias_dist comparator second_stage latch_bank
-NETLISTS := $(CELLS:%=build/cells/%.spice)
+NETLISTS := $(CELLS:%=build/cells/%.spice) build/cells/trip_buffer.spice
 
 .PHONY: all netlists rtl check test signoff channel mismatch crossings clean
 
@@ -24,6 +24,12 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 
 # the bank's sub-schematics are netlisted into its file
 build/cells/latch_bank.spice: $(wildcard cells/latch_*.sch cells/latch_*.sym)
+
+# The trip buffer alone under a name of its own, for the column-equivalent
+# pixel and the bank's supply bench, because a drawn bank holds no latch_trip.
+build/cells/trip_buffer.spice: build/cells/latch_trip.spice
+	sed -e 's/^\.subckt latch_trip /.subckt trip_buffer /' $< > $@
+	@grep -q '^\.subckt trip_buffer ' $@ || { echo "no subcircuit trip_buffer in $@"; rm -f $@; exit 1; }
 
 rtl: build/rtl/channel_schedule.vvp
 
@@ -80,7 +86,7 @@ clean:
 
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS := $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds)
+LAYOUT_GDS := $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds latch_bank.gds)
 
 .PHONY: layout picture
 
@@ -98,6 +104,9 @@ endef
 
 $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds) &: layout/pixel_core.tcl layout/draw.tcl
 	$(call draw,pixel_core,comparator second_stage pixel_core)
+
+build/layout/latch_bank.gds: layout/latch_bank.tcl layout/draw.tcl
+	$(call draw,latch_bank,latch_bank)
 
 # render the drawn core for the documents
 picture: build/layout/pixel_core.gds
