@@ -80,7 +80,7 @@ clean:
 
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS := $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds)
+LAYOUT_GDS := $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds bias_ref.gds bias_dist.gds)
 
 .PHONY: layout picture
 
@@ -98,6 +98,11 @@ endef
 
 $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds) &: layout/pixel_core.tcl layout/draw.tcl
 	$(call draw,pixel_core,comparator second_stage pixel_core)
+
+# Magic writes rppd without its EXTBlock, so add it to the reference's GDS
+build/layout/bias_ref.gds build/layout/bias_dist.gds &: layout/bias.tcl layout/draw.tcl layout/extblock.py
+	$(call draw,bias,bias_ref bias_dist)
+	$(PYTHON_EXE) layout/extblock.py build/layout/bias_ref.gds
 
 # render the drawn core for the documents
 picture: build/layout/pixel_core.gds
