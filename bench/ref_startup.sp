@@ -14,7 +14,7 @@ save i(Vsense)
 
 * take the final value from the operating point at full supply
 op
-let supply_dc = -i(Vsense)
+let supply_dc = i(Vsense)
 set supply_final = "$&supply_dc"
 echo "ref_startup: operating point done"
 
@@ -22,7 +22,7 @@ tran 0.1u 120u
 echo "ref_startup: transient done"
 
 * resample on a 0.1 us grid, so index 1100 is 110 us
-let supply_raw = -i(Vsense)
+let supply_raw = i(Vsense)
 linearize supply_raw
 let points = length(time)
 if points = 1201

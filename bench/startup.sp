@@ -23,12 +23,13 @@ xleaf LEAF_MID VBN_TAIL_FAR 0 0 sg13_lv_nmos w=1u l=10u
 .control
 set num_threads=1
 
-* M1 is probed by its instance name, which holds only while bias_ref is simulated from its schematic.
-save @n.xbias.xref.xm1.nsg13_lv_nmos[ids] i(Vleaf)
+* Read the reference's own supply current, which holds whether the reference
+* is drawn or not.
+save i(v.xbias.vref_sense) i(Vleaf)
 
 * take final values from the operating point at full supply
 op
-let ref_dc = @n.xbias.xref.xm1.nsg13_lv_nmos[ids]
+let ref_dc = i(v.xbias.vref_sense)
 let leaf_dc = i(Vleaf)
 set ref_final = "$&ref_dc"
 set leaf_final = "$&leaf_dc"
@@ -38,7 +39,7 @@ tran 0.1u 120u
 echo "startup: transient done"
 
 * resample on a 0.1 us grid, so index 1100 is 110 us
-let ref_raw = @n.xbias.xref.xm1.nsg13_lv_nmos[ids]
+let ref_raw = i(v.xbias.vref_sense)
 linearize ref_raw
 let points = length(time)
 if points = 1201

@@ -20,7 +20,18 @@ Xsink_wire VBN_SS VBN_SS_FAR column_wire
 * Column load
 XMTAILS VDD VBN_TAIL_FAR TAILS_LEAF VSS_COL sg13_lv_nmos w=4u l=1u ng=1 m=399
 XMLEAVES TAILS_LEAF VBN_TAIL_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=399
-XMSINKS VDD VBN_SS_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=399
+XMSINKS VDD VBN_SS_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=398
+
+* Read one far-end sink leaf with its drain held at its gate, as the sink
+* diode's are, and the master through a copy of the reference's output branch
+* (MPB under MPCB) on VBP and VBPC, its drain held at 0.5 V. VBP and VBPC are nets of the hand-written bias level, whose names
+* hold once the blocks are drawn, and ngspice joins xbias.vbp to them.
+Esink SINK_DRAIN 0 VBN_SS_FAR 0 1
+Vsink_sense SINK_DRAIN SINK 0
+XMSINK SINK VBN_SS_FAR VSS_COL VSS_COL sg13_lv_nmos w=1u l=10u ng=1 m=1
+XMCOPY COPY_SOURCE xbias.vbp VDD VDD sg13_lv_pmos w=2u l=4u ng=1 m=1
+XMCOPY_CASCODE COPY xbias.vbpc COPY_SOURCE VDD sg13_lv_pmos w=8u l=1u ng=1 m=1
+Vmaster_sense COPY 0 0.5
 
 * Comparator in auto-zero, loaded by its second stage. FD follows RAMP, so
 * fd_drop sets the FD level.
@@ -41,12 +52,9 @@ let tail = -i(vtail_sense)*1e9
 set tail_vaz = $&tail
 set fd_vaz = $&v(fd)
 
-* read the master and the sink diode by instance name
-* The bias is simulated from its schematic in every run, so M1 of the
-* reference (the master branch) and the twenty sink leaves keep their names.
-* A renamed device stops the run with an error rather than a figure.
-let master = @n.xbias.xref.xm1.nsg13_lv_nmos[ids]*1e9
-let sink = @n.xbias.xdist.xmns.nsg13_lv_nmos[ids]*1e9/20
+* read the master copy and the sink leaf
+let master = i(vmaster_sense)*1e9
+let sink = i(vsink_sense)*1e9
 let vss_rise = v(vss_col)*1e3
 set master_na = $&master
 set sink_na = $&sink

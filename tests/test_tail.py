@@ -61,12 +61,14 @@ def test_current_in_wrong_unit_fails(name, value):
         summarise(found)
 
 
-def test_deck_reads_the_reference_branch():
-    print("checking the deck's device names against the bias schematics")
+def test_deck_reads_the_bias_at_its_ports():
+    print("checking that the tail deck reads no device inside the drawn bias")
     deck = DECK.read_text()
-    assert "@n.xbias.xref.xm1.nsg13_lv_nmos[ids]" in deck
-    assert "@n.xbias.xdist.xmns.nsg13_lv_nmos[ids]*1e9/20" in deck
+    assert "@n.xbias" not in deck
+    assert "let master = i(vmaster_sense)*1e9" in deck
+    assert "let sink = i(vsink_sense)*1e9" in deck
     reference = (ROOT / "cells/bias_ref.sch").read_text()
-    distribution = (ROOT / "cells/bias_dist.sch").read_text()
-    assert re.search(r"\{name=M1 l=5u w=10u ng=1 m=1 model=sg13_lv_nmos", reference)
-    assert re.search(r"\{name=MNS l=10u w=1u ng=1 m=20 model=sg13_lv_nmos", distribution)
+    assert re.search(r"\{name=MPB l=4u w=2u ng=1 m=1 model=sg13_lv_pmos", reference)
+    assert re.search(r"\{name=MPCB l=1u w=8u ng=1 m=1 model=sg13_lv_pmos", reference)
+    assert re.search(r"XMCOPY COPY_SOURCE xbias.vbp VDD VDD sg13_lv_pmos w=2u l=4u", deck)
+    assert re.search(r"XMCOPY_CASCODE COPY xbias.vbpc COPY_SOURCE VDD sg13_lv_pmos w=8u l=1u", deck)
