@@ -45,9 +45,9 @@ let points = length(time)
 if points = 1201
   if $ref_final > 0
     let settle = 100*abs(ref_raw[1100] - $ref_final)/$ref_final
-    let ref_na = $ref_final*1e9
+    let ref_supply_na = $ref_final*1e9
     echo "settle_error_pct = $&settle"
-    echo "ref_na = $&ref_na"
+    echo "ref_supply_na = $&ref_supply_na"
   end
   if $leaf_final > 0
     let leaf_na = $leaf_final*1e9
