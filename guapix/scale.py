@@ -65,6 +65,11 @@ def scale(text, factor, suffix):
         if head[0] == "c" and len(words) == 4:
             scaled.append(" ".join(words[:3] + [times(words[3], factor, number)]))
             continue
+
+        # extraction ties each floating net down through a plain resistor
+        if head[0] == "r" and len(words) == 4:
+            scaled.append(" ".join(words[:3] + [over(words[3], factor, number)]))
+            continue
         if head[0] in "mcrdq":
             raise ScaleError(f"line {number}: bare device {words[0]} is not scaled")
         scaled.append(line)
@@ -80,11 +85,21 @@ def multiply(line, pattern, factor, number, default=None):
     return line[:match.start(1)] + times(match.group(1), factor, number) + line[match.end(1):]
 
 
-def times(text, factor, number):
-    """Return a value written as the product with factor."""
+def checked(text, number):
+    """Return a plain value with any SPICE scale letter, or fail."""
     value = text.strip("{}'\"")
     try:
         float(value.rstrip("fpnumkgtFPNUMKGT"))
     except ValueError:
-        raise ScaleError(f"line {number}: cannot multiply {text}") from None
-    return f"{{{value}*{factor}}}"
+        raise ScaleError(f"line {number}: cannot scale {text}") from None
+    return value
+
+
+def times(text, factor, number):
+    """Return a value written as the product with factor."""
+    return f"{{{checked(text, number)}*{factor}}}"
+
+
+def over(text, factor, number):
+    """Return a resistance written as the quotient by factor, as factor copies in parallel."""
+    return f"{{{checked(text, number)}/{factor}}}"

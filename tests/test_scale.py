@@ -44,7 +44,19 @@ def test_unknown_subcircuit_fails():
 
 def test_bare_device_fails():
     with pytest.raises(ScaleError, match="bare"):
-        scale(".subckt leaf A\nR1 A 0 1k\n.ends leaf\n", 399, "_x399")
+        scale(".subckt leaf A\nM1 A A 0 0 nch\n.ends leaf\n", 399, "_x399")
+
+
+def test_extracted_resistors_are_divided():
+    print("scaling the resistor that ties an extracted floating net down")
+    text = scale(".subckt leaf A\nRfloat0 A 0 1e15\nR2 A 0 2k\n.ends leaf\n", 399, "_x399")
+    assert "Rfloat0 A 0 {1e15/399}" in text
+    assert "R2 A 0 {2k/399}" in text
+
+
+def test_garbled_resistor_fails():
+    with pytest.raises(ScaleError, match="cannot scale"):
+        scale(".subckt leaf A\nRfloat0 A 0 open\n.ends leaf\n", 399, "_x399")
 
 
 def test_empty_netlist_fails():
@@ -59,5 +71,5 @@ def test_extracted_capacitors_are_multiplied():
 
 
 def test_garbled_capacitor_fails():
-    with pytest.raises(ScaleError, match="cannot multiply"):
+    with pytest.raises(ScaleError, match="cannot scale"):
         scale(".subckt leaf A\nCw0 A 0 lots\n.ends leaf\n", 399, "_x399")
