@@ -555,3 +555,37 @@ discharged line reads 8.3 mV there (1.0 mV at 0.3 us), and the words of
 ``signoff sim signoff/guapix.toml channel --corner ss_cold --at step_mv=150``
 and of the sf_cold run at 270 mV were the same as in the CI run of commit
 a1d1429 (89 and 391, 84 and 626).
+
+Trim string without EXTBlock on its bodies
+------------------------------------------
+
+The first drawn reference failed LVS with no rppd found in the layout. The
+script that adds EXTBlock to Magic's GDS grew only GatPoly, which in Magic's
+rppd covers the two heads and not the body, so the PolyRes body lay bare and
+signoff dropped every unit. EXTBlock is now grown from the heads and the body
+together (``layout/extblock.py``).
+
+Metal2 pads on the resistor heads
+---------------------------------
+
+The first drawn reference had 216 Metal2 areas under 0.144 um2 (M2.d), two on
+every resistor unit. The kit's rppd generator puts a Via1 and a small Metal2
+pad on each head by default. The units are now drawn with ``vias 0`` and
+reach their tracks on Metal1.
+
+Distribution rows too far from their ties
+-----------------------------------------
+
+The first drawn distribution had 17 LU.b errors. Its rows of 1/10 leaves are
+up to 83 um long with ties only at their ends, so N+ diffusion lay more than
+20 um from a substrate tie. The layout script now breaks every row with a tie
+at most 30 um from the last one, and both drawn blocks pass DRC.
+
+Column-equivalent netlist with the drawn reference
+--------------------------------------------------
+
+With the reference drawn, every channel run stopped before simulating, with
+"bare device Rfloat0 is not scaled". The extracted reference ties each of
+its 108 floating pieces (one for each resistor unit) to ground through
+1e15 ohm, and the column-equivalent scaling refused plain resistors. It now
+divides a plain resistor by the copy count, as for copies in parallel.
