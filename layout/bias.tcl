@@ -4,7 +4,6 @@
 set gap 0.6
 set pitch 0.6
 set track_w 0.2
-set units 1
 set out build/layout
 if {[info exists env(LAYOUT_OUT)]} {set out $env(LAYOUT_OUT)}
 
@@ -88,30 +87,54 @@ proc resistor_row {name y units nodes x0} {
     set rowend($name) [expr {$x - $::unit_pitch + 0.5 + $::gap}]
 }
 
-# Place a transistor row in pieces with a tap between them, so that no
-# diffusion lies more than 20 um from a tie (LU.a, LU.b).
+# Place a transistor row in pieces with a tie between them, so that no
+# diffusion lies more than 20 um from a tie (LU.a, LU.b). The cuts fall at
+# even shares of the row, so a common-centroid row stays symmetric.
 proc tapped_row {name y entries x0} {
     global gap midtaps rowend
-    set midtaps($name) {}
-    set piece {}
-    set start $x0
-    set width 0
+    set widths {}
     foreach entry $entries {
         lassign $entry model params
         set info [device $model $params down]
-        set w [expr {[dict get $info x2] - [dict get $info x1] + $gap}]
-        if {$piece ne {} && $width + $w > 30} {
-            row $name $y down $piece $start
+        lappend widths [expr {[dict get $info x2] - [dict get $info x1] + $gap}]
+    }
+    set count [llength $entries]
+    set cuts {}
+    for {set pieces 1} {$pieces < $count} {incr pieces} {
+        set cuts {}
+        for {set i 1} {$i < $pieces} {incr i} {
+            lappend cuts [expr {int(floor($i * $count / double($pieces) + 0.5))}]
+        }
+        set widest 0
+        set first 0
+        foreach last [concat $cuts $count] {
+            set width [tcl::mathop::+ 0 {*}[lrange $widths $first [expr {$last - 1}]]]
+            set widest [expr {max($widest, $width)}]
+            set first $last
+        }
+        set symmetric 1
+        foreach cut $cuts other [lreverse $cuts] {
+            if {$cut + $other != $count} {
+                set symmetric 0
+            }
+        }
+        if {$widest <= 36 && $symmetric} {
+            break
+        }
+    }
+
+    set midtaps($name) {}
+    set start $x0
+    set first 0
+    foreach last [concat $cuts $count] {
+        row $name $y down [lrange $entries $first [expr {$last - 1}]] $start
+        if {$last < $count} {
             set x_tap [expr {$rowend($name) + 0.5}]
             lappend midtaps($name) $x_tap
             set start [expr {$x_tap + 0.5 + $gap + 0.6}]
-            set piece {}
-            set width 0
         }
-        lappend piece $entry
-        set width [expr {$width + $w}]
+        set first $last
     }
-    row $name $y down $piece $start
 }
 
 # nets of a row's gate or source-drain pins, in order of appearance
@@ -400,13 +423,17 @@ for {set r 0} {$r < 4} {incr r} {
 }
 
 set dummy_tail [list $n $size(tail) VSS VSS VSS]
-set tail_cascodes [list $dummy_tail]
-for {set i 0} {$i < 10} {incr i} {
-    lappend tail_cascodes [list $n $size(tail) VBN_TAIL VBN_TAIL TAIL_LEAF] [list $n $size(tail) PAD_TAIL VBN_TAIL PAD_LEAF]
+set cascode_a [list $n $size(tail) VBN_TAIL VBN_TAIL TAIL_LEAF]
+set cascode_b [list $n $size(tail) PAD_TAIL VBN_TAIL PAD_LEAF]
+set tail_rows {}
+foreach order {ABABABABAB BABABABABA} r {0 1} {
+    set entries [list $dummy_tail]
+    foreach c [split $order ""] {
+        lappend entries [expr {$c eq "A" ? $cascode_a : $cascode_b}]
+    }
+    lappend entries $dummy_tail
+    lappend tail_rows [list cascodes$r n $entries]
 }
-lappend tail_cascodes $dummy_tail
-set tail_rows [list [list cascodes0 n [lrange $tail_cascodes 0 10]] \
-    [list cascodes1 n [concat [list $dummy_tail] [lrange $tail_cascodes 11 end]]]]
 
 set dummy_pad [list $n $size(pad_pair) VSS VSS VSS]
 set pad_rows {}
