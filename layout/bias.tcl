@@ -205,7 +205,7 @@ proc stack {rows y0 x0} {
     return $y
 }
 
-# tap and well every row at both ends
+# tie and well every row at its ends and breaks
 proc wells {rows x_left} {
     global rowinfo rowend track midtaps
     foreach spec $rows {
