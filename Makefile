@@ -86,7 +86,8 @@ clean:
 
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_GDS := $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds latch_bank.gds)
+LAYOUT_GDS := $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds latch_bank.gds \
+  bias_ref.gds bias_dist.gds pixel.gds)
 
 .PHONY: layout picture
 
@@ -108,9 +109,18 @@ $(addprefix build/layout/,comparator.gds second_stage.gds pixel_core.gds) &: lay
 build/layout/latch_bank.gds: layout/latch_bank.tcl layout/draw.tcl
 	$(call draw,latch_bank,latch_bank)
 
-# render the drawn core for the documents
-picture: build/layout/pixel_core.gds
-	$(PYTHON_EXE) layout/render.py build/layout/pixel_core.gds doc/pixel_core.png
+# Magic writes rppd without its EXTBlock, so add it to the reference's GDS
+build/layout/bias_ref.gds build/layout/bias_dist.gds &: layout/bias.tcl layout/draw.tcl layout/extblock.py
+	$(call draw,bias,bias_ref bias_dist)
+	$(PYTHON_EXE) layout/extblock.py build/layout/bias_ref.gds
+
+# place the whole pixel for its pitch and the runs between its leaves
+build/layout/pixel.gds: build/layout/pixel_core.gds build/layout/latch_bank.gds layout/pixel.py
+	$(PYTHON_EXE) layout/pixel.py build/layout/pixel_core.gds build/layout/latch_bank.gds $@
+
+# render the drawn pixel for the documents
+picture: build/layout/pixel.gds
+	$(PYTHON_EXE) layout/render.py build/layout/pixel.gds doc/pixel.png 500 800
 
 # the .noise estimate against 30 seeded transient conversions at tt, on the schematic
 .PHONY: noise-transient

@@ -11,6 +11,7 @@ SHOWN = {1, 5, 31, 8, 10, 30, 29, 36, 50, 67, 126, 19, 125, 49, 66}
 
 def main():
     gds, png = sys.argv[1], sys.argv[2]
+    width, height = (int(value) for value in sys.argv[3:5]) if len(sys.argv) > 4 else (1200, 400)
     print(f"rendering {gds}")
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -32,7 +33,7 @@ def main():
         layer.next()
 
     view.zoom_fit()
-    view.save_image(png, 1200, 400)
+    view.save_image(png, width, height)
     print(f"wrote {png} ({os.path.getsize(png)} bytes)")
 
 
