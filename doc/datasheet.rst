@@ -754,8 +754,8 @@ open, its input is a clocked inverter whose stack carries less crowbar
 current than the bench's plain inverter, and the banks are spread along the
 strap, which halves the drop at the far end for an even load. The bench keeps
 the lumped plain inverters as the pessimistic case. At the drawn pitch the
-column wires are 31.4 mm, so each supply strap is 16 um of TopMetal2
-(21.6 ohm), which keeps the drop per count edge at what the 8 um strap had on
+column wires are 31.8 mm, so each supply strap is 16 um of TopMetal2
+(21.9 ohm), which keeps the drop per count edge at what the 8 um strap had on
 a 37 um pitch. Every channel run checks each stored word against the bus
 code at which its bank closed, so a kick that closed a bank on a wrong code
 fails the run.

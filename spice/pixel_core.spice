@@ -7,6 +7,6 @@ Xsecond VDD VSS OUT1 VBN_SS OUT2 second_stage
 * Each leaf carries its own wiring from extraction, but the runs between them
 * in the placed pixel are extracted by nothing. They are sized at 0.2 fF/um
 * from the shortest run between the leaves' ports (make layout prints them).
-XCOUT2 OUT2 VSS cparasitic c=5.0f
+XCOUT2 OUT2 VSS cparasitic c=5.2f
 XCVBN_SS VBN_SS VSS cparasitic c=2.3f
 .ends pixel_core
