@@ -515,7 +515,7 @@ the larger reported. The CDS rows give the error at 30, 150 and 270 mV.
      -
      -
      - met
-     - channel_range, extracted core
+     - channel (range_case = 1), extracted core
 
 The over-range figure is the signal word less the window's first code, so 127
 is the word 227 from a window starting at code 100. Both banks held the word
@@ -827,10 +827,7 @@ Testbenches
      - bits written and read back wrong by a pattern into the bank
    * - channel
      - ``signoff/guapix.toml``
-     - one whole conversion: CDS error, power, kick margin, conversion gain
-   * - channel_range
-     - ``signoff/guapix.toml``
-     - the under-range reset word and the over-range signal word
+     - one whole conversion: CDS error, power, kick margin, conversion gain, and with range_case = 1 the under-range reset word and the over-range signal word
    * - noise
      - ``signoff/guapix.toml``
      - noise after CDS from ``.noise`` at the trip point, and the trip delay

@@ -112,7 +112,7 @@ the production trim procedure, on the schematic.
      - A bank whose OUT2 is already high when WEN rises keeps the previous word.
      - The bank loads the bus once on WEN's rising edge.
      - latch_pattern bench, load-on-rise and close-on-fall paths; the
-       under_range and over_range rows of the channel_range bench at tt.
+       under_range and over_range rows of the channel bench at tt.
    * - R13
      - minor
      - fs_hot, not ss_cold, limits the top of the swing at low supply.
@@ -215,7 +215,7 @@ the production trim procedure, on the schematic.
      - The first count is loaded one clock before WEN rises. Before the reset
        window both banks store a previous word (binary 682), and the bus holds
        it until the reset window's first count is loaded.
-     - under_range and over_range rows (channel_range bench), the signal window
+     - under_range and over_range rows (channel bench), the signal window
        placed at code 100 so its last count is 227.
    * - F6
      - serious
@@ -309,7 +309,7 @@ the production trim procedure, on the schematic.
      - Each bank's closing instant (its EN falling) is converted into the bus
        code from the sequencer's schedule, and the run fails unless the stored
        word is that code or its neighbour.
-     - channel and channel_range benches; a test with a flipped bit.
+     - channel bench, range cases included; a test with a flipped bit.
    * - H3
      - serious
      - A reset conversion opened 6 us after auto-zero stores code 0, because

@@ -167,7 +167,7 @@ def main(argv=None):
         if not 0 < args.reltol < 1e-4:
             parser.error("--reltol must lie below the 1e-4 of the sign-off runs")
         OPTIONS.append(f".option reltol={args.reltol:g}")
-    if args.range_cases:
+    if args.range_cases or range_case_asked(bench.corner_params()):
         return range_cases()
 
     try:
@@ -269,6 +269,15 @@ def main(argv=None):
         print(f"imon_na = {pad_na:.3f}")
     print(f"cpu_s = {bench.cpu_seconds():.1f}")
     return 0
+
+
+def range_case_asked(params):
+    """Return whether the row's range_case parameter asks for the range cases."""
+    value = params.get("range_case", "0")
+    try:
+        return float(value) != 0
+    except ValueError:
+        raise SystemExit(f"range_case must be a number, got {value!r}") from None
 
 
 def range_cases():

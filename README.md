@@ -139,7 +139,7 @@ estimates from `.noise` at the trip point, with FD at the reset level and
 | Auto-zero loop phase margin (45 deg) | 73.4 to 89.0 deg; 60.5 deg at ss_cold with FD 30 mV above V_AZ (project row) | every corner | az_loop bench, extracted core |
 | Latch bank bit errors (0) and bits read (80) | 0 errors, 120 bits, no enable dip | every corner | latch_pattern bench, schematic bank |
 | Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 719.5 to 1,071.4 mV (thresholds 726.6 to 1,143.0 mV) | every corner | channel bench, extracted core |
-| Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel_range bench, extracted core |
+| Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel bench with range_case = 1, extracted core |
 | Logic checks, failures and unknown outputs after reset (at least 100, 0, 0) | 127,999 checks (sequencer 107,414, read-out 20,513, whole logic 72), 0 failures, 0 unknowns | tt | logic bench, Icarus |
 | Noise model against the `.noise` estimate (20 %) | 2.0, 2.0, 2.3, 2.7 and 2.5 % (model 228.9, 221.7, 244.2, 220.9 and 254.9 uV against 233.6, 225.8, 249.9, 222.8 and 258.7 uV) | tt, ss_cold, ff_hot, sf_cold, fs_hot at their own temperatures | model bench, model against the extracted core |
 | Flow: setup and hold slack at the slow and fast Liberty corners with a 5 % derate (at least 0 ns), derate (at least 5 %), route violations (0) | setup 159.80 ns, hold 0.138 ns (fast corner), derate 5 %, 0 violations | Liberty slow and fast | flow bench, stock OpenROAD flow |
