@@ -31,6 +31,13 @@ Guapix channel
 * same words. KLU stored other words there, so it is not used.
 .option chgtol=1e-16 trtol=1 pivrel=0.1
 
+* Largest step
+* In the windows the count edges, which are breakpoints of the schedule's
+* sources, and the truncation error set the step, so a limit acts only where
+* nothing switches (the run-up, the recovery and the hold). 50 ns spent 3,187
+* of 95,193 timepoints on a 129 us hold at ff_hot and 270 mV.
+.param max_step=500n
+
 .param step_mv=150 eq_step_mv=150 vaz=0.76 top_mv=32 range_case=0 locate=0
 .param vtop={vaz+top_mv*1m}
 
@@ -137,14 +144,14 @@ Xread0 RBL0 RBL0_COL PCH VDDS read_line
 .csparam t_signal_start={t_signal_start} t_signal_end={t_signal_end}
 .csparam t_signal_kick_end={t_signal_kick_end}
 .csparam locate_only={locate} range_only={range_case}
-.csparam injected_c={charge}
+.csparam injected_c={charge} max_step={max_step}
 
 .control
 set num_threads=1
 save v(fd) v(xpixel.out2) v(xpixel.xbank.en_rst) v(xpixel.xbank.en_sig) i(vpixel_sense) i(vbias_sense)
 save v(rbl0_col) v(rbl1_col) v(rbl2_col) v(rbl3_col) v(rbl4_col) v(rbl5_col) v(rbl6_col) v(rbl7_col) v(rbl8_col) v(rbl9_col)
 save v(rbl10_col) v(rbl11_col) v(rbl12_col) v(rbl13_col) v(rbl14_col) v(rbl15_col) v(rbl16_col) v(rbl17_col) v(rbl18_col) v(rbl19_col)
-tran 50n $&t_stop 0 50n
+tran 50n $&t_stop 0 $&max_step
 
 * Rest samples of FD, with RAMP at the top
 meas tran fd_before find v(fd) at=$&t_before

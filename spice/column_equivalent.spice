@@ -70,9 +70,11 @@ XCINNER INNER VSS cparasitic c={399*bank_edge_load}
 .ends bus_load
 
 * Read ports of 399 banks, unselected
+* A port holding a 1 has its read device on, which leaves the select device's
+* source within a microvolt of VSS, so the select device alone stands for the
+* pair, with 20 PSP devices fewer in the channel run.
 .subckt port_load RBL VDD VSS
-XMS RBL VSS INNER VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=399
-XMR INNER VDD VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=399
+XMS RBL VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=399
 .ends port_load
 
 * Enables and bits of 399 banks

@@ -58,6 +58,20 @@ def test_deck_replays_the_schedule():
     assert re.search(r"^\.option chgtol=1e-16 trtol=1 pivrel=0\.1$", text, re.MULTILINE)
     assert "xvdd_wire vdds vdd_col column_supply" in text
     assert "xvss_wire 0 vss_col column_supply" in text
+    assert "tran 50n $&t_stop 0 $&max_step" in text
+    assert re.search(r"^\.param max_step=500n$", text, re.MULTILINE)
+
+
+def test_range_case_asked():
+    assert channel.range_case_asked({"range_case": "1.0", "step_mv": "150"})
+    assert channel.range_case_asked({"range_case": "1"})
+    assert not channel.range_case_asked({"range_case": "0.0"})
+    assert not channel.range_case_asked({"step_mv": "270"})
+
+
+def test_range_case_garbled_fails():
+    with pytest.raises(SystemExit, match="range_case"):
+        channel.range_case_asked({"range_case": "yes"})
 
 
 def fake_run(output):

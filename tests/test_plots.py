@@ -157,7 +157,7 @@ def test_waveform_option_edits_only_the_transient(monkeypatch):
     text = channel.bench.compose(channel.DECK, "header.spice", "cells.spice", {})
     edited = channel.with_waveforms(text)
     lines = edited.splitlines()
-    tran = lines.index("tran 50n $&t_stop 0 50n")
+    tran = lines.index("tran 50n $&t_stop 0 $&max_step")
     assert lines[tran - 1].startswith("save v(ramp) v(fd) v(xpixel.out1)")
     assert lines[tran + 3] == f"wrdata {channel.WAVEFORM_FILE} " + " ".join(channel.WAVEFORM_NODES)
     kept = [line for line in lines if line not in lines[tran - 1:tran + 4] or line == lines[tran]]

@@ -322,4 +322,4 @@ packages and the Debian packages it uses and then runs `make check`.
 | `layout/` | the Magic Tcl script of the pixel core and its render script |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest suites, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet and its plots, the design review table, the design failure notes, the crossing runs and the layout picture |
+| `doc/` | the datasheet and its plots, the design review table, the design failure notes, the crossing runs, the channel run-time notes and the layout picture |
