@@ -233,6 +233,16 @@ and 0.03 fC closed at tt, 9.56 and 0.43 fC at ff_hot, and 0.64 and 22.7 nA
 idle (the schematic gave 1.96, 0.02, 4.56 and 0.38 fC, 0.60 and 23.0 nA).
 The open bank's charge grew with the wiring of each bit's latch nodes.
 
+`signoff run signoff/latch_bank.toml` signs off the drawn bank, 46.50 x
+58.07 um (2,700 um2). DRC and LVS are clean, and on the extracted bank the
+latch pattern read 120 bits with no error and no enable dip at all five
+corners. One conversion at tt and 150 mV on the extracted bank (`signoff sim
+bench/conversion.toml conversion --corner tt --samples 0 --at step_mv=150`)
+gave a trip threshold of 880.3 mV at trim code 16 but did not finish within
+the bench's 30-minute guard on a shared machine, where the schematic bank's
+conversions took 568 to 870 CPU s. The channel rows have not yet been run on
+the drawn bank.
+
 `make noise-transient` checked the noise estimate on the schematic at tt and 27
 C before the distribution and the column wires were resized (trim code 18). A
 seeded white source and seven seeded sources through RC sections, fitted to the
