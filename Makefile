@@ -132,11 +132,11 @@ build/layout/pixel.gds: build/layout/pixel_core.gds build/layout/latch_bank.gds 
 picture: build/layout/pixel.gds
 	$(PYTHON_EXE) layout/render.py build/layout/pixel.gds doc/pixel.png 500 800
 
-# the .noise estimate against 30 seeded transient conversions at tt, on the schematic
+# the .noise estimate against 30 seeded transient conversions at tt, on the drawn blocks
 .PHONY: noise-transient
 
 noise-transient: all layout
-	signoff sim bench/noise_transient.toml noise_transient --corner tt --samples 0 --schematic --out build/signoff/noise_transient
+	signoff sim bench/noise_transient.toml noise_transient --corner tt --samples 0 --out build/signoff/noise_transient
 
 # one latch bank's supply charge per count edge and its idle current, which
 # the column-equivalent pixel's bank_supply source carries

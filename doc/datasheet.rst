@@ -702,6 +702,37 @@ sf_cold and 1.23 at fs_hot), and the noise at tt against temperature (217 to
 (255 to 214 uV over a tenth to three times its size) and ramp slope (208 to
 254 uV over 1000 to 5000 V/s).
 
+Power at the worst corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The power row is set at the typical corner, but you should budget the
+pixel's supply at ff_hot. With the drawn pitch (31.8 mm column wires), the
+trip buffer's sinks at 1.2/10 and the other banks' charge from the extracted
+bank, one conversion each gave (``signoff sim bench/conversion.toml
+conversion --samples 0``, schematic bias and bank, extracted core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Corner and level
+     - Pixel (nW)
+     - Master and distribution (uW)
+     - CDS error (LSB)
+   * - tt, 150 mV
+     - 57.9
+     - 1.27
+     - 0.326
+   * - ff_hot, 270 mV
+     - 129.2
+     - 1.64
+     - 0.757
+
+The ff_hot figure is above the 100 nW that the specification sets at the
+typical corner. The same conversions before those changes drew 46.1 nW (tt)
+and 100.1 nW (ff_hot). The rise was not split between the three changes by a
+run.
+
 Count-edge kicks
 ~~~~~~~~~~~~~~~~
 

@@ -8,7 +8,10 @@ channel was then reviewed from its netlists, decks and waveforms, with reruns
 of short benches at single corners, which gave F1 to F12, and the revised plan
 was reviewed once more (G1 to G4). The drawn core and the corner runs were
 reviewed from a clean clone's CI run, the netlists, decks and run logs, with
-reruns of three figures, which gave H1 to H11. The table keeps
+reruns of three figures, which gave H1 to H11. The plan for drawing the bank
+and the bias, and for the gain modes, was reviewed from the plan and the
+netlists and decks, which gave J1 to J11 (those that bear on the drawn
+blocks are listed here). The table keeps
 each finding that held for the plan, the fix in the design, and the run or test
 that covers it. A run named here is a ``signoff sim`` run of the bench behind
 the production trim procedure, on the schematic.
@@ -401,3 +404,75 @@ the production trim procedure, on the schematic.
      - channel options; ``make channel-reltol``, one run at ff_hot and 270 mV
        with reltol at 1e-5 (see the failure notes, "Step at the trips under a
        tighter reltol").
+   * - J3
+     - serious
+     - A drawn leaf enters the netlist as one flat subcircuit, so the
+       column-equivalent pixel's scaled trip buffer, the latch nodesets of the
+       command benches and the start-up bench's read of the reference's M1
+       would name nothing once the bank and the bias were drawn.
+     - The column's 399 trip buffers come from a named copy of the trip
+       buffer's schematic (``trip_buffer``). The channel bench writes each
+       latch's initial state under the name that the run's netlist has and
+       fails when one names no node. The start-up row reads the reference's
+       supply current through a sense source in ``spice/bias.spice``. The
+       channel benches still take the bias and the bank from their schematics
+       (``signoff/pending``, drawn_in_channel).
+     - the latch_pattern row of ``signoff/latch_bank.toml`` and the start-up
+       row of ``signoff/bias_ref.toml`` on the extracted blocks; the channel
+       rows; ``tests/test_latch_nodes.py``.
+   * - J4
+     - serious
+     - The gain modes add channel runs of 700 to 870 CPU s each to a CI run
+       that already took 49 to 60 minutes.
+     - The range cases run as rows of the channel bench, among its runs, the
+       block configurations run beside ``signoff/guapix.toml`` at the lowest
+       priority, and the channel deck takes 500 ns steps where nothing
+       switches. A channel run's CPU fell by about 3 % only
+       (``doc/run_time.rst``).
+     - clean-clone ``.ci/run``; ``ci_time`` in ``signoff/pending`` while it
+       exceeds 30 minutes.
+   * - J5
+     - minor
+     - The routes between the leaves of the placed pixel are extracted by no
+       configuration.
+     - ``make layout`` places the pixel (``layout/pixel.py``) and prints the
+       shortest run between the leaves' ports. ``spice/pixel_core.spice``
+       carries OUT2 (26 um, 5.2 fF) and VBN_SS (11.5 um, 2.3 fF) at 0.2 fF/um.
+     - ``make layout``; every bench that includes the pixel core.
+   * - J6
+     - serious
+     - On a fresh clone ``make channel`` stopped at once, because it depended
+       on ``all`` and not on the layout.
+     - Every target that simulates a drawn block depends on ``layout``.
+     - ``make channel`` on a fresh clone with an empty HOME (README).
+   * - J7
+     - moderate
+     - Each count edge kicked FD by 30 to 45 mV and RAMP by about 17 mV at the
+       far end, cause untraced.
+     - Traced to the column supply strap's drop under the other banks' bus
+       inputs, lumped at the far end. FD follows VSS through its capacitor.
+       Ideal straps remove it, and move both words by one code with the same
+       CDS code. A real column sees less. The strap is 16 um at the drawn
+       pitch, twice the width it had at 37 um.
+     - partial and whole copies of the conversion at tt and 150 mV (datasheet,
+       "Count-edge kicks"); the stored-word check of every channel run.
+   * - J8
+     - minor
+     - The pixel's power at ff_hot and 270 mV reached 100.1 nW, and the
+       datasheet gave only the typical figure.
+     - The datasheet gives the pixel's power at every corner beside the
+       typical row.
+     - channel rows at every corner (pixel_power_nw is printed by every run).
+   * - J9
+     - moderate
+     - The crossings and the seeded transient-noise check last ran before the
+       distribution and the column wires were resized.
+     - Both were run again with the drawn bias and bank, with every miss
+       listed.
+     - ``make crossings``; ``make noise-transient`` (``doc/crossings.rst`` and
+       the README).
+   * - J10
+     - minor
+     - The failure notes had grown to 557 lines of investigations.
+     - Each note is cut to its failure, cause and fix.
+     - ``doc/failures.rst``

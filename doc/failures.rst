@@ -435,3 +435,19 @@ With the reference drawn, every channel run stopped before simulating, with
 its 108 floating pieces (one for each resistor unit) to ground through
 1e15 ohm, and the column-equivalent scaling refused plain resistors. It now
 divides a plain resistor by the copy count, as for copies in parallel.
+
+Channel runs too slow on the extracted bias
+-------------------------------------------
+
+With the drawn reference, distribution and bank in ``signoff/guapix.toml``,
+channel conversions at tt (150 mV), ff_hot and sf_cold (270 mV) did not finish
+within the bench's 30-minute guard, with more than 23 CPU minutes spent in the
+conversion run alone. Copies of the tt conversion run to 17 us took 347 s with
+everything extracted, 340 s with the bank's schematic and 191 s with the bias's
+schematic, so the extracted bias roughly doubles the cost of every timepoint.
+The extracted reference carries 1,110 coupling capacitors and 108 floating poly
+pieces, one at each rppd unit, each tied to ground through 1e15 ohm. The same
+copy with those 108 pieces joined to VSS took 174 s, so the floating pieces are
+the cost. Not fixed:
+``signoff/guapix.toml`` takes the bias and the bank from their schematics, and
+this is listed in ``signoff/pending``.

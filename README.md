@@ -112,7 +112,9 @@ the bank stores the same word.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit a1d1429
+The table below is from the clean-clone CI run of commit a1d1429, before the
+bank and the bias were drawn and the column was sized from the placed pixel.
+The runs of the present design are given after the table. Every figure in the table comes from the clean-clone CI run of commit a1d1429
 (`bash .ci/run`), behind the production trim procedure. The CI run of commit
 dd39e1f gave the same figures, and those of commits c0d0c09 and 3a30115 the
 same figures for every row that they had, and the `signoff sim` runs of the logic, flow and model benches on
@@ -160,16 +162,36 @@ of the trim range, and at ff_hot the trip sample moved by 6.3 mV with a
 tighter reltol. gain_ratio and cds_trip_error_lsb are printed beside the CDS error
 for that reason only.
 
-The comparator and the second stage are drawn in `layout/pixel_core.tcl`. Each
-passes DRC and LVS in its own configuration (`signoff/comparator.toml`,
-`signoff/second_stage.toml`), where its DC row is simulated on the extracted
-cell. The comparator is 26.29 x 20.48 um (538.4 um2), the second stage
-21.25 x 8.53 um (181.3 um2), and the placed pixel core 49.54 x 20.48 um
-(1014.6 um2). With the undrawn latch bank estimated at 16.4 um below it, the
-macro is drawn for a pitch of 37.0 um along the column. Only OUT2's run to the
-undrawn bank keeps an estimated 2 fF.
+Every block is drawn. The comparator and the second stage are drawn in
+`layout/pixel_core.tcl`, the latch bank in `layout/latch_bank.tcl` and the
+reference and the distribution in `layout/bias.tcl`, all with the procedures
+of `layout/draw.tcl`. Each passes DRC and LVS in its own configuration of
+kind analog, where its own row is simulated on its extracted netlist:
 
-![Pixel core](doc/pixel_core.png)
+| Block | Configuration | Size (um) | Row on the extracted block |
+|---|---|---|---|
+| comparator | `signoff/comparator.toml` | 26.29 x 20.48 | DC gain at the second stage's switching point |
+| second_stage | `signoff/second_stage.toml` | 21.25 x 8.53 | DC rows of the second stage |
+| latch_bank | `signoff/latch_bank.toml` | 46.50 x 58.07 | latch pattern, 0 bit errors of 120 at every corner |
+| bias_ref | `signoff/bias_ref.toml` | 98.90 x 130.31 | start-up error at 100 us, at most 6.2e-5 % |
+| bias_dist | `signoff/bias_dist.toml` | 97.01 x 109.66 | tail current from an exact 250 nA master, 25.25 to 25.83 nA |
+
+`make layout` also places the whole pixel (`layout/pixel.py`): the pixel core
+above the latch bank, 49.54 x 79.55 um (3,941 um2). Its pitch along the
+column is 79.55 um, so every column wire in the benches is 31.8 mm. The
+placed pixel is not a listed block, so the runs between its leaves are
+extracted by nothing. `spice/pixel_core.spice` carries them as estimates at
+0.2 fF/um from the shortest run between the leaves' ports, 5.2 fF on OUT2
+(26 um) and 2.3 fF on VBN_SS (11.5 um).
+
+`signoff/guapix.toml` simulates the comparator and the second stage as
+extracted, but still takes the bias and the latch bank from their schematics.
+With them extracted, a channel conversion did not finish within the bench's
+guard, because the extracted reference's 108 floating poly pieces (one at
+each rppd unit) double the cost of every timepoint. This is listed in
+`signoff/pending`.
+
+![Placed pixel, 49.54 x 79.55 um](doc/pixel.png)
 
 ## The channel bench
 
@@ -177,10 +199,10 @@ The channel bench runs one whole conversion on transistors: the bias and the
 latch bank from their schematics, the comparator and the second stage as
 extracted from the drawn core, the measured pixel at the far end of the column,
 and a column-equivalent pixel (the other 399 pixels, every device at m = 399)
-on the same lines. The macro is drawn for a 37.0 um pitch along the column
-(the 20.48 um core and an estimated 16.4 um latch bank), so every column wire
-is 14.8 mm: 2.66 kohm and 2.96 pF for a 0.5 um Metal2 signal line, 20.4 ohm
-and 1.31 pF for an 8 um TopMetal2 supply strap. The column-equivalent pixel
+on the same lines. At the placed pixel's 79.55 um pitch every column wire is
+31.8 mm: 5.73 kohm and 6.36 pF for a 0.5 um Metal2 signal line, 21.9 ohm and
+3.60 pF for a 16 um TopMetal2 supply strap. The column's 399 trip buffers are
+built from a copy of the trip buffer's schematic (`trip_buffer`). The column-equivalent pixel
 draws the other banks' charge on each count edge and their idle current, from
 a characterisation of one bank (`make bank-supply`).
 
@@ -243,18 +265,29 @@ the bench's 30-minute guard on a shared machine, where the schematic bank's
 conversions took 568 to 870 CPU s. The channel rows have not yet been run on
 the drawn bank.
 
-`make noise-transient` checked the noise estimate on the schematic at tt and 27
-C before the distribution and the column wires were resized (trim code 18). A
-seeded white source and seven seeded sources through RC sections, fitted to the
-`.noise` input density of the same netlist within 0.34 dB, were put in series
-with RAMP, and 30 conversions of one 134.3 mV step were run with seeds 1001 to
-1030. The CDS difference spread by 252.2 uV rms (95 % interval 200.8 to 339.1
-uV) against an estimate of 264.5 uV. It has not been run since.
+`make noise-transient` ran again at tt and 27 C with the bias and the bank
+extracted (trim code 16). Thirty seeded conversions of a 127.1 mV step spread
+the CDS difference by 190.9 uV rms (95 % interval 152.0 to 256.7 uV) against
+a `.noise` estimate of 234.0 uV at that step's bias, a ratio of 0.82, with the
+sources fitted to the input density within 0.21 dB. The earlier run, before
+the distribution and the column wires were resized, gave 252.2 uV against
+264.5 uV.
 
-`make crossings` results are in `doc/crossings.rst`, from the schematic and
-again from the extracted core, before the distribution and the column wires
-were resized. On the extracted core every row was met at the five crossings.
-They have not been run since.
+`make crossings` ran again on the drawn blocks. The first two crossings
+(ss_cold_fastpass, ff_hot_low) took the bias and the bank extracted, the
+other three their schematics (the configuration was switched back while the
+runs went on). Every row was met at every crossing except the tail row of
+27 C at the crossings of 0 and 70 C, which holds only at 27 C (22.18, 29.18
+and 22.39 nA, inside the 20 to 31 nA of the stretch row). `doc/crossings.rst`
+keeps the earlier tables.
+
+One conversion each with the present channel bench (`signoff sim
+bench/conversion.toml conversion --samples 0`, the core extracted, the bias
+and the bank from their schematics) gave at tt and 150 mV a CDS error of
+0.326 LSB (words 77 and 378) and a pixel power of 57.9 nW in 1,766 CPU s, and
+at ff_hot and 270 mV 0.757 LSB (words 57 and 599) and 129.2 nW in 1,659 CPU s.
+The same run at ss_cold and 270 mV passed the bench's former 30-minute guard
+on a loaded machine, so the guard is now 60 minutes.
 
 `make linearity` ran the model bench at every corner on the tree of commit
 87318cf (114 to 158 CPU s a run) and wrote the model's records into
@@ -287,13 +320,13 @@ Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | netlists the five schematics into `build/cells/` and compiles the sequencer's schedule run for Icarus |
-| `make layout` | draws the comparator, the second stage and the placed pixel core in batch Magic into `build/layout/` |
-| `make picture` | renders `doc/pixel_core.png` from the drawn core |
+| `make layout` | draws every block in batch Magic into `build/layout/` and places the whole pixel, printing its size and the runs between its leaves |
+| `make picture` | renders `doc/pixel.png` from the placed pixel |
 | `make channel` | runs one conversion at tt and 150 mV behind the trim procedure and prints its codes, step, error and CPU time |
 | `make mismatch` | runs that conversion with three fixed mismatch seeds |
 | `make channel-reltol` | runs the conversion at ff_hot and 270 mV with reltol at 1e-5 |
 | `make bank-supply` | characterises one latch bank's supply charge per count edge at tt and ff_hot |
-| `make noise-transient` | checks the noise estimate with 30 seeded transient-noise conversions at tt on the schematic |
+| `make noise-transient` | checks the noise estimate with 30 seeded transient-noise conversions at tt |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (see `doc/crossings.rst`) |
 | `make flow` | takes the sequencer, read-out and Gray counter through the stock OpenROAD flow and prints the flow rows' figures |
 | `make linearity` | runs the model bench at every corner and writes the model's CDS record over the whole swing and its noise sweeps into `doc/linearity/` |
@@ -331,7 +364,7 @@ packages and the Debian packages it uses and then runs `make check`.
 | `guapix/` | the trim procedure, the bench runner, the noise and error model and its bench, the channel, schedule, logic, flow and transient-noise measurements, the column-equivalent netlist and the datasheet's plots |
 | `rtl/`, `tb/` | the conversion sequencer, the Gray counter, the read-out and the top that holds them, their self-checking testbenches, the reset test and the schedule run that the channel bench replays |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and hooks for the conversion logic |
-| `layout/` | the Magic Tcl script of the pixel core and its render script |
+| `layout/` | the Magic Tcl scripts of the pixel core, the latch bank and the bias, their shared procedures, the pixel placement and the render script |
 | `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `tests/` | pytest suites, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its plots, the design review table, the design failure notes, the crossing runs, the channel run-time notes and the layout picture |
