@@ -45,13 +45,14 @@ test:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIDE_CONFIGS := $(filter-out signoff/guapix.toml,$(CONFIGS))
 
-# Run the block configurations beside guapix.toml at the lowest priority, so
-# that they take only the cores its last channel runs leave idle and do not
-# lengthen its run. Their output is printed once each has ended.
+# Run the block configurations beside guapix.toml, printing their output once
+# each has ended. They keep the normal priority, because at nice 19 their DRC
+# runs got 2 % of a core under the channel runs and could pass signoff's
+# time-outs.
 signoff: all layout
 	@mkdir -p build/signoff; status=0; pids=""; \
 	for config in $(SIDE_CONFIGS); do name=$$(basename $$config .toml); \
-	  nice -n 19 signoff run $$config > build/signoff/$$name.run.log 2>&1 & pids="$$pids $$!:$$name"; done; \
+	  signoff run $$config > build/signoff/$$name.run.log 2>&1 & pids="$$pids $$!:$$name"; done; \
 	echo "== signoff run signoff/guapix.toml"; signoff run signoff/guapix.toml || status=1; \
 	for entry in $$pids; do name=$${entry#*:}; wait $${entry%%:*} || status=1; \
 	  echo "== signoff run signoff/$$name.toml"; cat build/signoff/$$name.run.log; done; \

@@ -277,10 +277,12 @@ unless the runs differ in length.
 
 The Makefile's ``signoff`` target starts ``signoff/comparator.toml`` and
 ``signoff/second_stage.toml`` (and any other configuration added to
-``signoff/``) beside ``signoff/guapix.toml`` under ``nice -n 19``. They take
-CPU time only where the channel batch leaves a core idle, and their output is
-printed after the main run, each from its own log in ``build/signoff/``. The
-target fails if any of the runs fails.
+``signoff/``) beside ``signoff/guapix.toml``, and their output is printed
+after the main run, each from its own log in ``build/signoff/``. The target
+fails if any of the runs fails. They first ran under ``nice -n 19``, where
+their KLayout DRC runs got about 2 % of a core each beside eight channel runs
+in a clean-clone CI run, so they could pass signoff's own time-outs. They now
+keep the normal priority and share the cores.
 
 Estimate for CI
 ---------------
