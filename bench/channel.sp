@@ -29,7 +29,11 @@ Guapix channel
 * closed.
 * pivrel=0.1 halves the default solver's factorisation time at ff_hot with the
 * same words. KLU stored other words there, so it is not used.
-.option chgtol=1e-16 trtol=1 pivrel=0.1
+* The trapezoidal rule takes 27 % fewer timepoints than the configuration's
+* gear at the same tolerances (a copy of the ff_hot conversion at 270 mV run to
+* 16 us: 3,292 against 4,493), with the same words at every corner
+* (doc/run_time.rst).
+.option chgtol=1e-16 trtol=1 pivrel=0.1 method=trap
 
 * Largest step
 * In the windows the count edges, which are breakpoints of the schedule's

@@ -16,6 +16,11 @@ Vsupply VDD 0 {vsup}
 Xbias VDD 0 VDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN_TAIL VBN_SS IMON bias
 
 * Bank with its count bus low and its read lines held high
+* Gear stopped at fs_hot with a timestep too small on IMON at the buffer's
+* regenerative edge, and the plain trapezoidal rule stopped at ff_hot on the
+* drawn bank at WEN_RST's 1 ns edge. The damped trapezoidal rule passes both.
+.option method=trap xmu=0.4
+
 .param t_sweep={vsup/2/500}
 Vout2 OUT2 0 PWL(0 0 2u 0 3u {vsup/2} {3u+t_sweep} {vsup})
 Vwen_rst WEN_RST 0 PWL(0 0 1u 0 1.001u {vsup})

@@ -319,6 +319,20 @@ it reads 920.6 mV, against 919.8 mV from a DC sweep that started untripped.
 The thresholds lie 0.18 V (ff_hot) to 0.35 V (ss_cold) below VDD, not 0.24 to
 0.32 V as the kick margin read at the trip had implied.
 
+Trip threshold sweep stopping at fs_hot
+---------------------------------------
+
+On the tree of commit b441036 the trip-threshold sweep at fs_hot stopped with a timestep too small on IMON at the buffer's regenerative
+edge (OUT2 at 757 mV), so every fs_hot channel run failed before its
+conversion. The clean-clone CI run of commit b441036 failed in
+``signoff/guapix.toml`` after 96 minutes, and its output past the block
+configurations was not kept, so this is the failure found on that tree and not
+a read of that run. The plain trapezoidal rule read 756.7 mV there, but it
+stopped at ff_hot on the drawn bank at WEN_RST's 1 ns edge (timestep too small
+on the reference's enable node). The sweep now takes the trapezoidal rule with
+``xmu=0.4``, which reads 757.1 mV at fs_hot and 1,111.6 mV at ff_hot on the
+drawn bank, where gear reads 1,111.6 mV.
+
 Latch word at sf_cold with the longer bias wire
 -----------------------------------------------
 

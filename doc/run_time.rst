@@ -208,6 +208,118 @@ the bus loads removed, and that part is set by ``chgtol=1e-16`` on the
 measured bank's 1 fC nodes and by the bank's 286 devices, neither of which
 can change without losing the words that those settings hold.
 
+Integration rule and tolerances
+-------------------------------
+
+The configuration's ``method=gear`` spends its timepoints after every count
+edge. Copies of the ff_hot conversion deck at 270 mV (from ``signoff sim
+bench/conversion.toml conversion --corner ff_hot --samples 0 --at
+step_mv=270 --out build/signoff/sch_ff``, tree of commit b441036) were cut at
+16 us, the run-up and about ten counts, and run side by side:
+
+.. list-table:: Partial runs to 16 us at ff_hot and 270 mV
+   :header-rows: 1
+
+   * - Deck
+     - Accepted timepoints
+     - Newton iterations
+     - CPU s
+   * - as landed (gear, ``chgtol=1e-16``, ``trtol=1``)
+     - 4,493
+     - 14,452
+     - 91.3
+   * - trapezoidal rule, same tolerances
+     - 3,292
+     - 11,080
+     - 67.4
+   * - trapezoidal rule, ``trtol=3``
+     - 2,292
+     - 8,249
+     - 52.5
+   * - trapezoidal rule, ``chgtol=1e-15``
+     - 2,542
+     - 8,740
+     - 46.7
+   * - trapezoidal rule, ``chgtol=1e-14``
+     - 1,869
+     - 6,424
+     - 40.0
+   * - trapezoidal rule, default ``chgtol`` and ``trtol``
+     - 1,023
+     - 4,060
+     - 30.6
+   * - gear, default ``chgtol`` and ``trtol``
+     - 1,369
+     - 5,261
+     - 32.2
+   * - gear, supply straps at 1 mohm
+     - 4,115
+     - 13,023
+     - 84.8
+   * - gear, driver edges of 5 ns in place of 1 ns
+     - 4,498
+     - 14,605
+     - 89.2
+
+The tolerances hold the words, so they stay. With the trapezoidal rule and
+the default ``chgtol`` and ``trtol``, ``latch_pattern`` (``signoff sim
+signoff/guapix.toml latch_pattern`` on a scratch copy of its deck) read 31,
+26, 14, 62 and 43 of 120 bits wrong at tt, ss_cold, ff_hot, sf_cold and
+fs_hot, and channel runs with those settings stopped in their locate run with
+a timestep too small on IMON at the reset trip, at every corner tried.
+
+The channel deck now takes the trapezoidal rule with the same tolerances.
+Whole runs (``signoff sim bench/conversion.toml conversion --corner CORNER
+--samples 0 --at step_mv=270``) against gear on the same tree:
+
+.. list-table:: Whole runs at 270 mV, gear and the trapezoidal rule
+   :header-rows: 1
+
+   * - Corner
+     - Words
+     - cds_error_lsb
+     - Step at rest (mV)
+     - Kick margin (mV)
+     - Pixel power (nW)
+     - CPU s
+   * - ff_hot, gear
+     - 57, 599
+     - 0.757
+     - 270.015
+     - 1,024.6
+     - 129.170
+     - 1,659.0
+   * - ff_hot, trapezoidal
+     - 57, 599
+     - 0.767
+     - 270.010
+     - 1,024.6
+     - 129.220
+     - 1,367.6
+   * - ss_cold, gear
+     - 88, 630
+     - 0.739
+     - 270.020
+     - 666.4
+     - 31.044
+     - 2,016.4
+   * - ss_cold, trapezoidal
+     - SS_WORDS
+     - SS_CDS
+     - SS_STEP
+     - SS_KICK
+     - SS_POWER
+     - SS_CPU
+
+The figures stay within the tolerances above, and the bias power is the same
+in each pair. The trapezoidal runs at tt, sf_cold and fs_hot stored 77 and
+619, 83 and 625, and 83 and 625, each the bus code at its bank's closing,
+in 1,478, 1,262 and 1,213 CPU s with eight runs sharing the cores. The
+trip-threshold sweep takes the trapezoidal rule too, damped with
+``xmu=0.4``, because gear stopped at fs_hot and the plain rule at ff_hot on
+the drawn bank (design failure notes, "Trip threshold sweep stopping at
+fs_hot").
+
 Bus loads of the column-equivalent pixel
 ----------------------------------------
 

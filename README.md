@@ -221,6 +221,12 @@ on the expected trip. The conversion run fails when:
   EN falling) nor that code's neighbour,
 - a trip lies outside codes 8 to 120 of its window.
 
+The conversion and the trip-threshold sweep take the trapezoidal rule in
+place of the configuration's gear, with `chgtol=1e-16` and `trtol=1`, because
+those tolerances keep the held bits from jumping in the simulator. The rule
+saves about a quarter of the timepoints with the same words (the channel run
+time notes, "Integration rule and tolerances").
+
 The CDS error is the code difference less the step at rest times the channel
 gain, in LSB (0.50027 mV). The step at rest is FD sampled 0.1 us before the
 transfer pulse and 2 us after it, both with RAMP at the top, so FD's droop over
