@@ -447,7 +447,35 @@ everything extracted, 340 s with the bank's schematic and 191 s with the bias's
 schematic, so the extracted bias roughly doubles the cost of every timepoint.
 The extracted reference carries 1,110 coupling capacitors and 108 floating poly
 pieces, one at each rppd unit, each tied to ground through 1e15 ohm. The same
-copy with those 108 pieces joined to VSS took 174 s, so the floating pieces are
-the cost. Not fixed:
-``signoff/guapix.toml`` takes the bias and the bank from their schematics, and
-this is listed in ``signoff/pending``.
+copy with those 108 pieces joined to VSS took 174 s.
+
+The floating pieces are the resistor bodies. Magic extracts the PolyRes body of
+every rppd unit (0.5 by 5.43 um, dummies included) as a node of its own, which
+holds the body's capacitance to the substrate, to the neighbouring bodies and to
+the heads, while the rppd card it writes names only the two heads. A scratch
+extraction of two placed units in Magic 8.3.629 shows the same node at each
+body. The layout has no other floating conductor, and the drawn distribution
+and bank extract with none. A resistor's body cannot be tied to a net, so the
+layout is unchanged.
+
+The bodies are also not most of the cost. Partial conversions to 16 us at tt
+were timed on copies of the measure deck of a ``signoff sim`` channel run
+(step_mv=150) with the drawn reference and distribution, each alone on one core,
+with only the reference's netlist changed. Every copy took 5,551 to 5,562
+timepoints, so the differences are the cost of each solve.
+
+=====================================================  ======
+Reference netlist                                      CPU s
+=====================================================  ======
+Extracted                                              158
+Bodies joined to VSS                                   137
+Each body's capacitance split between its two heads    284
+Schematic                                              88
+=====================================================  ======
+
+A first pass under a heavier load gave 196, 150, 243 and 88 s. Splitting each
+body between its heads, which is the usual lumped model of a resistor, adds
+couplings between the string's nodes and is slower still. Most of the time
+goes with the coupling capacitors of the extracted reference, which the
+schematic does not have. Not fixed: ``signoff/guapix.toml`` takes the bias and
+the bank from their schematics, and this is listed in ``signoff/pending``.
