@@ -475,7 +475,13 @@ Schematic                                              88
 
 A first pass under a heavier load gave 196, 150, 243 and 88 s. Splitting each
 body between its heads, which is the usual lumped model of a resistor, adds
-couplings between the string's nodes and is slower still. Most of the time
-goes with the coupling capacitors of the extracted reference, which the
-schematic does not have. Not fixed: ``signoff/guapix.toml`` takes the bias and
-the bank from their schematics, and this is listed in ``signoff/pending``.
+couplings between the string's nodes and is slower still. The time of each
+solve follows the number of node pairs that the reference's capacitors couple
+away from VSS (883 as extracted, 470 with the bodies joined and 1,231 with the
+split), so the rest of the difference from the schematic is most likely its
+other coupling capacitors. This was not traced further. A whole tt conversion at 150 mV with the drawn
+reference and distribution did not finish within the bench's 60-minute guard.
+Its conversion run had used 49 CPU minutes seven minutes before the guard
+stopped it, against 1,766 CPU s for the whole run on the schematics. Not
+fixed: ``signoff/guapix.toml`` takes the bias and the bank from their
+schematics, and this is listed in ``signoff/pending``.
