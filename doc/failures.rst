@@ -453,49 +453,16 @@ divides a plain resistor by the copy count, as for copies in parallel.
 Channel runs too slow on the extracted bias
 -------------------------------------------
 
-With the drawn reference, distribution and bank in ``signoff/guapix.toml``,
-channel conversions at tt (150 mV), ff_hot and sf_cold (270 mV) did not finish
-within the bench's 30-minute guard, with more than 23 CPU minutes spent in the
-conversion run alone. Copies of the tt conversion run to 17 us took 347 s with
-everything extracted, 340 s with the bank's schematic and 191 s with the bias's
-schematic, so the extracted bias roughly doubles the cost of every timepoint.
-The extracted reference carries 1,110 coupling capacitors and 108 floating poly
-pieces, one at each rppd unit, each tied to ground through 1e15 ohm. The same
-copy with those 108 pieces joined to VSS took 174 s.
-
-The floating pieces are the resistor bodies. Magic extracts the PolyRes body of
-every rppd unit (0.5 by 5.43 um, dummies included) as a node of its own, which
-holds the body's capacitance to the substrate, to the neighbouring bodies and to
-the heads, while the rppd card it writes names only the two heads. A scratch
-extraction of two placed units in Magic 8.3.629 shows the same node at each
-body. The layout has no other floating conductor, and the drawn distribution
-and bank extract with none. A resistor's body cannot be tied to a net, so the
-layout is unchanged.
-
-The bodies are also not most of the cost. Partial conversions to 16 us at tt
-were timed on copies of the measure deck of a ``signoff sim`` channel run
-(step_mv=150) with the drawn reference and distribution, each alone on one core,
-with only the reference's netlist changed. Every copy took 5,551 to 5,562
-timepoints, so the differences are the cost of each solve.
-
-=====================================================  ======
-Reference netlist                                      CPU s
-=====================================================  ======
-Extracted                                              158
-Bodies joined to VSS                                   137
-Each body's capacitance split between its two heads    284
-Schematic                                              88
-=====================================================  ======
-
-A first pass under a heavier load gave 196, 150, 243 and 88 s. Splitting each
-body between its heads, which is the usual lumped model of a resistor, adds
-couplings between the string's nodes and is slower still. The time of each
-solve follows the number of node pairs that the reference's capacitors couple
-away from VSS (883 as extracted, 470 with the bodies joined and 1,231 with the
-split), so the rest of the difference from the schematic is most likely its
-other coupling capacitors. This was not traced further. A whole tt conversion at 150 mV with the drawn
-reference and distribution did not finish within the bench's 60-minute guard.
-Its conversion run had used 49 CPU minutes seven minutes before the guard
-stopped it, against 1,766 CPU s for the whole run on the schematics. Not
-fixed: ``signoff/guapix.toml`` takes the bias and the bank from their
+With the drawn reference and distribution in ``signoff/guapix.toml``, a whole
+tt conversion at 150 mV did not finish within the bench's 60-minute guard (49
+CPU minutes in its conversion run, against 1,766 CPU s for the whole run on the
+schematics). Copies of its measure deck cut at 16 us took 5,551 to 5,562
+timepoints with every reference netlist, but 158 CPU s as extracted, 137 s
+with the rppd bodies joined to VSS, 284 s with each body split between its
+heads and 88 s on the schematic. Magic extracts each rppd body as a node that
+the rppd card does not name (108 nodes, which the sign-off ties to ground
+through 1e15 ohm), and a resistor body can't be tied to a net, so the layout
+stays. The cost of a solve follows the capacitor pairs away from VSS (883,
+470 and 1,231), so the reference's coupling capacitors are the likely cause.
+This was not traced further. Not fixed: the channel takes the bias from its
 schematics, and this is listed in ``signoff/pending``.
