@@ -304,17 +304,20 @@ Whole runs (``signoff sim bench/conversion.toml conversion --corner CORNER
      - 31.044
      - 2,016.4
    * - ss_cold, trapezoidal
-     - SS_WORDS
-     - SS_CDS
-     - SS_STEP
-     - SS_KICK
-     - SS_POWER
-     - SS_CPU
+     - 88, 630
+     - 0.767
+     - 270.010
+     - 666.5
+     - 31.051
+     - 1,421.6
 
 The figures stay within the tolerances above, and the bias power is the same
 in each pair. The trapezoidal runs at tt, sf_cold and fs_hot stored 77 and
 619, 83 and 625, and 83 and 625, each the bus code at its bank's closing,
-in 1,478, 1,262 and 1,213 CPU s with eight runs sharing the cores. The
+in 1,478, 1,262 and 1,213 CPU s with eight runs sharing the cores. At tt and
+270 mV the trim codes 0 and 31 stored 78 and 620, and 75 and 617 (0.787 LSB
+each, 1,292 and 1,255 CPU s), and the range case stored 0 and 127 in 1,297
+CPU s. The
 trip-threshold sweep takes the trapezoidal rule too, damped with
 ``xmu=0.4``, because gear stopped at fs_hot and the plain rule at ff_hot on
 the drawn bank (design failure notes, "Trip threshold sweep stopping at

@@ -244,7 +244,7 @@ def simulate():
         require(runs["devices"][level], DEVICE_FIGURES, f"model_device {level}")
 
     # read the bank's charge per count edge
-    bench.log("characterising the bank's supply per count edge (schematic bank)")
+    bench.log("characterising the bank's supply per count edge")
     text = bench.compose(BANK_DECK, header, netlist, {})
     runs["bank"] = bench.figures(bench.run(text, folder, "bank_supply"))
     require(runs["bank"], BANK_FIGURES, "bank_supply")
@@ -366,7 +366,7 @@ def report_figures(runs):
               f"(noise bench, extracted core)")
     bench.log(f"channel gain {gain:.5f}, conversion gain {figures['conversion_gain_uv_e']:.3f} uV/e-, droop "
               f"{figures['droop_270_lsb']:.3f} LSB, frame power {figures['frame_power_nw']:.1f} nW (model, "
-              f"from extracted-core inputs and the schematic bank)")
+              f"from extracted-core and bank inputs)")
     return figures
 
 

@@ -55,7 +55,7 @@ def test_deck_replays_the_schedule():
     assert channel.INCLUDE in text
     for banned in ("d_cosim", "adc_bridge", "dac_bridge", "sg13g2_buf_4", "pulse(0 {vsup}", "klu"):
         assert banned not in text, banned
-    assert re.search(r"^\.option chgtol=1e-16 trtol=1 pivrel=0\.1$", text, re.MULTILINE)
+    assert re.search(r"^\.option chgtol=1e-16 trtol=1 pivrel=0\.1 method=trap$", text, re.MULTILINE)
     assert "xvdd_wire vdds vdd_col column_supply" in text
     assert "xvss_wire 0 vss_col column_supply" in text
     assert "tran 50n $&t_stop 0 $&max_step" in text

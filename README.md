@@ -184,20 +184,19 @@ extracted by nothing. `spice/pixel_core.spice` carries them as estimates at
 0.2 fF/um from the shortest run between the leaves' ports, 5.2 fF on OUT2
 (26 um) and 2.3 fF on VBN_SS (11.5 um).
 
-`signoff/guapix.toml` simulates the comparator and the second stage as
-extracted, but still takes the bias and the latch bank from their schematics.
-With them extracted, a channel conversion did not finish within the bench's
-guard, because the extracted reference's 108 floating poly pieces (one at
-each rppd unit) double the cost of every timepoint. This is listed in
-`signoff/pending`.
+`signoff/guapix.toml` simulates the comparator, the second stage and the
+latch bank as extracted, but still takes the reference and the distribution
+from their schematics. Their extracted netlists make every channel solve
+about 1.8 times as costly, and a whole conversion on them did not finish
+within the bench's guard. This is listed in `signoff/pending`.
 
 ![Placed pixel, 49.54 x 79.55 um](doc/pixel.png)
 
 ## The channel bench
 
-The channel bench runs one whole conversion on transistors: the bias and the
-latch bank from their schematics, the comparator and the second stage as
-extracted from the drawn core, the measured pixel at the far end of the column,
+The channel bench runs one whole conversion on transistors: the bias from its
+schematics, the comparator and the second stage as extracted from the drawn
+core, the latch bank as extracted from its own layout, the measured pixel at the far end of the column,
 and a column-equivalent pixel (the other 399 pixels, every device at m = 399)
 on the same lines. At the placed pixel's 79.55 um pitch every column wire is
 31.8 mm: 5.73 kohm and 6.36 pF for a 0.5 um Metal2 signal line, 21.9 ohm and
