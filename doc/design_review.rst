@@ -415,8 +415,8 @@ the production trim procedure, on the schematic.
        latch's initial state under the name that the run's netlist has and
        fails when one names no node. The start-up row reads the reference's
        supply current through a sense source in ``spice/bias.spice``. The
-       channel benches still take the bias and the bank from their schematics
-       (``signoff/pending``, drawn_in_channel).
+       channel benches take the bank extracted, and still take the bias from
+       its schematics (``signoff/pending``, drawn_in_channel).
      - the latch_pattern row of ``signoff/latch_bank.toml`` and the start-up
        row of ``signoff/bias_ref.toml`` on the extracted blocks; the channel
        rows; ``tests/test_latch_nodes.py``.
@@ -425,10 +425,10 @@ the production trim procedure, on the schematic.
      - The gain modes add channel runs of 700 to 870 CPU s each to a CI run
        that already took 49 to 60 minutes.
      - The range cases run as rows of the channel bench, among its runs, the
-       block configurations run beside ``signoff/guapix.toml`` at the lowest
-       priority, and the channel deck takes 500 ns steps where nothing
-       switches. A channel run's CPU fell by about 3 % only
-       (``doc/run_time.rst``).
+       block configurations run beside ``signoff/guapix.toml``, and the
+       channel deck takes 500 ns steps where nothing switches (about 3 % of a
+       run) and the trapezoidal rule (27 % fewer timepoints). The tolerances
+       that hold the latches stay (channel run time notes).
      - clean-clone ``.ci/run``; ``ci_time`` in ``signoff/pending`` while it
        exceeds 30 minutes.
    * - J5

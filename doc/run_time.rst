@@ -374,21 +374,31 @@ configuration's order (startup, tail, channel, then latch_pattern), runs every
 row of that bench on the eight cores at once and waits for the last run before
 it starts the next bench. Only then does it run the other rows, in the order
 of the rows with the locked file's first, so the order of the ``[[bench]]``
-entries makes no difference. The 21 channel runs therefore go in waves of 8,
-8 and 5, with three cores idle in the third, and the range case, which had a
+entries makes no difference. The channel runs therefore go in waves of eight,
+and the range case, which had a
 bench of its own (channel_range), started only in the last batch, after every
 channel run, where it was the longest run (700 CPU s against 212 for the flow
 and 119 for a model run in the CI run of commit dd39e1f).
 
-The range case is now run by the channel bench itself when a row sets
+The range case was then run by the channel bench itself when a row set
 ``range_case = 1``, and the under_range and over_range rows name
-``channel.under_range_code`` and ``channel.over_range_code``. It then joins
-the channel batch and takes one of the third wave's idle cores. ``signoff sim
+``channel.under_range_code`` and ``channel.over_range_code``. It joined the
+channel batch, whose 22 runs went in waves of 8, 8 and 6. ``signoff sim
 build/ci_range.toml range_check --corner tt --samples 0 --at range_case=1``, a
 scratch configuration that adds a bench with the plain command, gave
 under_range_code 0 and over_range_code 127 in 1,398 CPU s. With three more
-channel runs the batch holds 25 runs, which fills a fourth wave with one run
-unless the runs differ in length.
+channel runs the batch would hold 25 runs, which fills a fourth wave with one
+run unless the runs differ in length.
+
+signoff 1.6c keeps one pool of eight runs for every row and fills it in the
+order of the rows, the locked file's first. In the clean-clone CI run of
+commit 11d110d the range case, a project row, started at 82 minutes, after
+the last locked row's runs, and ran alone for about 13 minutes at the end (01:40 to 01:53 in a run that
+started at 00:13).
+The channel run at tt and 30 mV, the first channel run to start, now converts
+the range frame after its own frame (``--range-with tt:30`` in the bench's
+command), and the under_range and over_range rows read that run. The range
+frame runs as the ``range`` deck in the same run folder.
 
 The Makefile's ``signoff`` target starts ``signoff/comparator.toml`` and
 ``signoff/second_stage.toml`` (and any other configuration added to
@@ -399,19 +409,22 @@ their KLayout DRC runs got about 2 % of a core each beside eight channel runs
 in a clean-clone CI run, so they could pass signoff's own time-outs. They now
 keep the normal priority and share the cores.
 
-Estimate for CI
----------------
+Clean-clone CI
+--------------
 
-No CI run was made with these changes. From the CI run of commit dd39e1f
-(49 min 35 s), the range case moving into the channel batch saves about
-9 minutes (its 700 s against the 168 s of the flow, the next longest run of
-the last batch), the changes to the channel run about 1 minute of the
-channel batch, and the block configurations beside the main run their own
-time, which that run did not report (DRC, LVS, extraction and one DC row
-each). ``make check`` should therefore take about 40 minutes on 8 cores with
-the present 21 channel runs, less the block configurations' own time. Three more channel runs make 25 runs in the
-channel batch, which adds 5 to 13 minutes depending on how the waves fall.
-The 25-minute aim needs the channel run's count edges to cost about a third
-of what they cost now, which the settings that hold the words do not allow,
-or fewer channel runs in the batch.
+The clean-clone CI run of commit 11d110d (``env -u HOME CI=true bash
+.ci/run`` on a fresh clone with shared/ beside it, nothing else running) took
+103.6 minutes and ended with every configuration SIGNOFF PASS. The spec check
+of ``signoff/guapix.toml`` took 5,927 s and its faults 240 s. The block
+configurations ended SIGNOFF PASS within the first 21 minutes, beside the
+first channel runs. The 22 channel runs took 1,070 (the range case) to 1,829 CPU s each,
+34,000 CPU s in all, so on eight cores they need 71 minutes at best.
 
+The 30-minute aim is not met, and ``ci_time`` stays in ``signoff/pending``.
+Reaching it needs each channel run near a third of its present cost. The
+tolerances that hold the latches set most of that cost (see "Integration rule
+and tolerances"), and the column-equivalent pixel's bus loads a third of the
+timepoints of a count, with no cheaper load yet shown to draw the same charge.
+Moving the range frame onto the first channel run removes the lone run at the
+end. From the run above this saves at most 13 minutes, and no CI run has
+timed it.

@@ -217,6 +217,8 @@ def main(argv=None):
                         help="start the reset window below FD and place the signal window above it")
     parser.add_argument("--reltol", type=float,
                         help="tighten the transient's relative tolerance, for an agreement run")
+    parser.add_argument("--range-with", metavar="CORNER:STEP_MV",
+                        help="convert the range frame too in the run at this corner and level, trimmed")
     args = parser.parse_args(argv)
     if args.reltol is not None:
         if not 0 < args.reltol < 1e-4:
@@ -224,6 +226,7 @@ def main(argv=None):
         OPTIONS.append(f".option reltol={args.reltol:g}")
     if args.range_cases or range_case_asked(bench.corner_params()):
         return range_cases()
+    with_range = range_frame_here(args.range_with, bench.corner_params())
 
     try:
         folder, header, netlist, code, pad_na = prepare()
@@ -296,6 +299,10 @@ def main(argv=None):
         kicks = (found["kick_reset_v"], found["kick_signal_v"])
         margin = kick_margin(threshold, kicks)
         droop = abs(found["droop_uv"]) * 1e-6 / lsb
+
+        # convert the range frame in the same run
+        if with_range:
+            range_words = range_frame(setup, params)
     except (bench.BenchError, TrimError, MeasureError, ScaleError, ScheduleError, OSError) as failure:
         bench.log(f"failed: {failure}")
         return 1
@@ -322,6 +329,9 @@ def main(argv=None):
     print(f"trim_code = {code}")
     if pad_na is not None:
         print(f"imon_na = {pad_na:.3f}")
+    if with_range:
+        print(f"under_range_code = {range_words[0]}")
+        print(f"over_range_code = {range_words[1] - OVER_FIRST_CODE}")
     print(f"cpu_s = {bench.cpu_seconds():.1f}")
     return 0
 
@@ -335,33 +345,56 @@ def range_case_asked(params):
         raise SystemExit(f"range_case must be a number, got {value!r}") from None
 
 
+def range_frame_here(asked, params):
+    """Return whether this run also converts the range frame, from --range-with CORNER:STEP_MV."""
+    if not asked:
+        return False
+    corner, separator, level = asked.partition(":")
+    try:
+        level_mv = float(level)
+    except ValueError:
+        raise SystemExit(f"--range-with must be CORNER:STEP_MV, got {asked!r}") from None
+    if not separator or not corner:
+        raise SystemExit(f"--range-with must be CORNER:STEP_MV, got {asked!r}")
+    if os.environ.get("SIGNOFF_CORNER") != corner or "trim_code" in params:
+        return False
+    return float(params.get("step_mv", DEFAULT_STEP_MV)) == level_mv
+
+
+def range_frame(setup, params):
+    """Convert the under-range reset window and the over-range signal window, and return both words."""
+    folder = setup[0]
+    params = dict(params, range_case=1, top_mv=UNDER_TOP_MV)
+    params.pop("step_mv", None)
+    plan = schedule.run(IMAGE, folder, "range_schedule", OVER_FIRST_CODE, prior_word=PRIOR_WORD)
+    transfer, width = transfer_times(plan)
+    times = window_times(plan)
+    times.update({"t_transfer": transfer, "transfer_width": width,
+                  "t_before": transfer - BEFORE_TRANSFER,
+                  "t_after": transfer + width + AFTER_TRANSFER,
+                  "t_hold_end": plan.rise("ramp_run", -1) - BEFORE_SIGNAL})
+    bench.log(f"range frame: previous word {PRIOR_WORD} in both banks, reset window top {UNDER_TOP_MV} mV "
+              f"from V_AZ, signal window from code {OVER_FIRST_CODE}")
+    found = simulate("range", plan, times["t_stop"], scaled(params, times), setup)
+    require(found, READ, "range")
+    bus = plan.bus()
+    reset_code, signal_code = stored_words(found)
+    reset_close = check_word(reset_code, bus, found["t_close_reset"], "reset")
+    signal_close = check_word(signal_code, bus, found["t_close_signal"], "signal")
+    bench.log(f"range frame: reset word {reset_code} (closed on {reset_close}), "
+              f"signal word {signal_code} (closed on {signal_close})")
+    return reset_code, signal_code
+
+
 def range_cases():
-    """Run the under-range reset window and the over-range signal window."""
+    """Run the under-range reset window and the over-range signal window alone."""
     try:
         folder, header, netlist, code, _ = prepare()
-        setup = (folder, header, netlist)
-        params = bench.corner_params()
-        params.update({"trim_code": code, "range_case": 1, "top_mv": UNDER_TOP_MV})
-        plan = schedule.run(IMAGE, folder, "schedule", OVER_FIRST_CODE, prior_word=PRIOR_WORD)
-        transfer, width = transfer_times(plan)
-        times = window_times(plan)
-        times.update({"t_transfer": transfer, "transfer_width": width,
-                      "t_before": transfer - BEFORE_TRANSFER,
-                      "t_after": transfer + width + AFTER_TRANSFER,
-                      "t_hold_end": plan.rise("ramp_run", -1) - BEFORE_SIGNAL})
-        bench.log(f"previous word {PRIOR_WORD} in both banks, reset window top {UNDER_TOP_MV} mV "
-                  f"from V_AZ, signal window from code {OVER_FIRST_CODE}")
-        found = simulate("measure", plan, times["t_stop"], scaled(params, times), setup)
-        require(found, READ, "measure")
-        bus = plan.bus()
-        reset_code, signal_code = stored_words(found)
-        reset_close = check_word(reset_code, bus, found["t_close_reset"], "reset")
-        signal_close = check_word(signal_code, bus, found["t_close_signal"], "signal")
+        params = dict(bench.corner_params(), trim_code=code)
+        reset_code, signal_code = range_frame((folder, header, netlist), params)
     except (bench.BenchError, TrimError, MeasureError, ScaleError, ScheduleError, OSError) as failure:
         bench.log(f"failed: {failure}")
         return 1
-    bench.log(f"reset word {reset_code} (closed on {reset_close}), "
-              f"signal word {signal_code} (closed on {signal_close})")
     print(f"under_range_code = {reset_code}")
     print(f"over_range_code = {signal_code - OVER_FIRST_CODE}")
     print(f"cpu_s = {bench.cpu_seconds():.1f}")

@@ -94,3 +94,20 @@ def test_trip_threshold_read(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "run", fake_run("trip_threshold_v = 1.25\nvdd_run = 1.2\n"))
     with pytest.raises(channel.MeasureError, match="outside"):
         channel.trip_threshold({}, setup)
+
+
+def test_range_frame_only_in_the_named_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert channel.range_frame_here("tt:30", {"step_mv": "30.0"})
+    assert not channel.range_frame_here("tt:30", {"step_mv": "150.0"})
+    assert not channel.range_frame_here("tt:30", {"step_mv": "30.0", "trim_code": "0.0"})
+    assert not channel.range_frame_here(None, {"step_mv": "30.0"})
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    assert not channel.range_frame_here("tt:30", {"step_mv": "30.0"})
+
+
+def test_range_frame_garbled_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    for garbled in ("tt30", "tt:", ":30", "tt:thirty"):
+        with pytest.raises(SystemExit, match="range-with"):
+            channel.range_frame_here(garbled, {"step_mv": "30"})

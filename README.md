@@ -112,48 +112,51 @@ the bank stores the same word.
 
 ## Results
 
-The table below is from the clean-clone CI run of commit a1d1429, before the
-bank and the bias were drawn and the column was sized from the placed pixel.
-The runs of the present design are given after the table. Every figure in the table comes from the clean-clone CI run of commit a1d1429
-(`bash .ci/run`), behind the production trim procedure. The CI run of commit
-dd39e1f gave the same figures, and those of commits c0d0c09 and 3a30115 the
-same figures for every row that they had, and the `signoff sim` runs of the logic, flow and model benches on
-commits 2a2d3e2 and 87318cf the same figures for theirs. The comparator and the
-second stage are simulated as extracted from `layout/pixel_core.tcl`, and the
-bias and the latch bank from their schematics. The noise figures are
+Every figure in the table comes from the clean-clone CI run of commit 11d110d
+(`bash .ci/run`, 103.6 minutes on 8 cores, every configuration SIGNOFF PASS),
+behind the production trim procedure. The comparator, the second stage and
+the latch bank are simulated as extracted from their layouts, and the
+reference and the distribution from their schematics. The noise figures are
 estimates from `.noise` at the trip point, with FD at the reset level and
 300 mV below, the larger reported.
 
 | Row (specification limit) | Figure | Corners | Run |
 |---|---|---|---|
-| CDS code error at typical (2 LSB) | 0.135, 0.326 and 0.789 LSB at 30, 150 and 270 mV | tt | channel bench, extracted core |
-| CDS code error at every corner (4 LSB) | 0.135 to 1.765 LSB (ss_cold, 270 mV, the largest) | every corner | channel bench, extracted core |
-| CDS code error at trim codes 0 and 31 (4 LSB) | code 0: 0.863, 1.324 and 1.787 LSB; code 31: 0.864, 1.328 and 0.791 LSB | tt | channel bench, extracted core |
-| Noise after CDS at 70 C (500 uV) | 249.9 to 264.0 uV, t_d 3.34 to 3.50 us | every corner | noise bench, extracted core, estimate |
-| Noise at 27 C (stretch, 350 uV) | 230.0 to 242.1 uV | every corner | noise bench, extracted core, estimate |
-| Tail current at 27 C, FD at V_AZ and 300 mV below (23 to 27 nA) | 24.34 to 25.29 nA | every corner | tail bench, extracted core |
-| Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 22.11 to 29.91 nA | every corner | tail bench, extracted core |
-| Tail current sigma (8 %) | 2.30 to 3.55 % over 16 comparators, 5 seeds | tt | tail_mismatch bench |
-| Reference start-up error 100 us after the ramp (2 %) | at most 0.0002 % | every corner | startup bench |
-| Pixel power (100 nW) | 42.1 to 54.4 nW | tt | channel bench, extracted core |
-| Master and distribution power (2.5 uW) | 1.27 uW | tt | channel bench |
+| CDS code error at typical (2 LSB) | 0.867, 0.328 and 0.787 LSB at 30, 150 and 270 mV | tt | channel bench, extracted core and bank |
+| CDS code error at every corner (4 LSB) | 0.175 to 1.783 LSB (sf_cold, 270 mV, the largest) | every corner | channel bench, extracted core and bank |
+| CDS code error at trim codes 0 and 31 (4 LSB) | code 0: 0.138, 0.322 and 0.783 LSB; code 31: 0.134, 0.330 and 0.789 LSB | tt | channel bench, extracted core and bank |
+| Noise after CDS at 70 C (500 uV) | 250.2 to 260.4 uV, t_d 3.39 to 3.56 us | every corner | noise bench, extracted core, estimate |
+| Noise at 27 C (stretch, 350 uV) | 230.5 to 239.9 uV | every corner | noise bench, extracted core, estimate |
+| Tail current at 27 C, FD at V_AZ and 300 mV below (23 to 27 nA) | 24.37 to 24.75 nA | every corner | tail bench, extracted core |
+| Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 22.16 to 29.84 nA | every corner | tail bench, extracted core |
+| Tail current sigma (8 %) | 2.28 to 3.37 % over 16 comparators, 5 seeds | tt | tail_mismatch bench |
+| Reference start-up error 100 us after the ramp (2 %) | at most 0.00007 % | every corner | startup bench, schematic bias |
+| Pixel power (100 nW) | 85.8, 66.0 and 57.0 nW at 30, 150 and 270 mV | tt | channel bench, extracted core and bank |
+| Master and distribution power (2.5 uW) | 1.27 uW | tt | channel bench, schematic bias |
 | Input pair saturation margin (0 mV) | 133.1 mV at ss_cold; 56.1 and 21.3 mV at fs_hot with V_AZ 0.76 and 0.80 V (project row) | ss_cold, fs_hot | headroom bench, extracted core |
 | Auto-zero loop phase margin (45 deg) | 73.4 to 89.0 deg; 60.5 deg at ss_cold with FD 30 mV above V_AZ (project row) | every corner | az_loop bench, extracted core |
-| Latch bank bit errors (0) and bits read (80) | 0 errors, 120 bits, no enable dip | every corner | latch_pattern bench, schematic bank |
-| Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 719.5 to 1,071.4 mV (thresholds 726.6 to 1,143.0 mV) | every corner | channel bench, extracted core |
-| Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel bench with range_case = 1, extracted core |
-| Logic checks, failures and unknown outputs after reset (at least 100, 0, 0) | 127,999 checks (sequencer 107,414, read-out 20,513, whole logic 72), 0 failures, 0 unknowns | tt | logic bench, Icarus |
-| Noise model against the `.noise` estimate (20 %) | 2.0, 2.0, 2.3, 2.7 and 2.5 % (model 228.9, 221.7, 244.2, 220.9 and 254.9 uV against 233.6, 225.8, 249.9, 222.8 and 258.7 uV) | tt, ss_cold, ff_hot, sf_cold, fs_hot at their own temperatures | model bench, model against the extracted core |
+| Latch bank bit errors (0) and bits read (80) | 0 errors, 120 bits | every corner | latch_pattern bench, extracted bank |
+| Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 667.2 to 1,027.0 mV (thresholds 675.1 to 1,111.6 mV) | every corner | channel bench, extracted core and bank |
+| Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel bench with range_case = 1, extracted core and bank |
+| Logic checks, failures and unknown outputs after reset (at least 100, 0, 0) | 127,999 checks, 0 failures, 0 unknowns | tt | logic bench, Icarus |
+| Noise model against the `.noise` estimate (20 %) | 2.4 to 3.0 % (model 219.6 to 253.3 uV against 223.0 to 258.6 uV) | every corner at its own temperature | model bench, model against the extracted core |
 | Flow: setup and hold slack at the slow and fast Liberty corners with a 5 % derate (at least 0 ns), derate (at least 5 %), route violations (0) | setup 159.80 ns, hold 0.138 ns (fast corner), derate 5 %, 0 violations | Liberty slow and fast | flow bench, stock OpenROAD flow |
 
+The pixel draws up to 211.2 nW at ff_hot (30 mV) and 94.5 nW at tt with trim
+code 31 (30 mV). Neither is a row, but the second is near the typical limit.
+In the same run the drawn bank raised the pixel's power at tt and 150 mV from
+57.9 nW with its schematic to 66.0 nW, and it moved some stored words by one
+code, giving the same CDS code or one code more or less in the runs compared
+(tt at 30 and 150 mV, ss_cold and ff_hot at 270 mV).
+
 At every corner the stored words are the bus codes at which their banks
-closed, the steps at rest lie within 0.07 % of their levels, and FD drifts at
-most 5.6 uV/us before a rest sample. FD droops by at most 0.48 LSB over the
+closed, the steps at rest lie within the bench's 1 % of their levels, and FD
+drifts at most 7.0 uV/us before a rest sample (ff_hot). FD droops by at most 0.48 LSB over the
 hold (ff_hot at 270 mV). The conversion gain, FD's step over the charge that
 the bench's photodiode injects, is 0.97 uV/e- at tt, 0.89 at ss_cold and 1.07
 at ff_hot (cap_cmim at its wcs and bcs corners). The master current lies
 between 245.9 and 250.6 nA at 27 C with the pad trimmed to 250 nA, and each
-sink carries 12.3 to 12.5 nA (tail bench).
+sink carries 12.3 to 12.5 nA (tail bench, CI run of commit a1d1429).
 
 FD sampled where OUT2 crosses VDD/2 is not a steady figure. The step at the
 trips over the step at rest reads 1.0028 and 1.0037 at tt and 150 and
@@ -219,6 +222,13 @@ on the expected trip. The conversion run fails when:
 - a stored word is neither the bus code at the instant its bank closed (its
   EN falling) nor that code's neighbour,
 - a trip lies outside codes 8 to 120 of its window.
+
+The run at tt and 30 mV also converts a range frame after its own frame
+(`--range-with tt:30`): the reset window starts 20 mV below V_AZ, the signal
+window starts at code 100 and stays above FD, and both banks hold the word 682
+first. The under_range and over_range rows read its words. `signoff sim
+signoff/guapix.toml channel --corner tt --at step_mv=30` gave 0 and 127 there,
+with the frame's own figures as in CI, in 2,412 CPU s.
 
 The conversion and the trip-threshold sweep take the trapezoidal rule in
 place of the configuration's gear, with `chgtol=1e-16` and `trtol=1`, because
