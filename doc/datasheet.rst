@@ -302,17 +302,17 @@ fixes a code (trim codes 0 and 31 for ``cds_error_trim``).
 Performance
 -----------
 
-Every figure in the table comes from the clean-clone CI run of commit a1d1429
-(``make check``), behind the trim procedure. The CI run of commit 3a30115,
-whose table the plots below use, gave the same figure for every row that it
-had. In that run the comparator and
-the second stage were simulated as extracted by Magic from the drawn core
-(capacitance only), and the bias and the latch bank from their schematics.
-Note that signoff's own table writes "met on the schematic" for every row of
-this configuration, although the netlist of every bench that lists the
-comparator holds its Magic extraction. The noise figures are estimates from
-``.noise`` at the trip point, with FD at the reset level and 300 mV below,
-the larger reported. The CDS rows give the error at 30, 150 and 270 mV.
+Every figure in the table comes from the clean-clone CI run of commit 11d110d
+(``make check``), behind the trim procedure. In that run the comparator and
+the second stage were simulated as extracted by Magic from the drawn core,
+the latch bank as extracted from its own layout (capacitance only), and the
+reference and the distribution from their schematics. The plots below come
+from earlier runs, which each names. Note that signoff's own table writes
+"met on the schematic" for every row of this configuration, although the
+netlist of every bench that lists the comparator holds its Magic extraction.
+The noise figures are estimates from ``.noise`` at the trip point, with FD at
+the reset level and 300 mV below, the larger reported. The CDS rows give the
+error at 30, 150 and 270 mV.
 
 .. list-table::
    :header-rows: 1
@@ -329,40 +329,40 @@ the larger reported. The CDS rows give the error at 30, 150 and 270 mV.
      - Bench and source
    * - CDS error, typical (LSB)
      - 2
-     - 0.135, 0.326, 0.789
+     - 0.867, 0.328, 0.787
      -
      -
      -
      -
      - met
-     - channel, extracted core
+     - channel, extracted core and bank
    * - CDS error, every corner (LSB)
      - 4
-     - 0.135, 0.326, 0.789
-     - 0.825, 1.340, 1.765
-     - 0.855, 1.324, 0.767
-     - 0.863, 0.320, 0.779
-     - 0.138, 0.320, 0.781
+     - 0.867, 0.328, 0.787
+     - 0.175, 0.332, 0.763
+     - 0.859, 0.330, 0.237
+     - 0.865, 1.324, 1.783
+     - 0.866, 1.328, 0.789
      - met
-     - channel, extracted core
+     - channel, extracted core and bank
    * - CDS error at trim codes 0 and 31 (LSB)
      - 4
-     - code 0: 0.863, 1.324, 1.787; code 31: 0.864, 1.328, 0.791
+     - code 0: 0.138, 0.322, 0.783; code 31: 0.134, 0.330, 0.789
      -
      -
      -
      -
      - met
-     - channel, extracted core
+     - channel, extracted core and bank
    * - Pixel power (nW)
      - 100
-     - 54.4, 46.2, 42.1
+     - 85.8, 66.0, 57.0
      -
      -
      -
      -
      - met
-     - channel, extracted core
+     - channel, extracted core and bank
    * - Master and distribution power (uW)
      - 2.5
      - 1.27
@@ -374,43 +374,43 @@ the larger reported. The CDS rows give the error at 30, 150 and 270 mV.
      - channel, schematic bias
    * - Noise after CDS at 70 C (uV rms, estimate)
      - 500
-     - 256.7
-     - 260.9
-     - 249.9
-     - 264.0
-     - 258.7
+     - 250.4
+     - 260.4
+     - 250.2
+     - 257.7
+     - 258.6
      - met
      - noise, extracted core
    * - Noise after CDS at 27 C (uV rms, estimate, stretch)
      - 350
-     - 233.6
-     - 237.2
-     - 230.0
-     - 239.8
-     - 242.1
+     - 233.7
+     - 237.1
+     - 230.5
+     - 239.9
+     - 236.6
      - met
      - noise, extracted core
    * - Tail current at 27 C, FD at V_AZ and 300 mV below (nA)
      - 23 to 27
      - 24.62
-     - 24.34
-     - 25.29
-     - 24.43
+     - 24.44
+     - 24.75
+     - 24.42
      - 24.37
      - met
      - tail, extracted core
    * - Tail current at 0 and 70 C, 27 C code (nA, stretch)
      - 20 to 31
-     - 22.42, 28.89
-     - 22.11, 28.64
-     - 22.54, 29.91
-     - 22.23, 28.64
-     - 22.19, 28.73
+     - 22.39, 28.95
+     - 22.18, 28.82
+     - 22.39, 29.84
+     - 22.20, 28.69
+     - 22.16, 28.80
      - met
      - tail, extracted core
    * - Tail current sigma over mean (%)
      - 8
-     - 2.30 to 3.55 (5 seeds)
+     - 2.28 to 3.37 (5 seeds)
      -
      -
      -
@@ -419,11 +419,11 @@ the larger reported. The CDS rows give the error at 30, 150 and 270 mV.
      - tail_mismatch, extracted core
    * - Reference start-up error 100 us after the ramp (%)
      - 2
-     - 0.00004
-     - 0.00015
-     - 0.00009
      - 0.00002
-     - 0.00009
+     - 0.00003
+     - 0.00007
+     - 0.00007
+     - 0.00007
      - met
      - startup, schematic bias
    * - Input pair saturation margin (mV)
@@ -452,7 +452,7 @@ the larger reported. The CDS rows give the error at 30, 150 and 270 mV.
      - 0, 120
      - 0, 120
      - met
-     - latch_pattern, schematic bank
+     - latch_pattern, extracted bank
    * - Logic bench failures, checks, unknowns after reset
      - 0, at least 100, 0
      - 0, 127,999, 0
@@ -464,11 +464,11 @@ the larger reported. The CDS rows give the error at 30, 150 and 270 mV.
      - logic, Icarus RTL (sequencer, Gray counter and read-out)
    * - Noise model against the noise estimate (%)
      - 20
-     - 2.0
-     - 2.0
-     - 2.3
-     - 2.7
      - 2.5
+     - 2.4
+     - 2.9
+     - 3.0
+     - 3.0
      - met
      - model bench, model against the ``.noise`` estimate on the extracted
        core
