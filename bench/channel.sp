@@ -31,8 +31,8 @@ Guapix channel
 * same words. KLU stored other words there, so it is not used.
 * The trapezoidal rule takes 27 % fewer timepoints than the configuration's
 * gear at the same tolerances (a copy of the ff_hot conversion at 270 mV run to
-* 16 us: 3,292 against 4,493), with the same words at every corner
-* (doc/run_time.rst).
+* 16 us: 3,292 against 4,493). Whole runs at ff_hot and ss_cold stored the
+* same words under both rules.
 .option chgtol=1e-16 trtol=1 pivrel=0.1 method=trap
 
 * Largest step

@@ -183,6 +183,16 @@ def stored_words(found):
     return gray_to_binary(word(bits, 0)), gray_to_binary(word(bits, 10))
 
 
+def checked_words(found, bus):
+    """Return both stored words, each checked against the bus code at its bank's closing."""
+    reset_code, signal_code = stored_words(found)
+    reset_close = check_word(reset_code, bus, found["t_close_reset"], "reset")
+    signal_close = check_word(signal_code, bus, found["t_close_signal"], "signal")
+    bench.log(f"reset word {reset_code} (closed on {reset_close}), "
+              f"signal word {signal_code} (closed on {signal_close})")
+    return reset_code, signal_code
+
+
 def window_times(plan):
     """Return each bank's window, from its WEN rise to one period after its fall, and the sense instant."""
     times = {}
@@ -273,12 +283,8 @@ def main(argv=None):
         require(found, MEASURED, "measure")
 
         # check the words against the codes at which the banks closed
-        bus = plan.bus()
-        reset_code, signal_code = stored_words(found)
-        reset_close = check_word(reset_code, bus, found["t_close_reset"], "reset")
-        signal_close = check_word(signal_code, bus, found["t_close_signal"], "signal")
-        bench.log(f"reset word {reset_code} (closed on {reset_close}), signal word {signal_code} "
-                  f"(closed on {signal_close}), window from {first}")
+        reset_code, signal_code = checked_words(found, plan.bus())
+        bench.log(f"signal window from {first}")
         window_code(reset_code, 0, "reset")
         window_code(signal_code, first, "signal")
 
@@ -377,13 +383,7 @@ def range_frame(setup, params):
               f"from V_AZ, signal window from code {OVER_FIRST_CODE}")
     found = simulate("range", plan, times["t_stop"], scaled(params, times), setup)
     require(found, READ, "range")
-    bus = plan.bus()
-    reset_code, signal_code = stored_words(found)
-    reset_close = check_word(reset_code, bus, found["t_close_reset"], "reset")
-    signal_close = check_word(signal_code, bus, found["t_close_signal"], "signal")
-    bench.log(f"range frame: reset word {reset_code} (closed on {reset_close}), "
-              f"signal word {signal_code} (closed on {signal_close})")
-    return reset_code, signal_code
+    return checked_words(found, plan.bus())
 
 
 def range_cases():

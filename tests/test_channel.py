@@ -111,3 +111,15 @@ def test_range_frame_garbled_fails(monkeypatch):
     for garbled in ("tt30", "tt:", ":30", "tt:thirty"):
         with pytest.raises(SystemExit, match="range-with"):
             channel.range_frame_here(garbled, {"step_mv": "30"})
+
+
+def test_checked_words_against_the_closing_codes(monkeypatch):
+    monkeypatch.setattr(channel, "stored_words", lambda found: (5, 300))
+    bus = [(0.0, 1e-6, 5), (1e-6, 2e-6, 300)]
+    found = {"t_close_reset": 0.5e-6, "t_close_signal": 1.5e-6}
+    assert channel.checked_words(found, bus) == (5, 300)
+    swapped = {"t_close_reset": 1.5e-6, "t_close_signal": 0.5e-6}
+    with pytest.raises(channel.MeasureError, match="reset bank closed"):
+        channel.checked_words(swapped, bus)
+    with pytest.raises(channel.MeasureError, match="outside"):
+        channel.checked_words({"t_close_reset": 3e-6, "t_close_signal": 1.5e-6}, bus)
