@@ -73,6 +73,12 @@ channel: all layout
 channel-reltol: all layout
 	signoff sim bench/conversion.toml conversion_reltol --corner ff_hot --samples 0 --at step_mv=270 --out build/signoff/channel_reltol
 
+# one conversion at tt and 30 mV with the other 399 pixels as full pixels, banks included
+.PHONY: real-column
+
+real-column: all layout
+	signoff sim bench/conversion.toml conversion_real_column --corner tt --samples 0 --at step_mv=30 --out build/signoff/real_column
+
 # the channel at tt with three fixed mismatch seeds
 mismatch: all layout
 	signoff sim bench/conversion.toml conversion --corner tt --samples 3 -j 3 --out build/signoff/mismatch

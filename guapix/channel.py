@@ -30,6 +30,14 @@ DEFAULT_STEP_MV = 150
 # options after the deck's own, for agreement runs
 OPTIONS = []
 
+# the other 399 pixels as full pixels with their latch banks, for the power check
+# Each bank at m = 399 is one more bank's worth of devices in every solve, so
+# the sign-off rows keep the column-equivalent pixel.
+REAL_COLUMN = []
+EQUIVALENT_INCLUDE = ".include spice/column_equivalent.spice"
+REAL_INCLUDE = ".include spice/column_real.spice"
+EQUIVALENT_MODEL = re.compile(r"^(\+[^\n]*\s)column_equivalent[ \t]*$", re.MULTILINE)
+
 # waveforms of the conversion run, for the datasheet's plot only
 # Setting GUAPIX_WAVEFORMS saves these nodes as well and writes them with wrdata
 # into the run folder. The extra saves leave the deck's timesteps and figures
@@ -147,6 +155,16 @@ def with_waveforms(text):
     return TRAN.sub(lambda match: "\n".join(lines), text)
 
 
+def with_real_column(text):
+    """Return the deck with the column-equivalent pixel swapped for full pixels with their banks."""
+    if text.count(EQUIVALENT_INCLUDE) != 1:
+        raise bench.BenchError(f"expected one '{EQUIVALENT_INCLUDE}' line in the deck")
+    text, count = EQUIVALENT_MODEL.subn(r"\1column_real", text)
+    if count != 1:
+        raise bench.BenchError(f"expected one column_equivalent instance in the deck, found {count}")
+    return text.replace(EQUIVALENT_INCLUDE, REAL_INCLUDE)
+
+
 def simulate(name, plan, stop, params, setup, hold_bus=False):
     """Write the schedule's sources for a run, run the channel deck and return its figures."""
     folder, header, netlist = setup
@@ -154,7 +172,12 @@ def simulate(name, plan, stop, params, setup, hold_bus=False):
     text = bench.compose(DECK, header, netlist, params)
     if INCLUDE not in text:
         raise bench.BenchError(f"{DECK.name} has no '{INCLUDE}' line")
-    text = with_nodesets(text, latch_nodes(Path(netlist).read_text(), "xpixel.xbank"))
+    cells = Path(netlist).read_text()
+    nodes = latch_nodes(cells, "xpixel.xbank")
+    if REAL_COLUMN:
+        text = with_real_column(text)
+        nodes += latch_nodes(cells, "xequivalent.xpixels.xbank")
+    text = with_nodesets(text, nodes)
     text = text.replace(INCLUDE, "\n".join([f".include {name}.inc"] + OPTIONS))
     if name == "measure" and waveforms_wanted():
         bench.log(f"writing {', '.join(WAVEFORM_NODES)} to {WAVEFORM_FILE}")
@@ -229,7 +252,12 @@ def main(argv=None):
                         help="tighten the transient's relative tolerance, for an agreement run")
     parser.add_argument("--range-with", metavar="CORNER:STEP_MV",
                         help="convert the range frame too in the run at this corner and level, trimmed")
+    parser.add_argument("--real-column", action="store_true",
+                        help="take the other 399 pixels as full pixels with their latch banks")
     args = parser.parse_args(argv)
+    if args.real_column:
+        bench.log("the other 399 pixels are full pixels with their latch banks")
+        REAL_COLUMN.append(True)
     if args.reltol is not None:
         if not 0 < args.reltol < 1e-4:
             parser.error("--reltol must lie below the 1e-4 of the sign-off runs")
@@ -331,6 +359,7 @@ def main(argv=None):
     print(f"wen_kick_signal_mv = {kicks[1] * 1e3:.1f}")
     print(f"wen_kick_margin_mv = {margin * 1e3:.1f}")
     print(f"pixel_power_nw = {found['pixel_power_nw']:.3f}")
+    print(f"power_window_us = {times['t_stop'] * 1e6:.3f}")
     print(f"bias_power_uw = {found['bias_power_uw']:.4f}")
     print(f"trim_code = {code}")
     if pad_na is not None:

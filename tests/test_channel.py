@@ -62,6 +62,33 @@ def test_deck_replays_the_schedule():
     assert re.search(r"^\.param max_step=500n$", text, re.MULTILINE)
 
 
+def test_real_column_swaps_the_equivalent():
+    text = bench.compose(channel.DECK, "header.spice", "cells.spice", {})
+    swapped = channel.with_real_column(text)
+    assert channel.EQUIVALENT_INCLUDE not in swapped
+    assert swapped.count(channel.REAL_INCLUDE) == 1
+    assert "column_equivalent" not in swapped.split(channel.REAL_INCLUDE)[1]
+    assert re.search(r"^\+ RBL9 .* RBL0 column_real$", swapped, re.MULTILINE)
+    assert swapped.count("column_real") == 2
+
+
+def test_real_column_without_the_equivalent_fails():
+    text = bench.compose(channel.DECK, "header.spice", "cells.spice", {})
+    with pytest.raises(bench.BenchError, match="column_equivalent.spice"):
+        channel.with_real_column(text.replace(channel.EQUIVALENT_INCLUDE, "* no column"))
+    with pytest.raises(bench.BenchError, match="instance"):
+        channel.with_real_column(text.replace("RBL0 column_equivalent", "RBL0 other"))
+
+
+def test_real_column_names_every_port():
+    real = (bench.ROOT / "spice/column_real.spice").read_text()
+    equivalent = (bench.ROOT / "spice/column_equivalent.spice").read_text()
+    ports = [" ".join(line.split()[2:]) for line in channel.logical_lines(real) if line.startswith(".subckt")]
+    expected = [" ".join(line.split()[2:]) for line in channel.logical_lines(equivalent)
+                if line.startswith(".subckt column_equivalent ")]
+    assert ports == expected
+
+
 def test_range_case_asked():
     assert channel.range_case_asked({"range_case": "1.0", "step_mv": "150"})
     assert channel.range_case_asked({"range_case": "1"})
