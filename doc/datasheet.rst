@@ -354,7 +354,7 @@ error at 30, 150 and 270 mV.
      -
      - met
      - channel, extracted core and bank
-   * - Pixel power (nW)
+   * - Pixel power (nW), means over conversions of 101.9, 157.7 and about 213 us, other banks lumped (see Power)
      - 100
      - 85.8, 66.0, 57.0
      -
@@ -702,8 +702,61 @@ sf_cold and 1.23 at fs_hot), and the noise at tt against temperature (217 to
 (255 to 214 uV over a tenth to three times its size) and ramp slope (208 to
 254 uV over 1000 to 5000 V/s).
 
-Power at the worst corner
-~~~~~~~~~~~~~~~~~~~~~~~~~
+Power
+~~~~~
+
+The pixel draws a steady current plus a fixed energy for each conversion,
+most of it while a bank is open and follows the count bus, so you should
+budget its power for your shortest conversion. The channel bench averages
+the pixel's supply current over one conversion from the start of its run to
+the read, as if conversions ran back to back. That run lasts 85.0 us plus one
+count period (231.5 ns) for each code that the sequencer skips before the
+signal window, and the bench prints it as ``power_window_us``. The charge
+that the column's drivers put into the pixel's bus inputs belongs to the
+drivers and is not in the figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 22 34
+
+   * - Level and column at tt
+     - Signal window from code
+     - Averaged over (us)
+     - Pixel (nW)
+   * - 30 mV, lumped banks
+     - 73
+     - 101.9
+     - 85.8
+   * - 150 mV, lumped banks
+     - 314
+     - 157.7
+     - 66.0
+   * - 270 mV, lumped banks
+     - about 554
+     - about 213
+     - 57.0
+   * - 30 mV, full pixels with real banks
+     - 74
+     - 102.2
+     - 93.7
+
+The lumped rows come from the clean-clone CI run of commit 11d110d, whose
+column-equivalent pixel lumps the other 399 banks' bus inputs as plain
+inverters with a fitted load. The last row is one conversion with the other
+399 pixels as full pixels, their latch banks included (``make real-column``
+on commit 9790613, extracted core and bank, schematic bias). A real column
+drew 0.83 pJ more a conversion, and its cause was not traced by a run.
+
+The 30 mV conversion is the shortest that the runs hold within 100 nW at tt.
+The three lumped figures fit 30.4 nW plus 5.64 pJ a conversion within 0.2 nW.
+With the real column's 0.83 pJ added, back-to-back conversions at tt exceed
+100 nW when they are shorter than about 93 us, which is a signal window
+starting below code 34. That limit is an estimate from the fit, not a run.
+Trim code 31 at 30 mV drew 94.5 nW with the lumped column, and the same
+estimate puts it near 102.6 nW in a real column.
+
+Worst corner
+^^^^^^^^^^^^
 
 The power row is set at the typical corner, but you should budget the
 pixel's supply at ff_hot. With the drawn pitch (31.8 mm column wires), the

@@ -131,7 +131,7 @@ estimates from `.noise` at the trip point, with FD at the reset level and
 | Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 22.16 to 29.84 nA | every corner | tail bench, extracted core |
 | Tail current sigma (8 %) | 2.28 to 3.37 % over 16 comparators, 5 seeds | tt | tail_mismatch bench |
 | Reference start-up error 100 us after the ramp (2 %) | at most 0.00007 % | every corner | startup bench, schematic bias |
-| Pixel power (100 nW) | 85.8, 66.0 and 57.0 nW at 30, 150 and 270 mV | tt | channel bench, extracted core and bank |
+| Pixel power (100 nW) | 85.8, 66.0 and 57.0 nW at 30, 150 and 270 mV, each the mean over one conversion run of 101.9, 157.7 and about 213 us as if run back to back, with the other banks lumped (a real column drew more, see below) | tt | channel bench, extracted core and bank |
 | Master and distribution power (2.5 uW) | 1.27 uW | tt | channel bench, schematic bias |
 | Input pair saturation margin (0 mV) | 133.1 mV at ss_cold; 56.1 and 21.3 mV at fs_hot with V_AZ 0.76 and 0.80 V (project row) | ss_cold, fs_hot | headroom bench, extracted core |
 | Auto-zero loop phase margin (45 deg) | 73.4 to 89.0 deg; 60.5 deg at ss_cold with FD 30 mV above V_AZ (project row) | every corner | az_loop bench, extracted core |
@@ -142,12 +142,35 @@ estimates from `.noise` at the trip point, with FD at the reset level and
 | Noise model against the `.noise` estimate (20 %) | 2.4 to 3.0 % (model 219.6 to 253.3 uV against 223.0 to 258.6 uV) | every corner at its own temperature | model bench, model against the extracted core |
 | Flow: setup and hold slack at the slow and fast Liberty corners with a 5 % derate (at least 0 ns), derate (at least 5 %), route violations (0) | setup 159.80 ns, hold 0.138 ns (fast corner), derate 5 %, 0 violations | Liberty slow and fast | flow bench, stock OpenROAD flow |
 
+The pixel draws a steady current plus a fixed energy for each conversion,
+most of it while a bank is open and follows the count bus, so shorter
+conversions run back to back draw more. The channel bench averages the
+pixel's supply current from the start of its run to the read, 85.0 us plus
+one count period (231.5 ns) for each code that the sequencer skips before the
+signal window. The shortest run, at 30 mV with the signal window from code
+73, holds 100 nW at tt. The three tt figures fit 30.4 nW plus 5.64 pJ a
+conversion within 0.2 nW. The charge that the column's drivers put into the
+pixel's bus inputs belongs to the drivers and is not in the figure.
+
+The channel bench lumps the other 399 banks' bus inputs as plain inverters
+with a fitted load. One conversion at tt and 30 mV with the other 399 pixels
+as full pixels, their latch banks included (`make real-column` on commit
+9790613), drew 93.7 nW over 102.2 us with the signal window from code 74,
+against 85.8 nW over 101.9 us with the lumped column. That is 0.83 pJ more a
+conversion, and its cause was not traced by a run. With that energy added to
+the fit, back-to-back conversions at tt in a real column exceed 100 nW when
+they are shorter than about 93 us, which is a signal window starting below
+code 34. This limit is an estimate from the fit, not a run. The same run
+stored the words 78 and 139 (CDS error 0.864 LSB) in 1,693 CPU s.
+
 The pixel draws up to 211.2 nW at ff_hot (30 mV) and 94.5 nW at tt with trim
-code 31 (30 mV). Neither is a row, but the second is near the typical limit.
-In the same run the drawn bank raised the pixel's power at tt and 150 mV from
-57.9 nW with its schematic to 66.0 nW, and it moved some stored words by one
-code, giving the same CDS code or one code more or less in the runs compared
-(tt at 30 and 150 mV, ss_cold and ff_hot at 270 mV).
+code 31 (30 mV), both with the lumped column. Neither is a row, but the second
+is near the typical limit, and the real column's 0.83 pJ would take it to
+about 102.6 nW (an estimate). In the CI run the drawn bank raised the pixel's
+power at tt and 150 mV from 57.9 nW with its schematic to 66.0 nW, and it
+moved some stored words by one code, giving the same CDS code or one code
+more or less in the runs compared (tt at 30 and 150 mV, ss_cold and ff_hot
+at 270 mV).
 
 At every corner the stored words are the bus codes at which their banks
 closed, the steps at rest lie within the bench's 1 % of their levels, and FD
@@ -339,6 +362,7 @@ Rows not met, and the parts not built yet, are listed in `signoff/pending`.
 | `make picture` | renders `doc/pixel.png` from the placed pixel |
 | `make channel` | runs one conversion at tt and 150 mV behind the trim procedure and prints its codes, step, error and CPU time |
 | `make mismatch` | runs that conversion with three fixed mismatch seeds |
+| `make real-column` | runs one conversion at tt and 30 mV with the other 399 pixels as full pixels, their latch banks included |
 | `make channel-reltol` | runs the conversion at ff_hot and 270 mV with reltol at 1e-5 |
 | `make bank-supply` | characterises one latch bank's supply charge per count edge at tt and ff_hot |
 | `make noise-transient` | checks the noise estimate with 30 seeded transient-noise conversions at tt |
