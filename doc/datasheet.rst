@@ -354,7 +354,7 @@ error at 30, 150 and 270 mV.
      -
      - met
      - channel, extracted core and bank
-   * - Pixel power (nW), means over conversions of 101.9, 157.7 and about 213 us, other banks lumped (see Power)
+   * - Pixel power (nW), means over conversions of 102.2, 158.0 and 213.5 us, other banks lumped (see Power)
      - 100
      - 85.8, 66.0, 57.0
      -
@@ -724,36 +724,36 @@ drivers and is not in the figure.
      - Averaged over (us)
      - Pixel (nW)
    * - 30 mV, lumped banks
-     - 73
-     - 101.9
+     - 74
+     - 102.2
      - 85.8
    * - 150 mV, lumped banks
-     - 314
-     - 157.7
+     - 315
+     - 158.0
      - 66.0
    * - 270 mV, lumped banks
-     - about 554
-     - about 213
+     - 555
+     - 213.5
      - 57.0
    * - 30 mV, full pixels with real banks
      - 74
      - 102.2
      - 93.7
 
-The lumped rows come from the clean-clone CI run of commit 11d110d, whose
-column-equivalent pixel lumps the other 399 banks' bus inputs as plain
+The lumped rows come from the clean-clone CI run of commit c3776c4, which gave
+the same power figures as that of commit 11d110d. Its column-equivalent pixel lumps the other 399 banks' bus inputs as plain
 inverters with a fitted load. The last row is one conversion with the other
 399 pixels as full pixels, their latch banks included (``make real-column``
 on commit 9790613, extracted core and bank, schematic bias). A real column
-drew 0.83 pJ more a conversion, and its cause was not traced by a run.
+drew 0.81 pJ more a conversion, and its cause was not traced by a run.
 
 The 30 mV conversion is the shortest that the runs hold within 100 nW at tt.
-The three lumped figures fit 30.4 nW plus 5.64 pJ a conversion within 0.2 nW.
-With the real column's 0.83 pJ added, back-to-back conversions at tt exceed
+The three lumped figures fit 30.5 nW plus 5.64 pJ a conversion within 0.2 nW.
+With the real column's 0.81 pJ added, back-to-back conversions at tt exceed
 100 nW when they are shorter than about 93 us, which is a signal window
 starting below code 34. That limit is an estimate from the fit, not a run.
 Trim code 31 at 30 mV drew 94.5 nW with the lumped column, and the same
-estimate puts it near 102.6 nW in a real column.
+estimate puts it near 102.5 nW in a real column.
 
 Worst corner
 ^^^^^^^^^^^^

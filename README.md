@@ -131,7 +131,7 @@ estimates from `.noise` at the trip point, with FD at the reset level and
 | Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 22.16 to 29.84 nA | every corner | tail bench, extracted core |
 | Tail current sigma (8 %) | 2.28 to 3.37 % over 16 comparators, 5 seeds | tt | tail_mismatch bench |
 | Reference start-up error 100 us after the ramp (2 %) | at most 0.00007 % | every corner | startup bench, schematic bias |
-| Pixel power (100 nW) | 85.8, 66.0 and 57.0 nW at 30, 150 and 270 mV, each the mean over one conversion run of 101.9, 157.7 and about 213 us as if run back to back, with the other banks lumped (a real column drew more, see below) | tt | channel bench, extracted core and bank |
+| Pixel power (100 nW) | 85.8, 66.0 and 57.0 nW at 30, 150 and 270 mV, each the mean over one conversion run of 102.2, 158.0 and 213.5 us as if run back to back, with the other banks lumped (a real column drew more, see below) | tt | channel bench, extracted core and bank |
 | Master and distribution power (2.5 uW) | 1.27 uW | tt | channel bench, schematic bias |
 | Input pair saturation margin (0 mV) | 133.1 mV at ss_cold; 56.1 and 21.3 mV at fs_hot with V_AZ 0.76 and 0.80 V (project row) | ss_cold, fs_hot | headroom bench, extracted core |
 | Auto-zero loop phase margin (45 deg) | 73.4 to 89.0 deg; 60.5 deg at ss_cold with FD 30 mV above V_AZ (project row) | every corner | az_loop bench, extracted core |
@@ -148,16 +148,18 @@ conversions run back to back draw more. The channel bench averages the
 pixel's supply current from the start of its run to the read, 85.0 us plus
 one count period (231.5 ns) for each code that the sequencer skips before the
 signal window. The shortest run, at 30 mV with the signal window from code
-73, holds 100 nW at tt. The three tt figures fit 30.4 nW plus 5.64 pJ a
-conversion within 0.2 nW. The charge that the column's drivers put into the
+74, holds 100 nW at tt. The three tt figures fit 30.5 nW plus 5.64 pJ a
+conversion within 0.2 nW. The averaging spans come from the clean-clone CI
+run of commit c3776c4, whose power figures equal those in the table. The
+charge that the column's drivers put into the
 pixel's bus inputs belongs to the drivers and is not in the figure.
 
 The channel bench lumps the other 399 banks' bus inputs as plain inverters
 with a fitted load. One conversion at tt and 30 mV with the other 399 pixels
 as full pixels, their latch banks included (`make real-column` on commit
 9790613), drew 93.7 nW over 102.2 us with the signal window from code 74,
-against 85.8 nW over 101.9 us with the lumped column. That is 0.83 pJ more a
-conversion, and its cause was not traced by a run. With that energy added to
+against 85.8 nW over the same span with the lumped column. That is 0.81 pJ
+more a conversion, and its cause was not traced by a run. With that energy added to
 the fit, back-to-back conversions at tt in a real column exceed 100 nW when
 they are shorter than about 93 us, which is a signal window starting below
 code 34. This limit is an estimate from the fit, not a run. The same run
@@ -165,8 +167,8 @@ stored the words 78 and 139 (CDS error 0.864 LSB) in 1,693 CPU s.
 
 The pixel draws up to 211.2 nW at ff_hot (30 mV) and 94.5 nW at tt with trim
 code 31 (30 mV), both with the lumped column. Neither is a row, but the second
-is near the typical limit, and the real column's 0.83 pJ would take it to
-about 102.6 nW (an estimate). In the CI run the drawn bank raised the pixel's
+is near the typical limit, and the real column's 0.81 pJ would take it to
+about 102.5 nW (an estimate). In the CI run the drawn bank raised the pixel's
 power at tt and 150 mV from 57.9 nW with its schematic to 66.0 nW, and it
 moved some stored words by one code, giving the same CDS code or one code
 more or less in the runs compared (tt at 30 and 150 mV, ss_cold and ff_hot
