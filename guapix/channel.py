@@ -48,13 +48,6 @@ WAVEFORM_NODES = ["v(ramp)", "v(fd)", "v(xpixel.out1)", "v(xpixel.out2)", "v(az)
                   "v(wen_rst)", "v(wen_sig)", "v(rsel)"]
 TRAN = re.compile(r"^tran\s.*$", re.MULTILINE)
 
-# channel gain of case C1, the FD step at the trips over the step at rest
-# Set once from the conversion at tt and 150 mV on the extracted core (signoff
-# sim bench/conversion.toml conversion --corner tt --at step_mv=150, with the
-# deck's chgtol then at 3e-16), 150.420 mV at the trips over 150.002 mV at rest.
-# It is common to every corner, level and trim code, and is never fitted again.
-GAIN = 1.00279
-
 # rest samples and hold, in seconds from the schedule's edges
 # The second rest sample comes before the hold, so FD's droop over the hold
 # counts as error.
@@ -294,7 +287,7 @@ def main(argv=None):
         reset_guess = code_at(plan.bus(), located["t_trip_reset"])
         step_located = located["step_rest_uv"] * 1e-6
         factor = charge_scale(step_located, target)
-        expected = reset_guess + round(GAIN * target / lsb)
+        expected = reset_guess + round(target / lsb)
         first = max(0, min(expected - WINDOW_CODES // 2, 1024 - WINDOW_CODES))
         bench.log(f"reset trip near code {reset_guess}, FD step {step_located * 1e3:.3f} mV, "
                   f"charge scaled by {factor:.5f}, signal window from code {first}")
@@ -328,7 +321,7 @@ def main(argv=None):
             raise MeasureError(f"FD drifts {drift:.2f} uV/us before a rest sample, "
                                f"above {SETTLE_LIMIT_UV_US:g}")
 
-        error, difference = cds_error(reset_code, signal_code, step_rest, lsb, GAIN)
+        error, difference = cds_error(reset_code, signal_code, step_rest, lsb)
         trip_error, _ = cds_error(reset_code, signal_code, step_trip, lsb)
         kicks = (found["kick_reset_v"], found["kick_signal_v"])
         margin = kick_margin(threshold, kicks)
@@ -348,6 +341,7 @@ def main(argv=None):
     print(f"signal_code = {signal_code}")
     print(f"signal_first_code = {first}")
     print(f"step_target_mv = {target * 1e3:.3f}")
+    print(f"lsb_uv = {lsb * 1e6:.3f}")
     print(f"step_rest_mv = {step_rest * 1e3:.3f}")
     print(f"step_trip_mv = {step_trip * 1e3:.3f}")
     print(f"gain_ratio = {step_trip / step_rest:.5f}")

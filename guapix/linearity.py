@@ -13,7 +13,6 @@ DOC = bench.ROOT / "doc/linearity"
 LEVELS = ["reset", "low"]
 SWING_V = 0.3
 STEP_V = 0.5e-3
-CHANNEL_GAIN = 1.00279
 WINDOW_CODES = 128
 WINDOW_MIDDLE = 64
 LAST_FIRST = 1024 - WINDOW_CODES
@@ -77,7 +76,7 @@ def record(inputs, found):
         share = step / SWING_V
 
         # place the window as the sequencer does, so the hold grows with it
-        first = min(max(reset_code + round(CHANNEL_GAIN * step / lsb) - WINDOW_MIDDLE, 0), LAST_FIRST)
+        first = min(max(reset_code + round(step / lsb) - WINDOW_MIDDLE, 0), LAST_FIRST)
         hold = found["in_hold_ref_s"] + (first - found["in_reference_first"]) * period
         leak = inputs["reset"].fd_leak_a + (inputs["low"].fd_leak_a - inputs["reset"].fd_leak_a) * share
         fall = leak * max(hold, 0.0) / inputs["low"].fd_c_f
@@ -87,7 +86,7 @@ def record(inputs, found):
         signal_code = reset_code + difference - first
         rows.append({"step_mv": step * 1e3, "first_code": first, "signal_code": signal_code,
                      "in_window": int(0 <= signal_code < WINDOW_CODES), "code_difference": difference,
-                     "error_lsb": difference - CHANNEL_GAIN * step / lsb, "t_d_shift_lsb": shift / lsb,
+                     "error_lsb": difference - step / lsb, "t_d_shift_lsb": shift / lsb,
                      "droop_lsb": fall / lsb})
     return rows
 

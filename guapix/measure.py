@@ -79,12 +79,12 @@ def farthest(values, target):
     return max(values, key=lambda value: abs(value - target))
 
 
-def cds_error(reset_code, signal_code, step_volts, lsb_volts, gain=1.0):
+def cds_error(reset_code, signal_code, step_volts, lsb_volts):
     """Return the CDS code difference less the FD step in LSB, and the difference."""
     if lsb_volts <= 0:
         raise MeasureError(f"bad LSB {lsb_volts!r}")
     difference = signal_code - reset_code
-    return abs(difference - gain * step_volts / lsb_volts), difference
+    return abs(difference - step_volts / lsb_volts), difference
 
 
 def code_at(bus, time):

@@ -28,7 +28,6 @@ RAMP_START_V = 0.04
 # window placement, as the channel bench places the signal window
 WINDOW_MIDDLE = 64
 REFERENCE_FIRST = 300
-CHANNEL_GAIN = 1.00279
 
 NOISE_FIGURES = ["noise_uv", "noise_reset_uv", "noise_low_uv", "t_d_reset_us", "t_d_low_us"]
 CORE_FIGURES = ["fd_v", "rest_out1_v", "rest_out2_v", "fd_leak_a", "core_a_trip", "c_fd_rest_f",
@@ -283,7 +282,7 @@ def report_figures(runs):
     # place the 270 mV window as the sequencer does and take its hold
     offset = core["trip_v_reset"] - core["fd_v_reset"]
     reset_code = math.floor(trip_code(offset, measured_t_d["reset"], ramp, period))
-    first = reset_code + round(CHANNEL_GAIN * STEP_V / lsb) - WINDOW_MIDDLE
+    first = reset_code + round(STEP_V / lsb) - WINDOW_MIDDLE
     hold = hold_ref + (first - REFERENCE_FIRST) * period
 
     inputs, values = {}, {}

@@ -77,9 +77,16 @@ def test_cds_error_sign_of_step():
     assert error == pytest.approx(600.0)
 
 
-def test_cds_error_gain():
-    error, _ = cds_error(40, 340, 0.150, 0.0005, gain=1.02)
-    assert error == pytest.approx(6.0)
+def test_cds_error_at_the_bench_lsb():
+    # 300 mV over 2161 V/s times 231.5 ns is 599.67 codes
+    error, difference = cds_error(77, 680, 0.300, 2161 * 231.5e-9)
+    assert difference == 603
+    assert error == pytest.approx(3.33, abs=0.005)
+
+
+def test_cds_error_bad_lsb():
+    with pytest.raises(MeasureError):
+        cds_error(40, 340, 0.150, 0.0)
 
 
 def test_farthest_picks_either_order():
