@@ -138,6 +138,7 @@ build/layout/pixel.gds: build/layout/pixel_core.gds build/layout/latch_bank.gds 
 # render the drawn pixel for the documents
 picture: build/layout/pixel.gds
 	$(PYTHON_EXE) layout/render.py build/layout/pixel.gds doc/pixel.png 500 800
+	$(PYTHON_EXE) layout/render.py build/layout/pixel_core.gds doc/pixel_core.png
 
 # the .noise estimate against 30 seeded transient conversions at tt, on the drawn blocks
 .PHONY: noise-transient

@@ -46,10 +46,10 @@ Guapix channel
 .param vtop={vaz+top_mv*1m}
 
 * Photodiode charge
-* cfd_nominal is FD's capacitance at rest, near 166 fF at tt on the extracted
+* cfd_nominal is FD's capacitance at rest, near 310 fF at tt on the extracted
 * core. guapix.channel scales the charge from the locate run's step so that the
 * step at rest is the named level.
-.param cfd_nominal=166f charge_scale=1
+.param cfd_nominal=310f charge_scale=1
 .param t_transfer=51.05u transfer_width=1.157u
 .param charge={charge_scale*step_mv*1m*cfd_nominal}
 .param eq_charge={charge_scale*399*eq_step_mv*1m*cfd_nominal}

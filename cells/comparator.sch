@@ -12,20 +12,20 @@ C {ipin.sym} -600 -420 0 0 {name=p4 lab=RAMP}
 C {ipin.sym} -600 -400 0 0 {name=p5 lab=AZ}
 C {ipin.sym} -600 -360 0 0 {name=p7 lab=VBN_TAIL}
 C {opin.sym} -600 -340 0 0 {name=p8 lab=OUT1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=OUT1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=FD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {W/L 0.5/2: V_GS near 0.3 V at ss_cold keeps the pair saturated.} 60 -75 0 0 0.2 0.2 {}
-T {Narrower gates leak more into FD here (0.15 um leaks 1.6 to 3 times as much at ff_hot),} 60 -60 0 0 0.2 0.2 {}
-T {and C_gs1 and C_gd1 stay near 0.006 and 0.002 of C_FD} 60 -45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 0.3/1: C_gs 0.32 fF at 12.5 nA against 0.82 fF at 0.5/2, so the tail pulls FD less between rest and trip.} 60 -75 0 0 0.2 0.2 {}
+T {V_GS stays near that of 0.5/2, so the pair keeps its saturation margin at ss_cold and fs_hot.} 60 -60 0 0 0.2 0.2 {}
+T {Narrower gates leak more into FD (0.15 um leaks 1.6 to 3 times as much at ff_hot)} 60 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=MIR}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=RAMP}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
-T {W/L 0.5/2: matches M1} 360 -45 0 0 0.2 0.2 {}
+T {W/L 0.3/1: matches M1} 360 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M4 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -170 0 1 {name=l9 lab=OUT1}
 C {lab_pin.sym} -20 -200 0 0 {name=l10 lab=MIR}
@@ -63,9 +63,9 @@ T {0.15 um would save 0.17 pA at ff_hot but double the on-resistance at ss_cold,
 T {where the loop keeps 72 deg with FD 30 mV high. Pedestal 5 mV at ff_hot} -560 -60 0 0 0.2 0.2 {}
 T {No dummy on FD. An on dummy tunnels 15 pA into FD at tt} -560 -30 0 0 0.2 0.2 {}
 T {once FD drops 270 mV, and the narrow switch injects only a few mV} -560 -15 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -450 400 0 0 {name=CFD model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -450 400 0 0 {name=CFD model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -450 370 0 1 {name=l29 lab=FD}
 C {lab_pin.sym} -450 430 0 1 {name=l30 lab=VSS}
-T {10 x 10 um, 150 fF, 155 fF on FD in all (1.0 uV/e- at tt). Droop, the auto-zero loop and the} -400 380 0 0 0.2 0.2 {}
-T {pedestal would allow 75 fF, but the tail node then pulls FD between rest and trip through} -400 395 0 0 0.2 0.2 {}
-T {M1's gate, and the CDS error at a 270 mV step grows from 1.6 to 2.4 LSB at tt} -400 410 0 0 0.2 0.2 {}
+T {14 x 14 um, about 295 fF. The tail node follows FD at the trips but RAMP at rest, and pulls the} -400 380 0 0 0.2 0.2 {}
+T {floating FD through M1's gate by a share of the step that falls as 1/C_FD. At 10 x 10 um the} -400 395 0 0 0.2 0.2 {}
+T {CDS error at tt and 300 mV was 3.3 LSB with the 0.5/2 pair and the 1/4 second stage} -400 410 0 0 0.2 0.2 {}

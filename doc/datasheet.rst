@@ -23,7 +23,8 @@ The macro contains five leaf blocks:
   tails and VBN_SS for 12.5 nA second-stage sinks, and sinks a copy of ten
   tails from the IMON pad;
 - ``comparator``, an NMOS pair (FD on M1, RAMP on M2) with a PMOS mirror load,
-  an auto-zero switch from FD to OUT1 and a 150 fF cap_cmim on FD;
+  an auto-zero switch from FD to OUT1 and a 14 x 14 um cap_cmim (about
+  295 fF) on FD;
 - ``second_stage``, a PMOS common-source stage with its NMOS sink and the
   cap_cmim that sets the noise bandwidth;
 - ``latch_bank``, a trip buffer with a PMOS input biased from VBN_SS,
@@ -522,14 +523,11 @@ The over-range figure is the signal word less the window's first code, so 127
 is the word 227 from a window starting at code 100. Both banks held the word
 682 before that run.
 
-The CDS error is the code difference less the FD step at rest times the
-channel gain, in LSB (0.50027 mV). The step at rest is FD sampled 0.1 us before
-the transfer pulse and 2 us after it, both with RAMP at the top, so FD's droop
-over the hold counts as error. The channel gain is 1.00279, the step at the
-trips over the step at rest in one conversion at tt and 150 mV on the
-extracted core (``signoff sim bench/conversion.toml conversion --corner tt
---at step_mv=150``, made while the channel deck still set ``chgtol=3e-16``).
-It was set once and is the same for every corner, level and trim code.
+The CDS error is the code difference less the FD step at rest, in LSB, with
+no gain applied. The LSB is the ramp's 2161 V/s times the bench's count period
+of 231.5 ns, 0.50027 mV, and every channel run prints it as ``lsb_uv``. The
+step at rest is FD sampled 0.1 us before the transfer pulse and 2 us after it,
+both with RAMP at the top, so FD's droop over the hold counts as error.
 
 Conversion gain and noise in electrons
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1037,9 +1035,15 @@ or not at all. Their figures are not in the performance table.
 - No channel run has been made on the schematic since the channel bench was
   rebuilt on the sequencer's schedule. Every channel figure is from the
   extracted core.
-- ``make mismatch``, ``make channel-reltol`` and the conversion that set the
-  channel gain ran while the channel deck still set ``chgtol=3e-16``. None of
-  them has been repeated at the present ``chgtol=1e-16``.
+- ``make mismatch`` and ``make channel-reltol`` ran while the channel deck
+  still set ``chgtol=3e-16``, and neither has been repeated at the present
+  ``chgtol=1e-16``.
+- ``make mismatch``, ``make channel-reltol``, ``make real-column``, ``make
+  noise-transient``, ``make crossings`` and ``make plots`` all ran on the core
+  as it was before C_FD grew to 14 x 14 um, the pair shrank to 0.3/1, the
+  second stage's PMOS to 0.3/1.2 and OUT1 was spaced from its neighbours.
+  None has been repeated on the present core, so their figures and the plots
+  are of that earlier core. ``make linearity`` was repeated.
 - The sequencer's minimum intervals (26 and 32 cycles) were not varied, so
   the margin of each rule is not known from a run.
 - Mismatch is simulated only in ``tail_mismatch`` and ``make mismatch``.

@@ -29,17 +29,19 @@ the production trim procedure, on the schematic.
      - serious
      - A CDS reference taken with RAMP at the top misses the bootstrap of M1's
        gate-source capacitance at the trips, about 7 % of the step with a wide M1.
-     - M1 is narrow (0.5/2) and FD carries a 150 fF cap_cmim, so C_gs1/C_FD is
-       0.006. The step at the trips and the step at rest are both printed, and
-       their ratio as gain_ratio. See C1 for the reference the row now uses.
+     - M1 is narrow (0.3/1) and FD carries a 14 x 14 um cap_cmim, so C_gs1/C_FD
+       is about 0.001. The step at the trips and the step at rest are both
+       printed, and their ratio as gain_ratio. See C1 for the reference the row
+       now uses.
      - channel bench: cds_error_lsb, cds_trip_error_lsb and gain_ratio at every
        corner and at trim codes 0 and 31.
    * - R2
      - serious
      - OUT1's swing couples onto floating FD through C_gd1, so the trip can lie
        beyond the half-window from the level FD has at rest.
-     - C_gd1/C_FD is 0.002. The signal window is placed on the trip that a
-       locate pass finds, and a trip outside codes 8 to 120 fails the run.
+     - OUT1 couples to FD through about 0.35 fF, 0.001 of C_FD (model bench).
+       The signal window is placed on the trip that a locate pass finds, and a
+       trip outside codes 8 to 120 fails the run.
      - channel bench: reset_code and signal_code at every corner.
    * - R3
      - serious
@@ -71,7 +73,7 @@ the production trim procedure, on the schematic.
      - serious
      - If the ramp step cannot lift OUT1 to the second stage's switching point,
        OUT2 never resets and the reset bank keeps the previous word.
-     - C_FD of 150 fF and a narrow M1 leave OUT1 free to swing. The second
+     - A C_FD of about 295 fF and a narrow M1 leave OUT1 free to swing. The second
        stage's PMOS has the W/L of the mirror's diode, so it switches where the
        mirror node sits (see F1).
      - channel bench reset_code at every corner. Both banks hold the previous
@@ -142,9 +144,8 @@ the production trim procedure, on the schematic.
        every change of C_FD between them, so the error reads about zero whatever
        the leakage.
      - The CDS error is taken against the FD step across the transfer pulse,
-       sampled with RAMP at the top, times one gain constant common to all
-       corners, levels and trim codes. The error against the step at the trips
-       is still printed as cds_trip_error_lsb.
+       sampled with RAMP at the top, at a gain of 1 (see K1). The error against
+       the step at the trips is still printed as cds_trip_error_lsb.
      - channel bench at every corner and at trim codes 0 and 31.
    * - C2
      - serious
@@ -174,20 +175,19 @@ the production trim procedure, on the schematic.
      - At fs_hot the 0.3/10 second-stage PMOS switched only with OUT1 near
        0.61 V while the tail node sat at 0.57 V, so M1 went into triode at the
        reset trip (headroom -41.5 mV) and the CDS error reached 5.1 LSB.
-     - MP is 1/4, the W/L of the mirror's diode M3, so OUT1 switches the second
-       stage where the mirror node sits and M1 keeps M2's headroom (61.8 mV at
-       fs_hot, 136.4 mV at ss_cold).
+     - MP has the W/L of the mirror's diode M3 (0.3/1.2 against 0.5/2), so OUT1
+       switches the second stage where the mirror node sits and M1 keeps M2's
+       headroom (16.4 mV at fs_hot and V_AZ 0.80 V, 144.3 mV at ss_cold).
      - headroom row at ss_cold; project row headroom_fs_hot at V_AZ 0.76 and
        0.80 V; cds_error at fs_hot.
    * - F2
      - serious
      - C_FD of 150 fF gives about 1 uV/e-, far below a bare pixel FD.
-     - C_FD stays 150 fF. The droop at ff_hot would allow about 70 fF and the
-       auto-zero loop about 54 fF, but the tail node pulls FD through M1's
-       gate between rest and trip, so the gain error grows as 1/C_FD: a
-       scratch deck gave 2.42 LSB at 75 fF and 1.59 LSB at 150 fF for a 270 mV
-       step at tt, against the 2 LSB row. A narrower M1 leaks more at ff_hot.
-       The conversion gain is stated in the README.
+     - C_FD is 14 x 14 um, about 295 fF and 0.52 uV/e-. The droop at ff_hot
+       would allow about 70 fF and the auto-zero loop about 54 fF, but the tail
+       node pulls FD through M1's gate between rest and trip by a share of the
+       step that falls as 1/C_FD (see K1). The conversion gain is stated in the
+       README.
      - channel bench prints fd_droop_lsb and conversion_gain_uv_e at every
        corner; cds_error_tt at 270 mV.
    * - F3
@@ -274,7 +274,7 @@ the production trim procedure, on the schematic.
      - serious
      - With 55 fF on FD and a minimum switch the auto-zero loop kept 26 to 36
        degrees at ss_cold with V_AZ 0.80 V.
-     - C_FD stays 150 fF (see F2).
+     - C_FD is about 295 fF (see F2).
      - project row az_stability_offset at ss_cold with FD 30 mV above V_AZ.
    * - G2
      - serious
@@ -370,9 +370,8 @@ the production trim procedure, on the schematic.
      - The sequencer leaves 32 cycles (7.4 us) from the ramp's return to the
        transfer. FD is sampled 0.1 us before TG rises and 2 us after it falls,
        both with RAMP at the top, and the run fails when FD drifts more than
-       20 uV/us in the microsecond before either sample (1.3 uV/us at tt). The
-       channel gain is 1.00279, the step at the trips over the step at rest
-       from the conversion at tt and 150 mV, and it is not fitted again.
+       20 uV/us in the microsecond before either sample. No channel gain is
+       applied: the error is taken at a gain of 1 (see K1).
      - cds_error rows at every corner and level; fd_settle_uv_us, gain_ratio
        and cds_trip_error_lsb printed beside them.
    * - H9
@@ -476,3 +475,10 @@ the production trim procedure, on the schematic.
      - The failure notes had grown to 557 lines of investigations.
      - Each note is cut to its failure, cause and fix.
      - ``doc/failures.rst``
+   * - K1
+     - serious
+     - A fitted channel gain hid a CDS error growing with the step: 3.33 LSB
+       at tt and 300 mV.
+     - No gain. C_FD 14 x 14 um, pair 0.3/1, second-stage PMOS 0.3/1.2, OUT1
+       spaced.
+     - cds_error_tt, cds_error_tt_swing_end.

@@ -44,10 +44,12 @@ Capacitance ratios on FD
 ------------------------
 
 M1 at 0.5/4 had C_gs1 at about half of its own gate capacitance, because in
-weak inversion the kit's C_gs grows with L squared. M1 is now 0.5/2 and a
-cap_cmim on FD brings C_gs1/C_FD to 0.006 and C_gd1/C_FD to 0.002. Note that
-PSP's operating-point cgs and cgd leave out the overlap capacitance, so these
-ratios were measured with small-signal drives.
+weak inversion the kit's C_gs grows with L squared. M1 was made 0.5/2 with a
+10 x 10 um cap_cmim on FD (C_gs1/C_FD 0.006, C_gd1/C_FD 0.002), and is now
+0.3/1 with 14 x 14 um (see "CDS error at a gain of 1"): C_gs1 is 0.32 fF at
+12.5 nA against 0.82 fF at 0.5/2, about 0.001 of C_FD. Note that PSP's
+operating-point cgs and cgd leave out the overlap capacitance, so these
+figures were measured with small-signal drives.
 
 FD leakage from the auto-zero dummy
 -----------------------------------
@@ -86,10 +88,11 @@ Second-stage switching point at fs_hot
 At fs_hot the 0.3/10 PMOS switched only with OUT1 near 0.61 V while the tail
 node sat at 0.57 V, so M1 was in triode at the reset trip and the CDS error
 reached 5.1 LSB. A 2/2 PMOS moved the switching point up but put an offset in
-the pair that changed with the FD level. The PMOS is now 1/4, the W/L of the
-mirror's diode M3, so the second stage switches where the mirror node sits and
-M1 keeps the same headroom as M2 (61.8 mV at fs_hot). The CDS error at
-fs_hot is now 0.56 to 0.90 LSB.
+the pair that changed with the FD level. The PMOS was made 1/4, the W/L of
+the mirror's diode M3, so the second stage switches where the mirror node sits
+and M1 keeps the same headroom as M2 (61.8 mV at fs_hot). It is now 0.3/1.2,
+the same W/L with a smaller gate (see "CDS error at a gain of 1"), and the
+headroom at fs_hot is 50.8 and 16.4 mV with V_AZ 0.76 and 0.80 V.
 
 Noise bench FD level
 --------------------
@@ -182,7 +185,9 @@ ss_cold about 54 fF. With 75 fF the CDS error at a 270 mV step at tt rose to
 (1.59 LSB at 150 fF), against the 2 LSB row, because the tail node pulls FD
 through M1's gate between rest and trip and that error grows as 1/C_FD. A
 0.3/2 M1 gave 1.96 LSB at 75 fF, too close to the row, and a narrower M1 leaks
-more at ff_hot. C_FD stays 150 fF, about 1 uV/e-.
+more at ff_hot. C_FD stayed 150 fF then. Those figures took the error against
+a fitted channel gain; at a gain of 1, 150 fF missed the row (see "CDS error at
+a gain of 1"), and C_FD is now 14 x 14 um.
 
 Trip buffer on the foot of OUT2's rise
 --------------------------------------
@@ -252,8 +257,9 @@ helped. The tracks were reordered so that FD lies outermost under the pair,
 with VSS between it and the other nets (0.05 fF to the tail, 0.11 fF to RAMP),
 and the bench was rebuilt on the sequencer's schedule, which opens the reset
 window after OUT2 has reset and leaves 7.4 us for recovery before the
-transfer. The error at tt is now 0.135, 0.326 and 0.789 LSB at 30, 150 and
-270 mV (CI run of commit c0d0c09).
+transfer. The error at tt was then 0.135, 0.326 and 0.789 LSB at 30, 150 and
+270 mV (CI run of commit c0d0c09), taken against the step times a fitted
+channel gain, which hid the next fault ("CDS error at a gain of 1").
 
 Stops that ngspice blamed on IMON
 ---------------------------------
@@ -466,3 +472,54 @@ stays. The cost of a solve follows the capacitor pairs away from VSS (883,
 470 and 1,231), so the reference's coupling capacitors are the likely cause.
 This was not traced further. Not fixed: the channel takes the bias from its
 schematics, and this is listed in ``signoff/pending``.
+
+CDS error at a gain of 1
+------------------------
+
+The channel bench took the CDS error against the step at rest times a channel
+gain of 1.00279, fitted once from the design's own conversion at tt and
+150 mV. Production sets only a trim code, so the constant hid an error that a
+chip would show. At a gain of 1 the conversion at tt read 2.293 LSB at 270 mV
+and 3.330 LSB at 300 mV, against 2 LSB (words 77 and 619, and 77 and 680).
+
+The code grew faster than the step, about 0.46 % of it, for two causes found
+in a scratch copy of the conversion with the measured bank cut to its trip
+buffer, which read the ramp at both trips (2.73 LSB at 300 mV without
+quantisation):
+
+- The tail node follows RAMP at rest but FD at the trips, so between rest and
+  trip it pulls the floating FD through M1's gate and the drawn FD wiring by a
+  share of the step.
+- The trip slows at the low end of the swing: the noise bench's t_d at tt
+  grew from 3.70 us with FD at V_AZ to 4.02 us 300 mV below (1.28 LSB at
+  300 mV), 2.92 and 3.10 us with the comparator's schematic. Dropping the
+  drawn comparator's 10.3 fF of wiring on OUT1 from the copy brought the
+  difference to that of the schematic, and with the second stage's PMOS also
+  at 0.5/2 to 0.03 LSB, so the slowdown follows OUT1's load.
+
+Attempts:
+
+1. C_FD 14 x 14 um instead of 10 x 10 um, set in the scratch copy's extracted
+   comparator: 2.13 LSB at 300 mV, and 17 x 17 um gave the same, so C_FD alone
+   does not reach the row.
+2. Drawn and extracted: also M1 and M2 at 0.3/1 (C_gs 0.32 fF against 0.82 fF) and the second
+   stage's PMOS at 0.5/2 (the same W/L as 1/4): t_d 2.78 and 3.06 us in the
+   noise bench at tt, still 1.1 LSB at 300 mV from t_d alone. Its channel runs
+   at tt were stopped unfinished to free the cores.
+3. Drawn and extracted: also an empty track or strap slot on each side of
+   OUT1 in the comparator (wiring on OUT1 from 10.3 to 6.5 fF) and the PMOS at
+   0.3/1.2: 1.11 LSB in the scratch copy at 300 mV, and 0.328 LSB in the
+   channel run at tt and 300 mV (words 69 and 669), 0.293 at 270 mV. But the
+   lower channels' slots took the pitch to 81.75 um, and with the longer
+   column wires a discharged read line at ss_cold read 0.441 V at the
+   read-out's sampling edge, within 10 % of half the supply (0.418 V with the
+   wires of the 79.55 um pitch), and the start-up bench's operating point at
+   sf_cold did not converge.
+4. Drawn and extracted: the third with the slots in the lower channels left
+   out, so the pitch is 79.95 um and OUT1 carries 8.4 fF of wiring: 1.37 LSB
+   in the scratch copy at 300 mV, and in the channel runs XXX.
+
+The fourth is the design now. It costs noise (332.8 uV at fs_hot and 70 C
+against 258.7 uV), the headroom at fs_hot and V_AZ 0.80 V (16.4 against
+21.3 mV) and area (the pixel pitch is 81.75 um against 79.55 um), and halves
+the conversion gain (0.52 uV/e- at tt).

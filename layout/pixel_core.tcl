@@ -1,14 +1,14 @@
 # Guapix pixel core layout
 
 # device sizes in um, as in the schematics
-set size(pair)    {w 0.5 l 2}
+set size(pair)    {w 0.3 l 1}
 set size(load)    {w 0.5 l 2}
 set size(leaf)    {w 1 l 10}
 set size(cascode) {w 4 l 1}
 set size(switch)  {w 0.3 l 1}
-set size(sp)      {w 1 l 4}
+set size(sp)      {w 0.3 l 1.2}
 set size(sn)      {w 1 l 10}
-set size(cfd)     {w 10 l 10}
+set size(cfd)     {w 14 l 14}
 set size(cbl)     {w 4.75 l 4.75}
 set size(cdec)    {w 5 l 5}
 
@@ -51,11 +51,17 @@ set row_t [list [list sg13_lv_nmos $size(leaf) VSS VBN_TAIL LEAF] \
     [list sg13_lv_nmos $size(cascode) LEAF VBN_TAIL TAIL] \
     [list sg13_lv_nmos $size(switch) OUT1 AZ FD]]
 
+# OUT1's strap keeps an empty slot on each side and its upper track one from
+# MIR: OUT1's capacitance slows the trip more at the low end of FD's swing,
+# and the slots took the drawn comparator's wiring on OUT1 from 10.3 to
+# 8.4 fF. Slots in the lower channels would save 1.9 fF more but add 1.8 um
+# to the pitch, and the longer column wires then leave a discharged read line
+# at ss_cold within 10 % of half the supply at the read-out's sampling edge.
 set nets(t_sd) {FD VSS OUT1 TAIL}
 set nets(t_gate) {VBN_TAIL AZ}
 set nets(n_gate) {RAMP VSS FD}
 set nets(n_sd) {{VSS_L VSS_R} OUT1 MIR TAIL}
-set nets(p_sd) {VDD MIR OUT1}
+set nets(p_sd) {VDD MIR {} OUT1}
 set nets(p_gate) {MIR VDD}
 
 # stack rows and channels from the bottom
@@ -71,7 +77,7 @@ set x_end [expr {max($rowend(t), $rowend(n), $rowend(p))}]
 
 # Straps beside the rows, FD and OUT1 nearest to keep their tracks short.
 # FD runs between two VSS straps to keep it off OUT1.
-set strap_nets {VSS FD VSS_SHIELD OUT1 TAIL MIR RAMP AZ VBN_TAIL VDD}
+set strap_nets {VSS FD VSS_SHIELD {} OUT1 {} TAIL MIR RAMP AZ VBN_TAIL VDD}
 set i 0
 foreach net $strap_nets {
     set x_strap($net) [expr {$x_end + 1.6 + $i * 0.7}]

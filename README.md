@@ -18,8 +18,9 @@ while the pair's common source follows FD over the 300 mV swing. The second
 stage's PMOS has the W/L of the mirror's diode, so it switches where the
 mirror node sits and the input pair stays saturated at the trip. The latch
 bank senses OUT2 with a PMOS input biased from VBN_SS, which switches 0.18 to
-0.35 V below VDD over the corners and draws a few nA. FD carries a 150 fF
-cap_cmim, so the conversion gain is about 0.97 uV/e- on the extracted core.
+0.35 V below VDD over the corners and draws a few nA. FD carries a 14 x 14 um
+cap_cmim (about 295 fF), so the conversion gain is about 0.52 uV/e- on the
+extracted core.
 
 The datasheet, `doc/datasheet.rst`, is the guide for integrating the macro. It
 gives the pins, the conversion's timing rules, the trim procedure, every
@@ -198,15 +199,15 @@ kind analog, where its own row is simulated on its extracted netlist:
 
 | Block | Configuration | Size (um) | Row on the extracted block |
 |---|---|---|---|
-| comparator | `signoff/comparator.toml` | 26.29 x 20.48 | DC gain at the second stage's switching point |
-| second_stage | `signoff/second_stage.toml` | 21.25 x 8.53 | DC rows of the second stage |
+| comparator | `signoff/comparator.toml` | 27.69 x 20.88 | DC gain at the second stage's switching point |
+| second_stage | `signoff/second_stage.toml` | 21.25 x 7.83 | DC rows of the second stage |
 | latch_bank | `signoff/latch_bank.toml` | 46.50 x 58.07 | latch pattern, 0 bit errors of 120 at every corner |
 | bias_ref | `signoff/bias_ref.toml` | 98.90 x 130.31 | start-up error at 100 us, at most 6.2e-5 % |
 | bias_dist | `signoff/bias_dist.toml` | 97.01 x 109.66 | tail current from an exact 250 nA master, 25.25 to 25.83 nA |
 
 `make layout` also places the whole pixel (`layout/pixel.py`): the pixel core
-above the latch bank, 49.54 x 79.55 um (3,941 um2). Its pitch along the
-column is 79.55 um, so every column wire in the benches is 31.8 mm. The
+above the latch bank, 50.94 x 79.95 um (4,072 um2). Its pitch along the
+column is 79.95 um, so every column wire in the benches is 32.0 mm. The
 placed pixel is not a listed block, so the runs between its leaves are
 extracted by nothing. `spice/pixel_core.spice` carries them as estimates at
 0.2 fF/um from the shortest run between the leaves' ports, 5.2 fF on OUT2
@@ -218,7 +219,7 @@ from their schematics. Their extracted netlists make every channel solve
 about 1.8 times as costly, and a whole conversion on them did not finish
 within the bench's guard. This is listed in `signoff/pending`.
 
-![Placed pixel, 49.54 x 79.55 um](doc/pixel.png)
+![Placed pixel, 50.94 x 79.95 um](doc/pixel.png)
 
 ## The channel bench
 
@@ -226,9 +227,9 @@ The channel bench runs one whole conversion on transistors: the bias from its
 schematics, the comparator and the second stage as extracted from the drawn
 core, the latch bank as extracted from its own layout, the measured pixel at the far end of the column,
 and a column-equivalent pixel (the other 399 pixels, every device at m = 399)
-on the same lines. At the placed pixel's 79.55 um pitch every column wire is
-31.8 mm: 5.73 kohm and 6.36 pF for a 0.5 um Metal2 signal line, 21.9 ohm and
-3.60 pF for a 16 um TopMetal2 supply strap. The column's 399 trip buffers are
+on the same lines. At the placed pixel's 79.95 um pitch every column wire is
+32.0 mm: 5.76 kohm and 6.40 pF for a 0.5 um Metal2 signal line, 22.0 ohm and
+3.62 pF for a 16 um TopMetal2 supply strap. The column's 399 trip buffers are
 built from a copy of the trip buffer's schematic (`trip_buffer`). The column-equivalent pixel
 draws the other banks' charge on each count edge and their idle current, from
 a characterisation of one bank (`make bank-supply`).
@@ -261,20 +262,23 @@ those tolerances keep the held bits from jumping in the simulator. The rule
 saves about a quarter of the timepoints with the same words (the channel run
 time notes, "Integration rule and tolerances").
 
-The CDS error is the code difference less the step at rest times the channel
-gain, in LSB (0.50027 mV). The step at rest is FD sampled 0.1 us before the
-transfer pulse and 2 us after it, both with RAMP at the top, so FD's droop over
-the hold counts as error. The channel gain, 1.00279, is the step at the trips
-over the step at rest at tt and 150 mV, from one run (`signoff sim
-bench/conversion.toml conversion --corner tt --at step_mv=150`, made while the
-deck still set `chgtol=3e-16`), and is the same for every corner, level and
-trim code. The error against the step at the
-trips (cds_trip_error_lsb) and the ratio of the two steps (gain_ratio) are
+The CDS error is the code difference less the step at rest, in LSB, with no
+gain applied: the LSB is the ramp's 2161 V/s times the bench's count period
+of 231.5 ns, 0.50027 mV, printed as lsb_uv. The step at rest is FD sampled
+0.1 us before the transfer pulse and 2 us after it, both with RAMP at the top,
+so FD's droop over the hold counts as error. The error against the step at
+the trips (cds_trip_error_lsb) and the ratio of the two steps (gain_ratio) are
 printed beside it. The kick margin is the trip buffer's threshold, from a slow
 sweep of OUT2 into the bank with WEN_RST high at the run's corner and trim
 code, less OUT2's peak from each WEN rise to the next bus edge.
 
 ## Runs outside CI
+
+Every run in this section except `make linearity` and the plots' layout
+pictures was made on the core as it was before C_FD grew to 14 x 14 um, the
+pair shrank to 0.3/1, the second stage's PMOS to 0.3/1.2 and OUT1 was spaced
+from its neighbours, and has not been repeated since. Its figures are those
+of that earlier core.
 
 `make mismatch` ran the channel at tt and 150 mV on the extracted core with
 mismatch seeds 1, 2 and 3, while the channel deck still set `chgtol=3e-16`. The
