@@ -303,8 +303,12 @@ fixes a code (trim codes 0 and 31 for ``cds_error_trim``).
 Performance
 -----------
 
-Every figure in the table comes from the clean-clone CI run of commit 11d110d
-(``make check``), behind the trim procedure. In that run the comparator and
+Every figure in the table comes from the clean-clone CI run of commit 2b7c5a9
+(``make check``), behind the trim procedure, except the model row, which
+comes from ``signoff sim signoff/guapix.toml model`` with the column wires at
+80.0 um. That CI run took the drawn 79.95 um pitch for the wires, where the
+model bench stopped at sf_cold, so its ``signoff/guapix.toml`` ended SIGNOFF
+FAIL on that row alone. No CI run has been made with the 80.0 um wires. In that run the comparator and
 the second stage were simulated as extracted by Magic from the drawn core,
 the latch bank as extracted from its own layout (capacitance only), and the
 reference and the distribution from their schematics. The plots below come
@@ -313,7 +317,7 @@ from earlier runs, which each names. Note that signoff's own table writes
 netlist of every bench that lists the comparator holds its Magic extraction.
 The noise figures are estimates from ``.noise`` at the trip point, with FD at
 the reset level and 300 mV below, the larger reported. The CDS rows give the
-error at 30, 150 and 270 mV.
+error at 30, 150 and 270 mV, and the project row at 300 mV.
 
 .. list-table::
    :header-rows: 1
@@ -330,7 +334,7 @@ error at 30, 150 and 270 mV.
      - Bench and source
    * - CDS error, typical (LSB)
      - 2
-     - 0.867, 0.328, 0.787
+     - 0.034, 0.165, 1.293
      -
      -
      -
@@ -339,25 +343,25 @@ error at 30, 150 and 270 mV.
      - channel, extracted core and bank
    * - CDS error, every corner (LSB)
      - 4
-     - 0.867, 0.328, 0.787
-     - 0.175, 0.332, 0.763
-     - 0.859, 0.330, 0.237
-     - 0.865, 1.324, 1.783
-     - 0.866, 1.328, 0.789
+     - 0.034, 0.165, 1.293
+     - 1.005, 1.171, 1.265
+     - 1.034, 0.167, 1.287
+     - 1.034, 1.163, 1.291
+     - 0.033, 0.163, 0.297
      - met
      - channel, extracted core and bank
    * - CDS error at trim codes 0 and 31 (LSB)
      - 4
-     - code 0: 0.138, 0.322, 0.783; code 31: 0.134, 0.330, 0.789
+     - code 0: 0.034, 0.165, 1.293; code 31: 0.033, 0.163, 0.293
      -
      -
      -
      -
      - met
      - channel, extracted core and bank
-   * - Pixel power (nW), means over conversions of 102.2, 158.0 and 213.5 us, other banks lumped (see Power)
+   * - Pixel power (nW), means over conversions of 100.6, 156.1 and 211.7 us, other banks lumped (see Power)
      - 100
-     - 85.8, 66.0, 57.0
+     - 84.3, 65.2, 56.3
      -
      -
      -
@@ -375,43 +379,43 @@ error at 30, 150 and 270 mV.
      - channel, schematic bias
    * - Noise after CDS at 70 C (uV rms, estimate)
      - 500
-     - 250.4
-     - 260.4
-     - 250.2
-     - 257.7
-     - 258.6
+     - 314.5
+     - 320.6
+     - 305.2
+     - 324.7
+     - 318.4
      - met
      - noise, extracted core
    * - Noise after CDS at 27 C (uV rms, estimate, stretch)
      - 350
-     - 233.7
-     - 237.1
-     - 230.5
-     - 239.9
-     - 236.6
+     - 287.3
+     - 299.1
+     - 281.9
+     - 295.7
+     - 298.6
      - met
      - noise, extracted core
    * - Tail current at 27 C, FD at V_AZ and 300 mV below (nA)
      - 23 to 27
-     - 24.62
-     - 24.44
+     - 24.59
+     - 24.36
      - 24.75
-     - 24.42
      - 24.37
+     - 24.36
      - met
      - tail, extracted core
    * - Tail current at 0 and 70 C, 27 C code (nA, stretch)
      - 20 to 31
-     - 22.39, 28.95
-     - 22.18, 28.82
-     - 22.39, 29.84
-     - 22.20, 28.69
-     - 22.16, 28.80
+     - 22.36, 28.93
+     - 22.09, 28.78
+     - 22.39, 29.85
+     - 22.15, 28.67
+     - 22.15, 28.79
      - met
      - tail, extracted core
    * - Tail current sigma over mean (%)
      - 8
-     - 2.28 to 3.37 (5 seeds)
+     - 2.30 to 3.35 (5 seeds)
      -
      -
      -
@@ -422,7 +426,7 @@ error at 30, 150 and 270 mV.
      - 2
      - 0.00002
      - 0.00003
-     - 0.00007
+     - 0.00006
      - 0.00007
      - 0.00007
      - met
@@ -430,7 +434,7 @@ error at 30, 150 and 270 mV.
    * - Input pair saturation margin (mV)
      - 0
      -
-     - 133.1
+     - 144.3
      -
      -
      -
@@ -438,11 +442,11 @@ error at 30, 150 and 270 mV.
      - headroom, extracted core
    * - Auto-zero loop phase margin (deg)
      - 45
-     - 88.5
-     - 73.4
-     - 89.0
-     - 81.5
-     - 88.7
+     - 89.8
+     - 84.3
+     - 90.1
+     - 87.2
+     - 90.2
      - met
      - az_loop, extracted core
    * - Latch bank bits read wrong, bits read
@@ -465,11 +469,11 @@ error at 30, 150 and 270 mV.
      - logic, Icarus RTL (sequencer, Gray counter and read-out)
    * - Noise model against the noise estimate (%)
      - 20
-     - 2.5
      - 2.4
-     - 2.9
-     - 3.0
-     - 3.0
+     - 1.1
+     - 1.3
+     - 1.9
+     - 1.3
      - met
      - model bench, model against the ``.noise`` estimate on the extracted
        core
@@ -488,13 +492,13 @@ error at 30, 150 and 270 mV.
      -
      -
      -
-     - 56.1, 21.3
+     - 50.8, 16.4
      - met
      - headroom, extracted core
    * - Auto-zero phase margin with FD 30 mV above V_AZ (deg, project row)
      - 45
      -
-     - 60.5
+     - 77.9
      -
      -
      -
@@ -502,11 +506,11 @@ error at 30, 150 and 270 mV.
      - az_loop, extracted core
    * - Trip buffer threshold over OUT2's kick (mV, project row)
      - 0
-     - 896.1 to 897.2
-     - 719.5 to 719.7
-     - 1,070.3 to 1,071.4
-     - 816.8 to 817.1
-     - 777.0 to 777.2
+     - 850.5 to 853.0
+     - 666.2 to 667.6
+     - 1,017.2 to 1,027.4
+     - 767.4 to 769.0
+     - 731.2 to 733.9
      - met
      - channel, extracted core
    * - Under-range reset word, over-range signal word (project rows)
@@ -518,6 +522,15 @@ error at 30, 150 and 270 mV.
      -
      - met
      - channel (range_case = 1), extracted core
+   * - CDS error at 300 mV, typical (LSB, project row)
+     - 2
+     - 1.328
+     -
+     -
+     -
+     -
+     - met
+     - channel, extracted core and bank
 
 The over-range figure is the signal word less the window's first code, so 127
 is the word 227 from a window starting at code 100. Both banks held the word
@@ -534,7 +547,7 @@ Conversion gain and noise in electrons
 
 The conversion gain is FD's step at rest over the charge that the channel
 bench's photodiode injects, from the 150 mV channel run of each corner in the
-same CI run. It follows the cap_cmim corner of FD's 150 fF capacitor (wcs at
+same CI run. It follows the cap_cmim corner of FD's 14 x 14 um capacitor (wcs at
 ss_cold, bcs at ff_hot). The noise in electrons is the noise estimate over the
 conversion gain of the same process corner. The channel runs were at each
 corner's own temperature, and the noise at 27 C and 70 C takes the same gain.
@@ -550,35 +563,35 @@ corner's own temperature, and the noise at 27 C and 70 C takes the same gain.
      - Noise at 27 C (uV rms)
      - Noise at 27 C (e- rms)
    * - tt
-     - 0.967
-     - 256.7
-     - 265
-     - 233.6
-     - 242
+     - 0.516
+     - 314.5
+     - 609
+     - 287.3
+     - 556
    * - ss_cold
-     - 0.886
-     - 260.9
-     - 295
-     - 237.2
-     - 268
+     - 0.471
+     - 320.6
+     - 680
+     - 299.1
+     - 634
    * - ff_hot
-     - 1.067
-     - 249.9
-     - 234
-     - 230.0
-     - 216
+     - 0.571
+     - 305.2
+     - 534
+     - 281.9
+     - 493
    * - sf_cold
-     - 0.967
-     - 264.0
-     - 273
-     - 239.8
-     - 248
+     - 0.516
+     - 324.7
+     - 629
+     - 295.7
+     - 573
    * - fs_hot
-     - 0.967
-     - 258.7
-     - 268
-     - 242.1
-     - 250
+     - 0.516
+     - 318.4
+     - 617
+     - 298.6
+     - 578
 
 Noise and error model
 ~~~~~~~~~~~~~~~~~~~~~
@@ -594,7 +607,8 @@ that device at its trip bias. The model's power spectral density is then
 integrated over the noise bench's own band (500 Hz to 1/(2 t_d)) and doubled
 for CDS. The transistor figure is the noise bench's ``.noise`` estimate, run
 by the same bench. Every figure below comes from the runs of ``make
-linearity`` on the tree of commit 87318cf, whose agreement figures the CI run
+linearity`` on the tree of commit 87318cf, on the earlier core (C_FD 10 x 10 um,
+pair 0.5/2, second-stage PMOS 1/4), whose agreement figures the CI run
 of commit a1d1429 repeated, and all but the transistor noise
 and the measured t_d are the model's.
 
@@ -722,42 +736,43 @@ drivers and is not in the figure.
      - Averaged over (us)
      - Pixel (nW)
    * - 30 mV, lumped banks
-     - 74
-     - 102.2
-     - 85.8
+     - 67
+     - 100.6
+     - 84.3
    * - 150 mV, lumped banks
-     - 315
-     - 158.0
-     - 66.0
+     - 307
+     - 156.1
+     - 65.2
    * - 270 mV, lumped banks
-     - 555
-     - 213.5
-     - 57.0
+     - 547
+     - 211.7
+     - 56.3
    * - 30 mV, full pixels with real banks
      - 74
      - 102.2
      - 93.7
 
-The lumped rows come from the clean-clone CI run of commit c3776c4, which gave
-the same power figures as that of commit 11d110d. Its column-equivalent pixel lumps the other 399 banks' bus inputs as plain
+The lumped rows come from the clean-clone CI run of commit 2b7c5a9. Its
+column-equivalent pixel lumps the other 399 banks' bus inputs as plain
 inverters with a fitted load. The last row is one conversion with the other
 399 pixels as full pixels, their latch banks included (``make real-column``
-on commit 9790613, extracted core and bank, schematic bias). A real column
+on commit 9790613, on the earlier core, extracted core and bank, schematic
+bias). A real column
 drew 0.81 pJ more a conversion, and its cause was not traced by a run.
 
 The 30 mV conversion is the shortest that the runs hold within 100 nW at tt.
-The three lumped figures fit 30.5 nW plus 5.64 pJ a conversion within 0.2 nW.
+The three lumped figures fit 30.9 nW plus 5.37 pJ a conversion within 0.1 nW.
 With the real column's 0.81 pJ added, back-to-back conversions at tt exceed
-100 nW when they are shorter than about 93 us, which is a signal window
-starting below code 34. That limit is an estimate from the fit, not a run.
-Trim code 31 at 30 mV drew 94.5 nW with the lumped column, and the same
-estimate puts it near 102.5 nW in a real column.
+100 nW when they are shorter than about 89 us, which is a signal window
+starting below code 19. That limit is an estimate from the fit, not a run.
+Trim code 31 at 30 mV drew 93.5 nW with the lumped column, and the same
+estimate puts it near 101.6 nW in a real column.
 
 Worst corner
 ^^^^^^^^^^^^
 
 The power row is set at the typical corner, but you should budget the
-pixel's supply at ff_hot. With the drawn pitch (31.8 mm column wires), the
+pixel's supply at ff_hot. On the earlier core with a 79.55 um pitch (31.8 mm column wires), the
 trip buffer's sinks at 1.2/10 and the other banks' charge from the extracted
 bank, one conversion each gave (``signoff sim bench/conversion.toml
 conversion --samples 0``, schematic bias and bank, extracted core):
@@ -836,8 +851,8 @@ open, its input is a clocked inverter whose stack carries less crowbar
 current than the bench's plain inverter, and the banks are spread along the
 strap, which halves the drop at the far end for an even load. The bench keeps
 the lumped plain inverters as the pessimistic case. At the drawn pitch the
-column wires are 31.8 mm, so each supply strap is 16 um of TopMetal2
-(21.9 ohm), which keeps the drop per count edge at what the 8 um strap had on
+column wires are 32.0 mm, so each supply strap is 16 um of TopMetal2
+(22.0 ohm), which keeps the drop per count edge at what the 8 um strap had on
 a 37 um pitch. Every channel run checks each stored word against the bus
 code at which its bank closed, so a kick that closed a bank on a wrong code
 fails the run.
@@ -906,32 +921,31 @@ The drawn parts pass DRC and LVS in their own configurations
      - Area (um2)
      - Source
    * - Comparator
-     - 26.29 x 20.48
-     - 538.4
+     - 27.69 x 20.88
+     - 578.2
      - drawn
    * - Second stage
-     - 21.25 x 8.53
-     - 181.3
+     - 21.25 x 7.83
+     - 166.4
      - drawn
    * - Placed pixel core
-     - 49.54 x 20.48
-     - 1,014.6
+     - 50.94 x 20.88
+     - 1,063.6
      - drawn
    * - Latch bank
      - 46.50 x 58.07
      - 2,700.0
      - drawn
-   * - Pixel pitch along the column
-     - 37.0
-     -
-     - drawn core plus the earlier estimate of the bank (16.4 um)
+   * - Placed pixel, pitch along the column
+     - 50.94 x 79.95
+     - 4,072.4
+     - drawn core above the drawn bank (``layout/pixel.py``), placed, not routed
 
 The latch bank is drawn (``layout/latch_bank.tcl``) in rows of devices joined
 by metal2 channels and metal3 straps, with its 20 bits in four mirrored rows
-that share wells and rails. It is more than three times the area of the
-estimate from the kit's D latch density (49.54 x 16.4 um), so the pitch, and
-the 14.8 mm column wires that the testbenches take from it, are short of the
-drawn pixel. OUT2's run to the bank keeps an estimated 2 fF.
+that share wells and rails. The testbenches take column wires of 32.0 mm,
+400 pixels at 80.0 um, the drawn 79.95 um pitch rounded up. OUT2's run to the
+bank keeps an estimated 5.2 fF.
 
 Testbenches
 -----------
@@ -1043,7 +1057,10 @@ or not at all. Their figures are not in the performance table.
   as it was before C_FD grew to 14 x 14 um, the pair shrank to 0.3/1, the
   second stage's PMOS to 0.3/1.2 and OUT1 was spaced from its neighbours.
   None has been repeated on the present core, so their figures and the plots
-  are of that earlier core. ``make linearity`` was repeated.
+  are of that earlier core. So are ``make linearity`` and the model table
+  (commit 87318cf): its repeat on the present core was stopped, at tt by the
+  30-minute guard on a loaded machine and at sf_cold by the stop of the model
+  bench at the 79.95 um wires.
 - The sequencer's minimum intervals (26 and 32 cycles) were not varied, so
   the margin of each rule is not known from a run.
 - Mismatch is simulated only in ``tail_mismatch`` and ``make mismatch``.

@@ -1,8 +1,10 @@
 * Column wires
 * A column is 400 pixels. The placed pixel (make layout, layout/pixel.py), the
-* drawn pixel core above the drawn latch bank, is 79.95 um along the column, so
-* a column wire is 32.0 mm.
-.param pixel_pitch=79.95u
+* drawn pixel core above the drawn latch bank, is 79.95 um along the column.
+* The wires take 80.0 um, so a column wire is 32.0 mm: at 79.95 um the model
+* bench's noise transient at sf_cold and 0 C stopped with a timestep too small
+* at 0.8 us, and 79.55, 80.0 and 81.75 um ran (design failure notes).
+.param pixel_pitch=80.0u
 .param column_length={400*pixel_pitch}
 .param signal_r={0.09*column_length/0.5u} signal_c={0.2f*column_length/1u}
 .param supply_width=16u

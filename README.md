@@ -113,9 +113,14 @@ the bank stores the same word.
 
 ## Results
 
-Every figure in the table comes from the clean-clone CI run of commit 11d110d
-(`bash .ci/run`, 103.6 minutes on 8 cores, every configuration SIGNOFF PASS),
-behind the production trim procedure. The comparator, the second stage and
+Every figure in the table comes from the clean-clone CI run of commit 2b7c5a9
+(`bash .ci/run`, 56.1 minutes on 8 cores), behind the production trim
+procedure. Its column wires took the drawn 79.95 um pitch, where the model
+bench stopped at sf_cold, so `signoff/guapix.toml` ended SIGNOFF FAIL on that
+row alone and every other configuration ended SIGNOFF PASS. The wires now take
+80.0 um (design failure notes, "Model bench stopped at 79.95 um"), and the
+model row's figures come from `signoff sim signoff/guapix.toml model` on that
+tree. No CI run has been made with the 80.0 um wires. The comparator, the second stage and
 the latch bank are simulated as extracted from their layouts, and the
 reference and the distribution from their schematics. The noise figures are
 estimates from `.noise` at the trip point, with FD at the reset level and
@@ -123,24 +128,25 @@ estimates from `.noise` at the trip point, with FD at the reset level and
 
 | Row (specification limit) | Figure | Corners | Run |
 |---|---|---|---|
-| CDS code error at typical (2 LSB) | 0.867, 0.328 and 0.787 LSB at 30, 150 and 270 mV | tt | channel bench, extracted core and bank |
-| CDS code error at every corner (4 LSB) | 0.175 to 1.783 LSB (sf_cold, 270 mV, the largest) | every corner | channel bench, extracted core and bank |
-| CDS code error at trim codes 0 and 31 (4 LSB) | code 0: 0.138, 0.322 and 0.783 LSB; code 31: 0.134, 0.330 and 0.789 LSB | tt | channel bench, extracted core and bank |
-| Noise after CDS at 70 C (500 uV) | 250.2 to 260.4 uV, t_d 3.39 to 3.56 us | every corner | noise bench, extracted core, estimate |
-| Noise at 27 C (stretch, 350 uV) | 230.5 to 239.9 uV | every corner | noise bench, extracted core, estimate |
-| Tail current at 27 C, FD at V_AZ and 300 mV below (23 to 27 nA) | 24.37 to 24.75 nA | every corner | tail bench, extracted core |
-| Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 22.16 to 29.84 nA | every corner | tail bench, extracted core |
-| Tail current sigma (8 %) | 2.28 to 3.37 % over 16 comparators, 5 seeds | tt | tail_mismatch bench |
+| CDS code error at typical (2 LSB) | 0.034, 0.165 and 1.293 LSB at 30, 150 and 270 mV | tt | channel bench, extracted core and bank |
+| CDS code error at typical at the end of the swing (project row, 2 LSB) | 1.328 LSB at 300 mV | tt | channel bench, extracted core and bank |
+| CDS code error at every corner (4 LSB) | 0.033 to 1.293 LSB (tt, 270 mV, the largest) | every corner | channel bench, extracted core and bank |
+| CDS code error at trim codes 0 and 31 (4 LSB) | code 0: 0.034, 0.165 and 1.293 LSB; code 31: 0.033, 0.163 and 0.293 LSB | tt | channel bench, extracted core and bank |
+| Noise after CDS at 70 C (500 uV) | 305.2 to 324.7 uV, t_d 2.23 to 2.34 us | every corner | noise bench, extracted core, estimate |
+| Noise at 27 C (stretch, 350 uV) | 281.9 to 299.1 uV | every corner | noise bench, extracted core, estimate |
+| Tail current at 27 C, FD at V_AZ and 300 mV below (23 to 27 nA) | 24.36 to 24.75 nA | every corner | tail bench, extracted core |
+| Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 22.09 to 29.85 nA | every corner | tail bench, extracted core |
+| Tail current sigma (8 %) | 2.30 to 3.35 % over 16 comparators, 5 seeds | tt | tail_mismatch bench |
 | Reference start-up error 100 us after the ramp (2 %) | at most 0.00007 % | every corner | startup bench, schematic bias |
-| Pixel power (100 nW) | 85.8, 66.0 and 57.0 nW at 30, 150 and 270 mV, each the mean over one conversion run of 102.2, 158.0 and 213.5 us as if run back to back, with the other banks lumped (a real column drew more, see below) | tt | channel bench, extracted core and bank |
+| Pixel power (100 nW) | 84.3, 65.2 and 56.3 nW at 30, 150 and 270 mV, each the mean over one conversion run of 100.6, 156.1 and 211.7 us as if run back to back, with the other banks lumped (a real column drew more, see below) | tt | channel bench, extracted core and bank |
 | Master and distribution power (2.5 uW) | 1.27 uW | tt | channel bench, schematic bias |
-| Input pair saturation margin (0 mV) | 133.1 mV at ss_cold; 56.1 and 21.3 mV at fs_hot with V_AZ 0.76 and 0.80 V (project row) | ss_cold, fs_hot | headroom bench, extracted core |
-| Auto-zero loop phase margin (45 deg) | 73.4 to 89.0 deg; 60.5 deg at ss_cold with FD 30 mV above V_AZ (project row) | every corner | az_loop bench, extracted core |
+| Input pair saturation margin (0 mV) | 144.3 mV at ss_cold; 50.8 and 16.4 mV at fs_hot with V_AZ 0.76 and 0.80 V (project row) | ss_cold, fs_hot | headroom bench, extracted core |
+| Auto-zero loop phase margin (45 deg) | 84.3 to 90.2 deg; 77.9 deg at ss_cold with FD 30 mV above V_AZ (project row) | every corner | az_loop bench, extracted core |
 | Latch bank bit errors (0) and bits read (80) | 0 errors, 120 bits | every corner | latch_pattern bench, extracted bank |
-| Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 667.2 to 1,027.0 mV (thresholds 675.1 to 1,111.6 mV) | every corner | channel bench, extracted core and bank |
+| Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 666.2 to 1027.4 mV (thresholds 675.1 to 1111.6 mV) | every corner | channel bench, extracted core and bank |
 | Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel bench with range_case = 1, extracted core and bank |
 | Logic checks, failures and unknown outputs after reset (at least 100, 0, 0) | 127,999 checks, 0 failures, 0 unknowns | tt | logic bench, Icarus |
-| Noise model against the `.noise` estimate (20 %) | 2.4 to 3.0 % (model 219.6 to 253.3 uV against 223.0 to 258.6 uV) | every corner at its own temperature | model bench, model against the extracted core |
+| Noise model against the `.noise` estimate (20 %) | 1.1 to 2.4 % (model 273.5 to 315.9 uV against 275.3 to 318.4 uV) | every corner at its own temperature | model bench, model against the extracted core |
 | Flow: setup and hold slack at the slow and fast Liberty corners with a 5 % derate (at least 0 ns), derate (at least 5 %), route violations (0) | setup 159.80 ns, hold 0.138 ns (fast corner), derate 5 %, 0 violations | Liberty slow and fast | flow bench, stock OpenROAD flow |
 
 The pixel draws a steady current plus a fixed energy for each conversion,
@@ -149,27 +155,27 @@ conversions run back to back draw more. The channel bench averages the
 pixel's supply current from the start of its run to the read, 85.0 us plus
 one count period (231.5 ns) for each code that the sequencer skips before the
 signal window. The shortest run, at 30 mV with the signal window from code
-74, holds 100 nW at tt. The three tt figures fit 30.5 nW plus 5.64 pJ a
-conversion within 0.2 nW. The averaging spans come from the clean-clone CI
-run of commit c3776c4, whose power figures equal those in the table. The
+67, holds 100 nW at tt. The three tt figures fit 30.9 nW plus 5.37 pJ a
+conversion within 0.1 nW. The averaging spans and figures come from the
+clean-clone CI run of commit 2b7c5a9. The
 charge that the column's drivers put into the
 pixel's bus inputs belongs to the drivers and is not in the figure.
 
 The channel bench lumps the other 399 banks' bus inputs as plain inverters
 with a fitted load. One conversion at tt and 30 mV with the other 399 pixels
 as full pixels, their latch banks included (`make real-column` on commit
-9790613), drew 93.7 nW over 102.2 us with the signal window from code 74,
-against 85.8 nW over the same span with the lumped column. That is 0.81 pJ
-more a conversion, and its cause was not traced by a run. With that energy added to
-the fit, back-to-back conversions at tt in a real column exceed 100 nW when
-they are shorter than about 93 us, which is a signal window starting below
-code 34. This limit is an estimate from the fit, not a run. The same run
+9790613, the earlier core), drew 93.7 nW over 102.2 us with the signal window
+from code 74, against 85.8 nW over the same span with the lumped column. That
+is 0.81 pJ more a conversion, and its cause was not traced by a run. With
+that energy added to the present fit, back-to-back conversions at tt in a
+real column exceed 100 nW when they are shorter than about 89 us, which is a
+signal window starting below code 19. This limit is an estimate from the fit, not a run. The same run
 stored the words 78 and 139 (CDS error 0.864 LSB) in 1,693 CPU s.
 
-The pixel draws up to 211.2 nW at ff_hot (30 mV) and 94.5 nW at tt with trim
+The pixel draws up to 205.5 nW at ff_hot (30 mV) and 93.5 nW at tt with trim
 code 31 (30 mV), both with the lumped column. Neither is a row, but the second
 is near the typical limit, and the real column's 0.81 pJ would take it to
-about 102.5 nW (an estimate). In the CI run the drawn bank raised the pixel's
+about 101.6 nW (an estimate). In the CI run of commit 11d110d the drawn bank raised the pixel's
 power at tt and 150 mV from 57.9 nW with its schematic to 66.0 nW, and it
 moved some stored words by one code, giving the same CDS code or one code
 more or less in the runs compared (tt at 30 and 150 mV, ss_cold and ff_hot
@@ -177,17 +183,17 @@ at 270 mV).
 
 At every corner the stored words are the bus codes at which their banks
 closed, the steps at rest lie within the bench's 1 % of their levels, and FD
-drifts at most 7.0 uV/us before a rest sample (ff_hot). FD droops by at most 0.48 LSB over the
-hold (ff_hot at 270 mV). The conversion gain, FD's step over the charge that
-the bench's photodiode injects, is 0.97 uV/e- at tt, 0.89 at ss_cold and 1.07
-at ff_hot (cap_cmim at its wcs and bcs corners). The master current lies
+drifts at most 1.9 uV/us before a rest sample (ff_hot). FD droops by at most 0.12 LSB over the
+hold (ff_hot). The conversion gain, FD's step over the charge that
+the bench's photodiode injects, is 0.516 uV/e- at tt, 0.471 at ss_cold and
+0.571 at ff_hot (cap_cmim at its wcs and bcs corners). The master current lies
 between 245.9 and 250.6 nA at 27 C with the pad trimmed to 250 nA, and each
 sink carries 12.3 to 12.5 nA (tail bench, CI run of commit a1d1429).
 
-FD sampled where OUT2 crosses VDD/2 is not a steady figure. The step at the
-trips over the step at rest reads 1.0028 and 1.0037 at tt and 150 and
-270 mV, but it scatters between -1.37 and 1.86 at ff_hot, fs_hot and the ends
-of the trim range, and at ff_hot the trip sample moved by 6.3 mV with a
+FD sampled where OUT2 crosses VDD/2 is not a steady figure, because OUT2's
+own edge kicks FD there. The step at the trips over the step at rest reads
+1.0030 at tt and 270 mV, but 0.81 at tt and 150 mV and between 0.014 and
+0.66 at ff_hot, and at ff_hot the trip sample moved by 6.3 mV with a
 tighter reltol. gain_ratio and cds_trip_error_lsb are printed beside the CDS error
 for that reason only.
 
@@ -274,8 +280,7 @@ code, less OUT2's peak from each WEN rise to the next bus edge.
 
 ## Runs outside CI
 
-Every run in this section except `make linearity` and the plots' layout
-pictures was made on the core as it was before C_FD grew to 14 x 14 um, the
+Every run in this section except the layout pictures was made on the core as it was before C_FD grew to 14 x 14 um, the
 pair shrank to 0.3/1, the second stage's PMOS to 0.3/1.2 and OUT1 was spaced
 from its neighbours, and has not been repeated since. Its figures are those
 of that earlier core.
@@ -334,7 +339,7 @@ The same run at ss_cold and 270 mV passed the bench's former 30-minute guard
 on a loaded machine, so the guard is now 60 minutes.
 
 `make linearity` ran the model bench at every corner on the tree of commit
-87318cf (114 to 158 CPU s a run) and wrote the model's records into
+87318cf, on the earlier core (114 to 158 CPU s a run) and wrote the model's records into
 `doc/linearity/`. Over the whole 300 mV swing in 0.5 mV steps, the largest CDS
 error is 1.66 LSB at tt, 1.87 at ss_cold, 0.70 at ff_hot, 1.78 at sf_cold and
 1.23 at fs_hot. It comes mostly from the change of t_d over the swing, which
