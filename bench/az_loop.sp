@@ -1,5 +1,5 @@
 Auto-zero loop stability
-.include spice/pixel_core.spice
+.include spice/pixel.spice
 .include spice/bias.spice
 .include bench/bias_pins.inc
 
@@ -23,6 +23,7 @@ Xcore VDD 0 FD RAMP AZ VBN_TAIL VBN_SS OUT1 OUT2 pixel_core
 Vwen WEN_RST 0 {vsup}
 Vwen_off WEN_SIG 0 0
 Vrsel RSEL 0 0
+Xruns 0 OUT2 VBN_SS core_bank_runs
 Xbank VDD 0 OUT2 VBN_SS WEN_RST WEN_SIG
 + 0 0 0 0 0 0 0 0 0 0 RSEL
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD latch_bank

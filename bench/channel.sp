@@ -11,7 +11,6 @@ Guapix channel
 .include bench/bias_pins.inc
 .include spice/bias.spice
 .include spice/column_wire.spice
-.include spice/pixel_core.spice
 .include spice/pixel.spice
 .include column_x399.spice
 .include spice/column_equivalent.spice

@@ -1,5 +1,5 @@
 Input pair headroom at the trip
-.include spice/pixel_core.spice
+.include spice/pixel.spice
 .include spice/bias.spice
 .include bench/bias_pins.inc
 
@@ -23,20 +23,21 @@ Xcore VDD 0 FD RAMP AZ VBN_TAIL VBN_SS OUT1 OUT2 pixel_core
 Vwen WEN_RST 0 {vsup}
 Vwen_off WEN_SIG 0 0
 Vrsel RSEL 0 0
+Xruns 0 OUT2 VBN_SS core_bank_runs
 Xbank VDD 0 OUT2 VBN_SS WEN_RST WEN_SIG
 + 0 0 0 0 0 0 0 0 0 0 RSEL
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD latch_bank
 
 * Input pair replicas
 * Extraction renumbers the pair, so its saturation voltages are read from copies
-* of M1 and M2 (0.5/2) held at the same terminal voltages through followers.
+* of M1 and M2 (0.3/1) held at the same terminal voltages through followers.
 EOUT1 R1_D 0 OUT1 0 1
 EFD R1_G 0 FD 0 1
-EMIR R2_D 0 XCORE.XCOMPARATOR.MIR 0 1
+EMIR R2_D 0 XCORE.XCOMPARATOR_MIR 0 1
 ERAMP R2_G 0 RAMP 0 1
-ETAIL R_S 0 XCORE.XCOMPARATOR.TAIL 0 1
-XR1 R1_D R1_G R_S 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
-XR2 R2_D R2_G R_S 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+ETAIL R_S 0 XCORE.XCOMPARATOR_TAIL 0 1
+XR1 R1_D R1_G R_S 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1
+XR2 R2_D R2_G R_S 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=1
 
 * Trip level and thermal voltage
 Vhalf HALF 0 {vsup/2}
@@ -75,8 +76,8 @@ foreach drop 0 0.3
     if sat2 < floor
       let sat2 = floor
     end
-    let m1 = v(out1) - v(xcore.xcomparator.tail) - sat1
-    let m2 = v(xcore.xcomparator.mir) - v(xcore.xcomparator.tail) - sat2
+    let m1 = v(out1) - v(xcore.xcomparator_tail) - sat1
+    let m2 = v(xcore.xcomparator_mir) - v(xcore.xcomparator_tail) - sat2
     echo "FD $fd_text V: trip at RAMP $trip_text V, M1 $&m1 V and M2 $&m2 V above saturation"
     if m1 < margin
       let margin = m1

@@ -6,7 +6,7 @@ Guapix model inputs
 .include bench/bias_pins.inc
 .include spice/bias.spice
 .include spice/column_wire.spice
-.include spice/pixel_core.spice
+.include spice/pixel.spice
 
 .param vaz=0.76 top_mv=32 fd_drop=0 fd_level={vaz-fd_drop}
 .param ramp_dc={vaz+top_mv*1m} follow=0 c_hold=1e-18 c_bl_w=4.75e-6 c_bl_l=4.75e-6
@@ -40,7 +40,7 @@ Vaz AZ 0 0
 Ifd 0 FD DC 0 AC 0
 Iout1 0 OUT1 DC 0 AC 0
 Iout2 0 OUT2 DC 0 AC 0
-Imir 0 XCORE.XCOMPARATOR.MIR DC 0 AC 0
+Imir 0 XCORE.XCOMPARATOR_MIR DC 0 AC 0
 Chold OUT1 HOLD1 {c_hold}
 Vhold1 HOLD1 0 0
 Chold2 OUT2 HOLD2 1e-18
@@ -51,6 +51,7 @@ Vwen WEN_RST 0 {vsup}
 Vwen_off WEN_SIG 0 0
 Vrsel RSEL 0 0
 Xcore VDD_CORE VSS_COL FD RAMP AZ VBN_TAIL_FAR VBN_SS_FAR OUT1 OUT2 pixel_core
+Xruns VSS_COL OUT2 VBN_SS_FAR core_bank_runs
 Xbank VDD VSS_COL OUT2 VBN_SS_FAR WEN_RST WEN_SIG
 + VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL RSEL
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD latch_bank
@@ -62,9 +63,9 @@ Xbank VDD VSS_COL OUT2 VBN_SS_FAR WEN_RST WEN_SIG
 EG1 R1_G 0 FD 0 1
 ED1 R1_D 0 OUT1 0 1
 EG2 R2_G 0 RAMP 0 1
-ED2 R2_D 0 XCORE.XCOMPARATOR.MIR 0 1
-ES R_S 0 XCORE.XCOMPARATOR.TAIL 0 1
-EMIR R3 0 XCORE.XCOMPARATOR.MIR 0 1
+ED2 R2_D 0 XCORE.XCOMPARATOR_MIR 0 1
+ES R_S 0 XCORE.XCOMPARATOR_TAIL 0 1
+EMIR R3 0 XCORE.XCOMPARATOR_MIR 0 1
 EOUT1 RP_G 0 OUT1 0 1
 EOUT2 RP_D 0 OUT2 0 1
 ESS RN_G 0 VBN_SS_FAR 0 1
@@ -120,7 +121,7 @@ foreach drop 0 0.3
   echo "rest_out1_v_$tag = $&rest_out1_v"
   let rest_out2_v = v(out2)
   echo "rest_out2_v_$tag = $&rest_out2_v"
-  let rest_tail_v = v(xcore.xcomparator.tail)
+  let rest_tail_v = v(xcore.xcomparator_tail)
   echo "rest_tail_v_$tag = $&rest_tail_v"
   * FD's leakage is what its DC source supplies through the 1 GH hold
   let fd_leak_a = lfd#branch
@@ -152,9 +153,9 @@ foreach drop 0 0.3
   echo "trip_out1_v_$tag = $&trip_out1_v"
   let trip_out2_v = v(out2)
   echo "trip_out2_v_$tag = $&trip_out2_v"
-  let trip_mir_v = v(xcore.xcomparator.mir)
+  let trip_mir_v = v(xcore.xcomparator_mir)
   echo "trip_mir_v_$tag = $&trip_mir_v"
-  let trip_tail_v = v(xcore.xcomparator.tail)
+  let trip_tail_v = v(xcore.xcomparator_tail)
   echo "trip_tail_v_$tag = $&trip_tail_v"
   let core_a_trip = vcore_sense#branch
   echo "core_a_trip_$tag = $&core_a_trip"
@@ -211,7 +212,7 @@ foreach drop 0 0.3
   * Drive MIR above the band for the mirror's pole
   alter imir acmag = 1
   ac lin 1 10meg 10meg
-  let c_mir_f = imag(1/v(xcore.xcomparator.mir))/62831853
+  let c_mir_f = imag(1/v(xcore.xcomparator_mir))/62831853
   echo "c_mir_f_$tag = $&c_mir_f"
   alter imir acmag = 0
 

@@ -7,7 +7,7 @@ Guapix transient noise
 .include bench/bias_pins.inc
 .include spice/bias.spice
 .include spice/column_wire.spice
-.include spice/pixel_core.spice
+.include spice/pixel.spice
 
 * Conversion settings
 .param step_mv=150 vaz=0.76 top_mv=32 sig_first=64 locate=0
@@ -100,6 +100,7 @@ Vwen WEN_RST 0 {vsup}
 Vwen_off WEN_SIG 0 0
 Vrsel RSEL 0 0
 Xcore VDD VSS_COL FD RAMP AZ VBN_TAIL_FAR VBN_SS_FAR OUT1 OUT2 pixel_core
+Xruns VSS_COL OUT2 VBN_SS_FAR core_bank_runs
 Xbank VDD VSS_COL OUT2 VBN_SS_FAR WEN_RST WEN_SIG
 + VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL VSS_COL RSEL
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD latch_bank

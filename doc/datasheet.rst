@@ -31,7 +31,7 @@ The macro contains five leaf blocks:
   write-enable gating and 20 static latch bits with one read port each.
 
 The comparator and the second stage form the pixel core, which is drawn in
-Magic (``layout/pixel_core.tcl``). The latch bank is drawn in Magic as one cell
+Magic (``layout/pixel_core.tcl``) as one cell with the runs between them. The latch bank is drawn in Magic as one cell
 (``layout/latch_bank.tcl``), and the bias is a schematic.
 The conversion sequencer, the Gray counter and the CDS read-out (Gray to
 binary decoding and range flags) are SystemVerilog in ``rtl/``, under the top
@@ -308,13 +308,18 @@ Every figure in the table comes from the clean-clone CI run of commit 2b7c5a9
 comes from ``signoff sim signoff/guapix.toml model`` with the column wires at
 80.0 um. That CI run took the drawn 79.95 um pitch for the wires, where the
 model bench stopped at sf_cold, so its ``signoff/guapix.toml`` ended SIGNOFF
-FAIL on that row alone. No CI run has been made with the 80.0 um wires. In that run the comparator and
-the second stage were simulated as extracted by Magic from the drawn core,
-the latch bank as extracted from its own layout (capacitance only), and the
-reference and the distribution from their schematics. The plots below come
-from earlier runs, which each names. Note that signoff's own table writes
-"met on the schematic" for every row of this configuration, although the
-netlist of every bench that lists the comparator holds its Magic extraction.
+FAIL on that row alone. In that run the comparator and the second stage
+were simulated as extracted by Magic apart, joined by the SPICE level with
+no run between them, the latch bank as extracted from its own layout
+(capacitance only), and the reference and the distribution from their
+schematics. The core is now drawn and extracted as one cell with its runs,
+and the benches take that netlist; Guapix, section Results, gives the rows
+rerun on it with ``signoff sim`` (the channel at tt, 270 and 300 mV, and the
+noise, headroom, auto-zero and model benches at every corner). The
+plots below come from earlier runs, which each names. Note that signoff's
+own table writes "met on the schematic" for every row of this
+configuration, although the netlist of every bench that lists the core
+holds its Magic extraction.
 The noise figures are estimates from ``.noise`` at the trip point, with FD at
 the reset level and 300 mV below, the larger reported. The CDS rows give the
 error at 30, 150 and 270 mV, and the project row at 300 mV.
@@ -910,7 +915,11 @@ Area and pitch
 --------------
 
 The drawn parts pass DRC and LVS in their own configurations
-(``signoff/comparator.toml``, ``signoff/second_stage.toml``).
+(``signoff/comparator.toml``, ``signoff/second_stage.toml``,
+``signoff/pixel_core.toml``). The pixel core is checked as one cell, with
+its OUT1, VDD and VSS runs drawn in its top cell, and the benches simulate
+its extracted netlist. The placed pixel is an unrouted placement that gives
+the area only.
 
 .. list-table::
    :header-rows: 1
@@ -928,10 +937,10 @@ The drawn parts pass DRC and LVS in their own configurations
      - 21.25 x 7.83
      - 166.4
      - drawn
-   * - Placed pixel core
+   * - Pixel core
      - 50.94 x 20.88
      - 1,063.6
-     - drawn
+     - drawn, routed and checked as one cell
    * - Latch bank
      - 46.50 x 58.07
      - 2,700.0
@@ -939,13 +948,15 @@ The drawn parts pass DRC and LVS in their own configurations
    * - Placed pixel, pitch along the column
      - 50.94 x 79.95
      - 4,072.4
-     - drawn core above the drawn bank (``layout/pixel.py``), placed, not routed
+     - drawn core above the drawn bank (``layout/pixel.py``), placed, not
+       routed, not checked
 
 The latch bank is drawn (``layout/latch_bank.tcl``) in rows of devices joined
 by metal2 channels and metal3 straps, with its 20 bits in four mirrored rows
 that share wells and rails. The testbenches take column wires of 32.0 mm,
-400 pixels at 80.0 um, the drawn 79.95 um pitch rounded up. OUT2's run to the
-bank keeps an estimated 5.2 fF.
+400 pixels at 80.0 um, the drawn 79.95 um pitch rounded up. The runs from
+the core to the bank are estimates in ``spice/pixel.spice``: 2.1 fF on OUT2
+and 1.3 fF on VBN_SS.
 
 Testbenches
 -----------
@@ -997,6 +1008,10 @@ Testbenches
      - ``signoff/comparator.toml``, ``signoff/second_stage.toml``
      - DC gain of the extracted comparator, switching point of the extracted
        second stage
+   * - core_dc
+     - ``signoff/pixel_core.toml``
+     - DC gain from RAMP to OUT2 of the extracted core, loaded by its latch
+       bank
    * - conversion, conversion_reltol
      - ``bench/conversion.toml``
      - the channel bench at one corner, and with reltol at 1e-5
@@ -1064,8 +1079,12 @@ or not at all. Their figures are not in the performance table.
 - The sequencer's minimum intervals (26 and 32 cycles) were not varied, so
   the margin of each rule is not known from a run.
 - Mismatch is simulated only in ``tail_mismatch`` and ``make mismatch``.
-- The pitch, the column wires and OUT2's wire load still rest on the
-  estimate of the bank made before it was drawn.
+- The placed pixel is an unrouted placement: the runs from the core to the
+  bank are not drawn, and their loads on OUT2 and VBN_SS are estimates from
+  the shortest run between the two cells' ports.
+- ``make noise-transient``, ``make real-column``, ``make mismatch``, ``make
+  channel-reltol`` and ``make crossings`` were not run after the benches took
+  the extracted core with its runs.
 - The conversion logic was taken through the stock flow to a routed design
   only. Its DRC and LVS were not run (the flow's ``make lvs`` fails as
   installed), and the routed logic was not simulated.

@@ -432,12 +432,10 @@ the production trim procedure, on the schematic.
        exceeds 30 minutes.
    * - J5
      - minor
-     - The routes between the leaves of the placed pixel are extracted by no
-       configuration.
-     - ``make layout`` places the pixel (``layout/pixel.py``) and prints the
-       shortest run between the leaves' ports. ``spice/pixel_core.spice``
-       carries OUT2 (26 um, 5.2 fF) and VBN_SS (11.5 um, 2.3 fF) at 0.2 fF/um.
-     - ``make layout``; every bench that includes the pixel core.
+     - The core's top cell drew no run between its leaves.
+     - The core draws OUT1, VDD and VSS and labels its ports; benches take its
+       extraction. The placed pixel gives area only.
+     - ``signoff/pixel_core.toml``, with a planted missing OUT1 via.
    * - J6
      - serious
      - On a fresh clone ``make channel`` stopped at once, because it depended

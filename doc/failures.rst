@@ -539,3 +539,35 @@ um. The column wires now take 80.0 um, the drawn 79.95 um rounded up (32.0 mm
 either way at the stated precision), and the model bench passed at every
 corner (1.14 to 2.45 %), as did the start-up, noise, headroom and auto-zero
 benches (``signoff sim`` on this tree). The cause of the stop was not traced.
+
+Pixel core never checked as one block
+-------------------------------------
+
+The pixel core was the comparator and the second stage placed 2 um apart.
+Its top cell drew no run for OUT1, VDD or VSS and labelled no port, so no
+configuration could check or extract it, and the benches joined the two
+leaves' extractions through the SPICE level with nothing for the runs
+between them. Each leaf passed DRC, LVS and extraction in its own
+configuration, and that was all that sign-off checked.
+``signoff/pixel_core.toml`` now checks the core as one cell; it failed on the
+core as it was, with no value for its DC gain row. The second stage is now
+mirrored so that its OUT1, VDD and VSS straps face the comparator's, and the
+top cell draws OUT1 as 7 um of metal4, VDD in metal3 and VSS in metal4, with
+every port labelled on a drawn shape. The core passes DRC and LVS, and its
+extraction gives OUT1 10.6 fF of wiring against 10.0 fF in the two leaves
+apart. The benches take the extracted core. The estimated runs to the latch
+bank moved to the pixel level, where the mirrored stage shortened OUT2's from
+26.0 to 10.3 um (5.2 to 2.1 fF) and VBN_SS's from 11.5 to 6.5 um (2.3 to
+1.3 fF). In ``signoff sim`` at tt the conversion read the same words as the
+CI run of commit 2b7c5a9 at 270 and 300 mV (1.293 and 1.328 LSB); at trim
+code 31 and 270 mV it read one code more (1.293 against 0.293 LSB).
+
+Headroom bench copied the pair's old size
+-----------------------------------------
+
+The headroom bench reads M1's and M2's saturation voltages from copies held
+at their terminal voltages. When the pair became 0.3/1 (see "CDS error at a
+gain of 1") the copies stayed 0.5/2, so the margin was that of a longer
+device. They are now 0.3/1; the margin at fs_hot with V_AZ at 0.80 V reads
+16.8 mV against 16.4 mV, and 146.3 against 144.3 mV at ss_cold
+(``signoff sim`` on this tree).

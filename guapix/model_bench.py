@@ -14,7 +14,7 @@ NOISE_DECK = bench.ROOT / "bench/noise.sp"
 CORE_DECK = bench.ROOT / "bench/model_core.sp"
 DEVICE_DECK = bench.ROOT / "bench/model_device.sp"
 BANK_DECK = bench.ROOT / "bench/bank_supply.sp"
-CORE_LEVELS = bench.ROOT / "spice/pixel_core.spice"
+RUN_LEVELS = bench.ROOT / "spice/pixel.spice"
 
 # FD levels of the noise bench, the swing, and the step the single figures are given at
 LEVELS = {"reset": 0.0, "low": 0.3}
@@ -74,13 +74,17 @@ def size(text, key):
     return float(match.group(1)) * SCALE[match.group(2).lower()]
 
 
-def load_parts(netlist_text, core_text):
-    """Return C_BL's drawn width and length and OUT2's wiring in farads."""
-    lines = subcircuit(netlist_text, "second_stage")
+def load_parts(netlist_text, runs_text):
+    """Return C_BL's drawn width and length and OUT2's wiring in farads.
+
+    The wiring is the extracted core's on OUT2 and the estimated run to the
+    latch bank in the pixel level.
+    """
+    lines = subcircuit(netlist_text, "pixel_core")
     load = [CAP.match(line) for line in lines]
     load = [match for match in load if match and {"out2", "vss"} == {match.group(1).lower(), match.group(2).lower()}]
     if len(load) != 1:
-        raise MeasureError(f"found {len(load)} cap_cmim from OUT2 to VSS in second_stage, not one")
+        raise MeasureError(f"found {len(load)} cap_cmim from OUT2 to VSS in pixel_core, not one")
     width, length = size(load[0].group(3), "w"), size(load[0].group(3), "l")
 
     # wiring from OUT2 to fixed nodes; OUT1's coupling is measured apart
@@ -90,7 +94,7 @@ def load_parts(netlist_text, core_text):
         if match and "out2" in (match.group(1).lower(), match.group(2).lower()):
             if "out1" not in (match.group(1).lower(), match.group(2).lower()):
                 wire += float(match.group(3))
-    for line in core_text.splitlines():
+    for line in subcircuit(runs_text, "core_bank_runs"):
         match = PARASITIC.match(line)
         if match and "out2" in (match.group(1).lower(), match.group(2).lower()):
             wire += float(match.group(3)) * {"f": 1e-15, "p": 1e-12, "": 1.0}[match.group(4).lower()]
@@ -121,14 +125,17 @@ def device(lines, model_name, gate, other=None):
 
 
 def device_sizes(netlist_text):
-    """Return the drawn sizes of the pair, the mirror's diode, the second stage's PMOS and its sink."""
-    comparator = subcircuit(netlist_text, "comparator")
-    second = subcircuit(netlist_text, "second_stage")
+    """Return the drawn sizes of the pair, the mirror's diode, the second stage's PMOS and its sink.
+
+    They are read from the extracted core, whose nets inside the comparator
+    are named xcomparator_NET.
+    """
+    core = subcircuit(netlist_text, "pixel_core")
     sizes = {
-        "pair": device(comparator, "sg13_lv_nmos", "fd"),
-        "mirror": device(comparator, "sg13_lv_pmos", "mir", "mir"),
-        "second": device(second, "sg13_lv_pmos", "out1"),
-        "sink": device(second, "sg13_lv_nmos", "vbn_ss"),
+        "pair": device(core, "sg13_lv_nmos", "fd"),
+        "mirror": device(core, "sg13_lv_pmos", "xcomparator_mir", "xcomparator_mir"),
+        "second": device(core, "sg13_lv_pmos", "out1"),
+        "sink": device(core, "sg13_lv_nmos", "vbn_ss"),
     }
     params = {}
     for name, (width, length) in sizes.items():
@@ -208,7 +215,7 @@ def simulate():
     params["trim_code"] = runs["code"]
 
     # read C_BL's size and OUT2's wiring from the netlist
-    width, length, runs["wire"] = load_parts(netlist.read_text(), CORE_LEVELS.read_text())
+    width, length, runs["wire"] = load_parts(netlist.read_text(), RUN_LEVELS.read_text())
     bench.log(f"C_BL drawn {width * 1e6:.3g} x {length * 1e6:.3g} um, OUT2 wiring "
               f"{runs['wire'] * 1e15:.2f} fF (netlist)")
     sizes = device_sizes(netlist.read_text())

@@ -15,6 +15,12 @@ proc via1 {x y} {
     paint_rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+proc via3 {x y} {
+    paint_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    paint_rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    paint_rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
 proc via2 {x y} {
     paint_rect metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     paint_rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -128,9 +134,9 @@ proc channel {name y0 dir nets} {
     }
 }
 
-# join the tracks of one net with a metal3 strap
+# join the tracks of one net with a metal3 strap, and keep its extent in straps
 proc strap {net x channels {label 1} {ys {}}} {
-    global track
+    global track straps
     foreach ch $channels {
         lappend ys $track($ch,$net)
         via2 $x $track($ch,$net)
@@ -138,6 +144,7 @@ proc strap {net x channels {label 1} {ys {}}} {
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
     paint_rect metal3 [expr {$x - 0.15}] [expr {$y1 - 0.25}] [expr {$x + 0.15}] [expr {$y2 + 0.25}]
+    set straps($net) [list $x [expr {$y1 - 0.25}] [expr {$y2 + 0.25}]]
     if {$label} {
         box values [um [expr {$x - 0.15}]] [um [expr {$y1 - 0.15}]] [um [expr {$x + 0.15}]] [um [expr {$y1 + 0.15}]]
         label $net c metal3
@@ -233,7 +240,8 @@ proc stack_np {y_n_gate row_n row_p x0} {
 
 # start an empty cell
 proc new_cell {name} {
-    global pins track rowend reach
+    global pins track rowend reach straps
+    array unset straps
     array unset pins
     array unset reach
     array unset track
@@ -245,12 +253,13 @@ proc new_cell {name} {
 
 # write a cell and its devices
 proc finish {cell} {
-    global extent
+    global extent bbox
     select top cell
     port renumber
     writeall force $cell {*}[cellname list children $cell]
     gds write $cell
     lassign [box values] x1 y1 x2 y2
     set extent($cell) [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    set bbox($cell) [list $x1 $y1 $x2 $y2]
     puts "$cell: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um"
 }

@@ -128,6 +128,7 @@ strap RAMP $x_strap(RAMP) {n_gate}
 strap VDD $x_strap(VDD) {p_sd p_gate}
 strap OUT1 $x_strap(OUT1) {t_sd n_sd p_sd}
 strap FD $x_strap(FD) {t_sd n_gate} 1 $cap_y
+array set comparator_straps [array get straps]
 finish comparator
 
 # second stage
@@ -184,15 +185,85 @@ strap VSS $x_strap(VSS) {n_sd} 1 $cap_y
 strap OUT2 $x_strap(OUT2) {n_sd p_sd} 1 $cap_y
 strap VDD $x_strap(VDD) {p_sd}
 strap OUT1 $x_strap(OUT1) {p_gate}
+array set second_straps [array get straps]
 finish second_stage
 
-# pixel core for the area and the picture
-cellname create pixel_core
-load pixel_core -silent
-box values 0 0 0 0
+# pixel core
+# The second stage is mirrored so that its OUT1, VDD and VSS straps face the
+# comparator's: OUT1's run is then 7 um of metal4 across the gap.
+new_cell pixel_core
 getcell comparator
-set x [expr {[lindex $extent(comparator) 0] + 2.0}]
-box values [um $x] 0 [um $x] 0
+lassign $bbox(comparator) cx1 cy1
+set x_second [expr {[lindex $extent(comparator) 0] + 2.0}]
+box values [um $x_second] 0 [um $x_second] 0
 getcell second_stage
+sideways
+lassign $bbox(second_stage) sx1 sy1 sx2
+
+# each leaf's straps as {x y1 y2} in the core
+foreach {net strap} [array get comparator_straps] {
+    lassign $strap x y1 y2
+    set at(comparator,$net) [list [expr {$x - $cx1}] [expr {$y1 - $cy1}] [expr {$y2 - $cy1}]]
+}
+foreach {net strap} [array get second_straps] {
+    lassign $strap x y1 y2
+    set at(second,$net) [list [expr {$x_second + $sx2 - $x}] [expr {$y1 - $sy1}] [expr {$y2 - $sy1}]]
+}
+
+# a point on a strap, checked to lie within it
+proc on_strap {leaf net y} {
+    global at
+    lassign $at($leaf,$net) x y1 y2
+    if {$y - 0.15 < $y1 || $y + 0.15 > $y2} {
+        error "a run at y = $y misses the $leaf's $net strap ($y1 to $y2)"
+    }
+    return $x
+}
+
+# OUT1: metal4 at the height of the second stage's OUT1 strap, over the
+# comparator's TAIL to VDD straps
+lassign $at(second,OUT1) x_to y1 y2
+set y_out1 [expr {($y1 + $y2) / 2.0}]
+set x_from [on_strap comparator OUT1 $y_out1]
+via3 $x_from $y_out1
+via3 $x_to $y_out1
+paint_rect metal4 $x_from [expr {$y_out1 - 0.15}] $x_to [expr {$y_out1 + 0.15}]
+set label(OUT1) [list metal4 [expr {($x_from + $x_to) / 2.0}] $y_out1]
+
+# VDD: metal3 from the top of the comparator's VDD strap across the gap and
+# down the second stage's side to its VDD strap, clear of OUT1's run
+lassign $at(comparator,VDD) x_from y1 y_vdd
+set y_vdd [expr {$y_vdd - 0.15}]
+lassign $at(second,VDD) x_to y1 y2
+paint_rect metal3 [expr {$x_from - 0.15}] [expr {$y_vdd - 0.15}] [expr {$x_to + 0.15}] [expr {$y_vdd + 0.15}]
+paint_rect metal3 [expr {$x_to - 0.15}] $y1 [expr {$x_to + 0.15}] [expr {$y_vdd + 0.15}]
+set label(VDD) [list metal3 [expr {($x_from + $x_to) / 2.0}] $y_vdd]
+
+# VSS: metal4 near the bottom, from the comparator's VSS strap to the second
+# stage's VSS strap carried down in metal3, below the metal4 that takes C_BL's
+# top plate down to OUT2
+lassign $at(comparator,VSS) x_from y_vss
+set y_vss [expr {$y_vss + 0.5}]
+on_strap comparator VSS $y_vss
+lassign $at(second,VSS) x_to y1
+paint_rect metal3 [expr {$x_to - 0.15}] [expr {$y_vss - 0.15}] [expr {$x_to + 0.15}] [expr {$y1 + 0.3}]
+via3 $x_from $y_vss
+via3 $x_to $y_vss
+paint_rect metal4 $x_from [expr {$y_vss - 0.15}] $x_to [expr {$y_vss + 0.15}]
+set label(VSS) [list metal4 [expr {($x_from + $x_to) / 2.0}] $y_vss]
+
+# the other ports on each leaf's strap
+foreach {leaf leaf_ports} {comparator {FD RAMP AZ VBN_TAIL} second {VBN_SS OUT2}} {
+    foreach net $leaf_ports {
+        lassign $at($leaf,$net) x y1
+        set label($net) [list metal3 $x [expr {$y1 + 0.25}]]
+    }
+}
+foreach net {VDD VSS FD RAMP AZ VBN_TAIL VBN_SS OUT1 OUT2} {
+    lassign $label($net) layer x y
+    paint_rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    label $net c $layer
+    port make
+}
 finish pixel_core
 quit -noprompt

@@ -1,6 +1,7 @@
 * Column-equivalent pixel
-* The other 399 pixels of a column as one instance: the pixel core and the trip
-* buffer with every device at m = 399 (pixel_core_x399 from the run's own netlist,
+* The other 399 pixels of a column as one instance: the pixel core, its runs to
+* the bank and the trip buffer with every device at m = 399 (pixel_core_x399
+* from the run's own netlist, core_bank_runs_x399 from the pixel level,
 * trip_buffer_x399 from the trip buffer's schematic), and the loads of their latch banks on the shared
 * lines. Those are two latch inputs on each count-bus line and one unselected read
 * port on each read line, each port holding the leakier stored 1. The banks'
@@ -13,6 +14,7 @@
 + RBL19 RBL18 RBL17 RBL16 RBL15 RBL14 RBL13 RBL12 RBL11 RBL10
 + RBL9 RBL8 RBL7 RBL6 RBL5 RBL4 RBL3 RBL2 RBL1 RBL0
 Xcore VDD VSS FD RAMP AZ VBN_TAIL VBN_SS OUT1 OUT2 pixel_core_x399
+Xruns VSS OUT2 VBN_SS core_bank_runs_x399
 
 * Trip buffers, whose sink and crowbar currents flow in the column's VSS
 Xtrip VDD VSS OUT2 VBN_SS WEN_RST WEN_SIG OUT2_LOW trip_buffer_x399

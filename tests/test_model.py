@@ -133,19 +133,30 @@ def test_device_noise_without_flicker_fails():
         model_bench.device_noise(found, "n", 27.0)
 
 
+RUNS = """.subckt core_bank_runs VSS OUT2 VBN_SS
+XCOUT2 OUT2 VSS cparasitic c=2.1f
+XCVBN_SS VBN_SS VSS cparasitic c=1.3f
+.ends core_bank_runs
+"""
+
+
 def test_load_parts_from_netlist():
-    # wiring: 0.44335 + 1.68695 + 4.87891 fF extracted and 2 fF estimated in the pixel core
-    print("reading C_BL and OUT2's wiring from a netlist")
-    core = model_bench.CORE_LEVELS.read_text()
-    width, length, wire = model_bench.load_parts((CASES / "model_second_stage.spice").read_text(), core)
-    assert (width, length) == pytest.approx((4.75e-6, 4.75e-6))
-    assert wire == pytest.approx(9.00921e-15, rel=1e-5)
+    # wiring: 0.44259 + 1.66972 + 4.9177 + 0.01598 fF extracted on OUT2, OUT1's
+    # 0.02609 fF left out, and the 2.1 fF estimated run to the bank
+    print("reading C_BL and OUT2's wiring from the extracted core")
+    width, length, wire = model_bench.load_parts((CASES / "model_pixel_core.spice").read_text(), RUNS)
+    assert (width, length) == pytest.approx((4.75e-6, 4.75e-6), rel=1e-6, abs=0)
+    assert wire == pytest.approx(9.14599e-15, rel=1e-5, abs=0)
 
 
 def test_load_parts_without_load_fails():
-    core = model_bench.CORE_LEVELS.read_text()
     with pytest.raises(MeasureError, match="cap_cmim"):
-        model_bench.load_parts((CASES / "model_second_stage_no_load.spice").read_text(), core)
+        model_bench.load_parts((CASES / "model_pixel_core_no_load.spice").read_text(), RUNS)
+
+
+def test_load_parts_without_runs_fails():
+    with pytest.raises(MeasureError, match="core_bank_runs"):
+        model_bench.load_parts((CASES / "model_pixel_core.spice").read_text(), "* no runs\n")
 
 
 def test_parse_bench_figures():
@@ -178,15 +189,16 @@ def test_record_over_the_swing():
 
 def test_device_sizes_from_netlist():
     print("reading the modelled devices' sizes from the extracted core")
-    sizes = model_bench.device_sizes((CASES / "model_core_netlist.spice").read_text())
+    sizes = model_bench.device_sizes((CASES / "model_pixel_core.spice").read_text())
     assert {name: float(value) for name, value in sizes.items()} == pytest.approx(
-        {"pair_w": 0.5e-6, "pair_l": 2e-6, "mirror_w": 0.5e-6, "mirror_l": 2e-6,
-         "second_w": 1e-6, "second_l": 4e-6, "sink_w": 1e-6, "sink_l": 10e-6})
+        {"pair_w": 0.3e-6, "pair_l": 1e-6, "mirror_w": 0.5e-6, "mirror_l": 2e-6,
+         "second_w": 0.3e-6, "second_l": 1.2e-6, "sink_w": 1e-6, "sink_l": 10e-6}, rel=1e-6, abs=0)
 
 
 def test_device_sizes_without_mirror_fails():
-    text = (CASES / "model_core_netlist.spice").read_text().replace("VDD mir mir VDD", "VDD mir x VDD")
-    with pytest.raises(MeasureError, match="gate mir"):
+    text = (CASES / "model_pixel_core.spice").read_text().replace(
+        "VDD xcomparator_mir xcomparator_mir VDD", "VDD xcomparator_mir x VDD")
+    with pytest.raises(MeasureError, match="gate xcomparator_mir"):
         model_bench.device_sizes(text)
 
 

@@ -115,16 +115,35 @@ the bank stores the same word.
 
 Every figure in the table comes from the clean-clone CI run of commit 2b7c5a9
 (`bash .ci/run`, 56.1 minutes on 8 cores), behind the production trim
-procedure. Its column wires took the drawn 79.95 um pitch, where the model
-bench stopped at sf_cold, so `signoff/guapix.toml` ended SIGNOFF FAIL on that
-row alone and every other configuration ended SIGNOFF PASS. The wires now take
+procedure, on the core as it was then: the comparator and the second stage
+each extracted apart and joined by the SPICE level, with no run between
+them. Its column wires took the drawn 79.95 um pitch, where the model bench
+stopped at sf_cold, so `signoff/guapix.toml` ended SIGNOFF FAIL on that row
+alone and every other configuration ended SIGNOFF PASS. The wires now take
 80.0 um (design failure notes, "Model bench stopped at 79.95 um"), and the
 model row's figures come from `signoff sim signoff/guapix.toml model` on that
-tree. No CI run has been made with the 80.0 um wires. The comparator, the second stage and
-the latch bank are simulated as extracted from their layouts, and the
+tree. The latch bank is simulated as extracted from its layout, and the
 reference and the distribution from their schematics. The noise figures are
 estimates from `.noise` at the trip point, with FD at the reset level and
 300 mV below, the larger reported.
+
+The core is now drawn, checked and extracted as one cell, and the benches
+take that netlist. On this tree `signoff sim signoff/guapix.toml` gave, on
+the extracted core:
+
+- channel at tt: 1.293 LSB at 270 mV and 1.328 LSB at 300 mV (words 70/611
+  and 70/671, as in the CI run); at trim codes 0 and 31, 1.297 and 1.293 LSB
+  at 270 mV (code 31 read 0.293 LSB in the CI run, words 69/609 against
+  69/610 now) and 1.334 and 1.326 LSB at 300 mV; pixel power 56.3 nW at
+  270 mV;
+- noise at 70 C 305.2 to 320.6 uV and at 27 C 282.0 to 299.1 uV, every
+  corner;
+- headroom 146.3 mV at ss_cold and 16.8 mV at fs_hot with V_AZ 0.80 V;
+- auto-zero phase margin 84.0 to 90.2 deg, and 77.4 deg at ss_cold with FD
+  30 mV above V_AZ;
+- model agreement 1.3 to 2.7 % at every corner.
+
+On this tree the channel was run only at tt, at 270 and 300 mV.
 
 | Row (specification limit) | Figure | Corners | Run |
 |---|---|---|---|
@@ -207,20 +226,34 @@ kind analog, where its own row is simulated on its extracted netlist:
 |---|---|---|---|
 | comparator | `signoff/comparator.toml` | 27.69 x 20.88 | DC gain at the second stage's switching point |
 | second_stage | `signoff/second_stage.toml` | 21.25 x 7.83 | DC rows of the second stage |
+| pixel_core | `signoff/pixel_core.toml` | 50.94 x 20.88 | DC gain from RAMP to OUT2 at the trip, at least 1200 V/V |
 | latch_bank | `signoff/latch_bank.toml` | 46.50 x 58.07 | latch pattern, 0 bit errors of 120 at every corner |
 | bias_ref | `signoff/bias_ref.toml` | 98.90 x 130.31 | start-up error at 100 us, at most 6.2e-5 % |
 | bias_dist | `signoff/bias_dist.toml` | 97.01 x 109.66 | tail current from an exact 250 nA master, 25.25 to 25.83 nA |
 
-`make layout` also places the whole pixel (`layout/pixel.py`): the pixel core
-above the latch bank, 50.94 x 79.95 um (4,072 um2). Its pitch along the
-column is 79.95 um, so every column wire in the benches is 32.0 mm. The
-placed pixel is not a listed block, so the runs between its leaves are
-extracted by nothing. `spice/pixel_core.spice` carries them as estimates at
-0.2 fF/um from the shortest run between the leaves' ports, 5.2 fF on OUT2
-(26 um) and 2.3 fF on VBN_SS (11.5 um).
+The pixel core (`pixel_core`) is the comparator and the second stage in one
+top cell, with the second stage mirrored so that its OUT1, VDD and VSS
+straps face the comparator's. Its top cell draws the runs between them: OUT1
+as 7 um of metal4, VDD in metal3 and VSS in metal4, with every port labelled
+on a drawn shape. It passes DRC and LVS against `spice/pixel_core.spice`,
+and the benches that take the core (channel, noise, headroom, az_loop,
+model) simulate its extracted netlist, runs included. Magic's extraction in
+`signoff run` gives OUT1 10.6 fF of wiring in the core, against 10.0 fF in
+the comparator and the second stage extracted apart.
 
-`signoff/guapix.toml` simulates the comparator, the second stage and the
-latch bank as extracted, but still takes the reference and the distribution
+`make layout` also places the whole pixel (`layout/pixel.py`): the pixel
+core above the latch bank, 50.94 x 79.95 um (4,072 um2). This placed pixel
+is an unrouted placement that gives the area only: it draws no run between
+the core and the bank, and no configuration checks or extracts it. Its
+pitch along the column, 79.95 um, is the checked core's height and the
+checked bank's height with a 1 um gap, so every column wire in the benches
+is 32.0 mm (80.0 um a pixel). The runs from the core to the bank are
+estimates in `spice/pixel.spice` (`core_bank_runs`), at 0.2 fF/um from the
+shortest run between the two cells' ports: 2.1 fF on OUT2 (10.3 um) and
+1.3 fF on VBN_SS (6.5 um).
+
+`signoff/guapix.toml` simulates the pixel core and the latch bank as
+extracted, but still takes the reference and the distribution
 from their schematics. Their extracted netlists make every channel solve
 about 1.8 times as costly, and a whole conversion on them did not finish
 within the bench's guard. This is listed in `signoff/pending`.
@@ -230,8 +263,7 @@ within the bench's guard. This is listed in `signoff/pending`.
 ## The channel bench
 
 The channel bench runs one whole conversion on transistors: the bias from its
-schematics, the comparator and the second stage as extracted from the drawn
-core, the latch bank as extracted from its own layout, the measured pixel at the far end of the column,
+schematics, the pixel core as extracted from its drawn cell, the latch bank as extracted from its own layout, the measured pixel at the far end of the column,
 and a column-equivalent pixel (the other 399 pixels, every device at m = 399)
 on the same lines. At the placed pixel's 79.95 um pitch every column wire is
 32.0 mm: 5.76 kohm and 6.40 pF for a 0.5 um Metal2 signal line, 22.0 ohm and
