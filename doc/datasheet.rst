@@ -303,19 +303,12 @@ fixes a code (trim codes 0 and 31 for ``cds_error_trim``).
 Performance
 -----------
 
-Every figure in the table comes from the clean-clone CI run of commit 2b7c5a9
-(``make check``), behind the trim procedure, except the model row, which
-comes from ``signoff sim signoff/guapix.toml model`` with the column wires at
-80.0 um. That CI run took the drawn 79.95 um pitch for the wires, where the
-model bench stopped at sf_cold, so its ``signoff/guapix.toml`` ended SIGNOFF
-FAIL on that row alone. In that run the comparator and the second stage
-were simulated as extracted by Magic apart, joined by the SPICE level with
-no run between them, the latch bank as extracted from its own layout
-(capacitance only), and the reference and the distribution from their
-schematics. The core is now drawn and extracted as one cell with its runs,
-and the benches take that netlist; Guapix, section Results, gives the rows
-rerun on it with ``signoff sim`` (the channel at tt, 270 and 300 mV, and the
-noise, headroom, auto-zero and model benches at every corner). The
+Every figure in the table comes from the clean-clone CI run of commit cd242c3
+(``make check``, 53.5 minutes on 8 cores), behind the trim procedure, where
+every configuration ended SIGNOFF PASS. In that run the pixel core was
+simulated as extracted by Magic from its drawn cell, with the runs between
+its leaves, the latch bank as extracted from its own layout (capacitance
+only), and the reference and the distribution from their schematics. The
 plots below come from earlier runs, which each names. Note that signoff's
 own table writes "met on the schematic" for every row of this
 configuration, although the netlist of every bench that lists the core
@@ -339,7 +332,7 @@ error at 30, 150 and 270 mV, and the project row at 300 mV.
      - Bench and source
    * - CDS error, typical (LSB)
      - 2
-     - 0.034, 0.165, 1.293
+     - 0.033, 0.163, 1.293
      -
      -
      -
@@ -348,16 +341,16 @@ error at 30, 150 and 270 mV, and the project row at 300 mV.
      - channel, extracted core and bank
    * - CDS error, every corner (LSB)
      - 4
-     - 0.034, 0.165, 1.293
-     - 1.005, 1.171, 1.265
-     - 1.034, 0.167, 1.287
-     - 1.034, 1.163, 1.291
-     - 0.033, 0.163, 0.297
+     - 0.033, 0.163, 1.293
+     - 1.006, 1.173, 2.291
+     - 0.035, 0.169, 1.289
+     - 0.034, 0.165, 1.301
+     - 0.033, 0.163, 0.295
      - met
      - channel, extracted core and bank
    * - CDS error at trim codes 0 and 31 (LSB)
      - 4
-     - code 0: 0.034, 0.165, 1.293; code 31: 0.033, 0.163, 0.293
+     - code 0: 0.034, 0.167, 1.297; code 31: 0.033, 0.163, 1.293
      -
      -
      -
@@ -366,7 +359,7 @@ error at 30, 150 and 270 mV, and the project row at 300 mV.
      - channel, extracted core and bank
    * - Pixel power (nW), means over conversions of 100.6, 156.1 and 211.7 us, other banks lumped (see Power)
      - 100
-     - 84.3, 65.2, 56.3
+     - 84.3, 65.1, 56.3
      -
      -
      -
@@ -387,16 +380,16 @@ error at 30, 150 and 270 mV, and the project row at 300 mV.
      - 314.5
      - 320.6
      - 305.2
-     - 324.7
+     - 317.3
      - 318.4
      - met
      - noise, extracted core
    * - Noise after CDS at 27 C (uV rms, estimate, stretch)
      - 350
-     - 287.3
+     - 287.4
      - 299.1
      - 281.9
-     - 295.7
+     - 295.8
      - 298.6
      - met
      - noise, extracted core
@@ -432,14 +425,14 @@ error at 30, 150 and 270 mV, and the project row at 300 mV.
      - 0.00002
      - 0.00003
      - 0.00006
-     - 0.00007
+     - 0.00006
      - 0.00007
      - met
      - startup, schematic bias
    * - Input pair saturation margin (mV)
      - 0
      -
-     - 144.3
+     - 146.3
      -
      -
      -
@@ -448,9 +441,9 @@ error at 30, 150 and 270 mV, and the project row at 300 mV.
    * - Auto-zero loop phase margin (deg)
      - 45
      - 89.8
-     - 84.3
+     - 84.0
      - 90.1
-     - 87.2
+     - 87.1
      - 90.2
      - met
      - az_loop, extracted core
@@ -474,11 +467,11 @@ error at 30, 150 and 270 mV, and the project row at 300 mV.
      - logic, Icarus RTL (sequencer, Gray counter and read-out)
    * - Noise model against the noise estimate (%)
      - 20
-     - 2.4
-     - 1.1
      - 1.3
-     - 1.9
-     - 1.3
+     - 1.8
+     - 1.5
+     - 2.7
+     - 1.7
      - met
      - model bench, model against the ``.noise`` estimate on the extracted
        core
@@ -497,13 +490,13 @@ error at 30, 150 and 270 mV, and the project row at 300 mV.
      -
      -
      -
-     - 50.8, 16.4
+     - 51.2, 16.8
      - met
      - headroom, extracted core
    * - Auto-zero phase margin with FD 30 mV above V_AZ (deg, project row)
      - 45
      -
-     - 77.9
+     - 77.4
      -
      -
      -
@@ -511,11 +504,11 @@ error at 30, 150 and 270 mV, and the project row at 300 mV.
      - az_loop, extracted core
    * - Trip buffer threshold over OUT2's kick (mV, project row)
      - 0
-     - 850.5 to 853.0
-     - 666.2 to 667.6
-     - 1,017.2 to 1,027.4
-     - 767.4 to 769.0
-     - 731.2 to 733.9
+     - 850.8 to 853.2
+     - 666.3 to 667.6
+     - 1,018.0 to 1,028.0
+     - 767.5 to 769.1
+     - 731.4 to 734.0
      - met
      - channel, extracted core
    * - Under-range reset word, over-range signal word (project rows)
@@ -571,14 +564,14 @@ corner's own temperature, and the noise at 27 C and 70 C takes the same gain.
      - 0.516
      - 314.5
      - 609
-     - 287.3
+     - 287.4
      - 556
    * - ss_cold
      - 0.471
      - 320.6
      - 680
      - 299.1
-     - 634
+     - 635
    * - ff_hot
      - 0.571
      - 305.2
@@ -587,9 +580,9 @@ corner's own temperature, and the noise at 27 C and 70 C takes the same gain.
      - 493
    * - sf_cold
      - 0.516
-     - 324.7
-     - 629
-     - 295.7
+     - 317.3
+     - 614
+     - 295.8
      - 573
    * - fs_hot
      - 0.516
@@ -747,7 +740,7 @@ drivers and is not in the figure.
    * - 150 mV, lumped banks
      - 307
      - 156.1
-     - 65.2
+     - 65.1
    * - 270 mV, lumped banks
      - 547
      - 211.7
@@ -757,7 +750,7 @@ drivers and is not in the figure.
      - 102.2
      - 93.7
 
-The lumped rows come from the clean-clone CI run of commit 2b7c5a9. Its
+The lumped rows come from the clean-clone CI run of commit cd242c3. Its
 column-equivalent pixel lumps the other 399 banks' bus inputs as plain
 inverters with a fitted load. The last row is one conversion with the other
 399 pixels as full pixels, their latch banks included (``make real-column``
@@ -766,7 +759,7 @@ bias). A real column
 drew 0.81 pJ more a conversion, and its cause was not traced by a run.
 
 The 30 mV conversion is the shortest that the runs hold within 100 nW at tt.
-The three lumped figures fit 30.9 nW plus 5.37 pJ a conversion within 0.1 nW.
+The three lumped figures fit 30.8 nW plus 5.37 pJ a conversion within 0.1 nW.
 With the real column's 0.81 pJ added, back-to-back conversions at tt exceed
 100 nW when they are shorter than about 89 us, which is a signal window
 starting below code 19. That limit is an estimate from the fit, not a run.

@@ -558,9 +558,11 @@ extraction gives OUT1 10.6 fF of wiring against 10.0 fF in the two leaves
 apart. The benches take the extracted core. The estimated runs to the latch
 bank moved to the pixel level, where the mirrored stage shortened OUT2's from
 26.0 to 10.3 um (5.2 to 2.1 fF) and VBN_SS's from 11.5 to 6.5 um (2.3 to
-1.3 fF). In ``signoff sim`` at tt the conversion read the same words as the
-CI run of commit 2b7c5a9 at 270 and 300 mV (1.293 and 1.328 LSB); at trim
-code 31 and 270 mV it read one code more (1.293 against 0.293 LSB).
+1.3 fF). In the clean-clone CI run of commit cd242c3 every row held. The
+conversion at tt read the same words as the CI run of commit 2b7c5a9 at 270
+and 300 mV (1.293 and 1.328 LSB), and two runs read one code more: ss_cold at
+270 mV (2.291 against 1.265 LSB, within its 4 LSB limit) and trim code 31 at
+270 mV (1.293 against 0.293 LSB).
 
 Headroom bench copied the pair's old size
 -----------------------------------------

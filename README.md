@@ -113,59 +113,39 @@ the bank stores the same word.
 
 ## Results
 
-Every figure in the table comes from the clean-clone CI run of commit 2b7c5a9
-(`bash .ci/run`, 56.1 minutes on 8 cores), behind the production trim
-procedure, on the core as it was then: the comparator and the second stage
-each extracted apart and joined by the SPICE level, with no run between
-them. Its column wires took the drawn 79.95 um pitch, where the model bench
-stopped at sf_cold, so `signoff/guapix.toml` ended SIGNOFF FAIL on that row
-alone and every other configuration ended SIGNOFF PASS. The wires now take
-80.0 um (design failure notes, "Model bench stopped at 79.95 um"), and the
-model row's figures come from `signoff sim signoff/guapix.toml model` on that
-tree. The latch bank is simulated as extracted from its layout, and the
-reference and the distribution from their schematics. The noise figures are
-estimates from `.noise` at the trip point, with FD at the reset level and
-300 mV below, the larger reported.
-
-The core is now drawn, checked and extracted as one cell, and the benches
-take that netlist. On this tree `signoff sim signoff/guapix.toml` gave, on
-the extracted core:
-
-- channel at tt: 1.293 LSB at 270 mV and 1.328 LSB at 300 mV (words 70/611
-  and 70/671, as in the CI run); at trim codes 0 and 31, 1.297 and 1.293 LSB
-  at 270 mV (code 31 read 0.293 LSB in the CI run, words 69/609 against
-  69/610 now) and 1.334 and 1.326 LSB at 300 mV; pixel power 56.3 nW at
-  270 mV;
-- noise at 70 C 305.2 to 320.6 uV and at 27 C 282.0 to 299.1 uV, every
-  corner;
-- headroom 146.3 mV at ss_cold and 16.8 mV at fs_hot with V_AZ 0.80 V;
-- auto-zero phase margin 84.0 to 90.2 deg, and 77.4 deg at ss_cold with FD
-  30 mV above V_AZ;
-- model agreement 1.3 to 2.7 % at every corner.
-
-On this tree the channel was run only at tt, at 270 and 300 mV.
+Every figure in the table comes from the clean-clone CI run of commit cd242c3
+(`bash .ci/run`, 53.5 minutes on 8 cores), behind the production trim
+procedure, where every configuration ended SIGNOFF PASS. The pixel core is
+simulated as extracted from its drawn cell, with the runs between its
+leaves, the latch bank as extracted from its own layout, and the reference
+and the distribution from their schematics. The noise figures are estimates
+from `.noise` at the trip point, with FD at the reset level and 300 mV below,
+the larger reported. Against the CI run of commit 2b7c5a9, made before the
+core's runs were drawn, two channel figures moved by one code: 2.291 against
+1.265 LSB at ss_cold and 270 mV (words 82/624), and 1.293 against 0.293 LSB
+at trim code 31 and 270 mV (words 69/610 against 69/609).
 
 | Row (specification limit) | Figure | Corners | Run |
 |---|---|---|---|
-| CDS code error at typical (2 LSB) | 0.034, 0.165 and 1.293 LSB at 30, 150 and 270 mV | tt | channel bench, extracted core and bank |
+| CDS code error at typical (2 LSB) | 0.033, 0.163 and 1.293 LSB at 30, 150 and 270 mV | tt | channel bench, extracted core and bank |
 | CDS code error at typical at the end of the swing (project row, 2 LSB) | 1.328 LSB at 300 mV | tt | channel bench, extracted core and bank |
-| CDS code error at every corner (4 LSB) | 0.033 to 1.293 LSB (tt, 270 mV, the largest) | every corner | channel bench, extracted core and bank |
-| CDS code error at trim codes 0 and 31 (4 LSB) | code 0: 0.034, 0.165 and 1.293 LSB; code 31: 0.033, 0.163 and 0.293 LSB | tt | channel bench, extracted core and bank |
-| Noise after CDS at 70 C (500 uV) | 305.2 to 324.7 uV, t_d 2.23 to 2.34 us | every corner | noise bench, extracted core, estimate |
+| CDS code error at every corner (4 LSB) | 0.033 to 2.291 LSB (ss_cold, 270 mV, the largest) | every corner | channel bench, extracted core and bank |
+| CDS code error at trim codes 0 and 31 (4 LSB) | code 0: 0.034, 0.167 and 1.297 LSB; code 31: 0.033, 0.163 and 1.293 LSB | tt | channel bench, extracted core and bank |
+| Noise after CDS at 70 C (500 uV) | 305.2 to 320.6 uV, t_d 2.24 to 2.35 us | every corner | noise bench, extracted core, estimate |
 | Noise at 27 C (stretch, 350 uV) | 281.9 to 299.1 uV | every corner | noise bench, extracted core, estimate |
 | Tail current at 27 C, FD at V_AZ and 300 mV below (23 to 27 nA) | 24.36 to 24.75 nA | every corner | tail bench, extracted core |
 | Tail current at 0 and 70 C (stretch, 20 to 31 nA) | 22.09 to 29.85 nA | every corner | tail bench, extracted core |
 | Tail current sigma (8 %) | 2.30 to 3.35 % over 16 comparators, 5 seeds | tt | tail_mismatch bench |
 | Reference start-up error 100 us after the ramp (2 %) | at most 0.00007 % | every corner | startup bench, schematic bias |
-| Pixel power (100 nW) | 84.3, 65.2 and 56.3 nW at 30, 150 and 270 mV, each the mean over one conversion run of 100.6, 156.1 and 211.7 us as if run back to back, with the other banks lumped (a real column drew more, see below) | tt | channel bench, extracted core and bank |
+| Pixel power (100 nW) | 84.3, 65.1 and 56.3 nW at 30, 150 and 270 mV, each the mean over one conversion run of 100.6, 156.1 and 211.7 us as if run back to back, with the other banks lumped (a real column drew more, see below) | tt | channel bench, extracted core and bank |
 | Master and distribution power (2.5 uW) | 1.27 uW | tt | channel bench, schematic bias |
-| Input pair saturation margin (0 mV) | 144.3 mV at ss_cold; 50.8 and 16.4 mV at fs_hot with V_AZ 0.76 and 0.80 V (project row) | ss_cold, fs_hot | headroom bench, extracted core |
-| Auto-zero loop phase margin (45 deg) | 84.3 to 90.2 deg; 77.9 deg at ss_cold with FD 30 mV above V_AZ (project row) | every corner | az_loop bench, extracted core |
+| Input pair saturation margin (0 mV) | 146.3 mV at ss_cold; 51.2 and 16.8 mV at fs_hot with V_AZ 0.76 and 0.80 V (project row) | ss_cold, fs_hot | headroom bench, extracted core |
+| Auto-zero loop phase margin (45 deg) | 84.0 to 90.2 deg; 77.4 deg at ss_cold with FD 30 mV above V_AZ (project row) | every corner | az_loop bench, extracted core |
 | Latch bank bit errors (0) and bits read (80) | 0 errors, 120 bits | every corner | latch_pattern bench, extracted bank |
-| Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 666.2 to 1027.4 mV (thresholds 675.1 to 1111.6 mV) | every corner | channel bench, extracted core and bank |
+| Trip buffer threshold over OUT2's kick after each WEN rise (project row, 0 mV) | 666.3 to 1028.0 mV (thresholds 675.1 to 1111.6 mV) | every corner | channel bench, extracted core and bank |
 | Under-range reset word, over-range signal word (project rows) | reset word 0 (first count) and signal word 227 (last count of a window from code 100), each bank holding the previous word 682 first | tt | channel bench with range_case = 1, extracted core and bank |
 | Logic checks, failures and unknown outputs after reset (at least 100, 0, 0) | 127,999 checks, 0 failures, 0 unknowns | tt | logic bench, Icarus |
-| Noise model against the `.noise` estimate (20 %) | 1.1 to 2.4 % (model 273.5 to 315.9 uV against 275.3 to 318.4 uV) | every corner at its own temperature | model bench, model against the extracted core |
+| Noise model against the `.noise` estimate (20 %) | 1.3 to 2.7 % (model 274.2 to 315.7 uV against 278.7 to 318.4 uV) | every corner at its own temperature | model bench, model against the extracted core |
 | Flow: setup and hold slack at the slow and fast Liberty corners with a 5 % derate (at least 0 ns), derate (at least 5 %), route violations (0) | setup 159.80 ns, hold 0.138 ns (fast corner), derate 5 %, 0 violations | Liberty slow and fast | flow bench, stock OpenROAD flow |
 
 The pixel draws a steady current plus a fixed energy for each conversion,
@@ -174,9 +154,9 @@ conversions run back to back draw more. The channel bench averages the
 pixel's supply current from the start of its run to the read, 85.0 us plus
 one count period (231.5 ns) for each code that the sequencer skips before the
 signal window. The shortest run, at 30 mV with the signal window from code
-67, holds 100 nW at tt. The three tt figures fit 30.9 nW plus 5.37 pJ a
+67, holds 100 nW at tt. The three tt figures fit 30.8 nW plus 5.37 pJ a
 conversion within 0.1 nW. The averaging spans and figures come from the
-clean-clone CI run of commit 2b7c5a9. The
+clean-clone CI run of commit cd242c3. The
 charge that the column's drivers put into the
 pixel's bus inputs belongs to the drivers and is not in the figure.
 
