@@ -59,3 +59,18 @@ def test_overrides_come_last(tmp_path):
     assert lines[1] == ".include header.spice"
     assert lines[-2] == ".param trim_code=21"
     assert lines[-1] == ".end"
+
+
+def test_headroom_copies_match_the_pair():
+    # the headroom bench reads M1's and M2's saturation voltages from copies,
+    # so the copies must keep the comparator schematic's W and L
+    import re
+    from guapix.bench import ROOT
+
+    schematic = (ROOT / "cells/comparator.sch").read_text()
+    deck = (ROOT / "bench/headroom.sp").read_text()
+    for device, copy in (("M1", "XR1"), ("M2", "XR2")):
+        drawn = re.search(rf"name={device} l=(\S+) w=(\S+) ", schematic)
+        copied = re.search(rf"^{copy} .* w=(\S+) l=(\S+) ", deck, re.MULTILINE)
+        assert drawn and copied, device
+        assert (copied.group(1), copied.group(2)) == (drawn.group(2), drawn.group(1)), device
