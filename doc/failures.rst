@@ -573,3 +573,13 @@ gain of 1") the copies stayed 0.5/2, so the margin was that of a longer
 device. They are now 0.3/1; the margin at fs_hot with V_AZ at 0.80 V reads
 16.8 mV against 16.4 mV, and 146.3 against 144.3 mV at ss_cold
 (``signoff sim`` on this tree).
+
+Latch bank NMOS more than 20 um from a tie
+------------------------------------------
+
+The trip buffer's NMOS row in the drawn bank runs 42 um between its end ties,
+so the second sink's far end and the next device lay up to 21.5 um from a
+substrate tie (LU.b). The kit's deck that ``signoff run`` uses flags only an
+N+ area with no part within 20 um, so the bank passed its DRC. A third tie now
+sits on the row's VSS track above the middle of the second sink, where the
+channel holds no other wire, and the bank keeps its size.

@@ -473,6 +473,15 @@ foreach tag {c1 c2} {
         [expr {max($y_p + 0.85, [dict get $level($tag) p_gate] - 0.2)}]
 }
 
+# The first strip's NMOS row runs 42 um between its end taps, so a third
+# tie sits on its VSS track above the middle of the second sink, where the
+# channel has no other wire or stub, to keep every part of the row within
+# 20 um of a tie (LU.b).
+set sink [device sg13_lv_nmos $size(sink) down]
+set sink_w [expr {[dict get $sink x2] - [dict get $sink x1]}]
+set y_tie $track(c1n_sd,VSS)
+tap p [expr {$x0 + 1.5 * $sink_w + $gap}] [expr {$y_tie - 0.5}] [expr {$y_tie + 0.5}] {c1n_sd VSS}
+
 # bits: reset rows 0 and 2, signal rows 1 and 3, odd rows mirrored
 set y_bits [expr {[dict get $level(c2) top] + $pitch}]
 set bits_done {}

@@ -317,7 +317,10 @@ idle (the schematic gave 1.96, 0.02, 4.56 and 0.38 fC, 0.60 and 23.0 nA).
 The open bank's charge grew with the wiring of each bit's latch nodes.
 
 `signoff run signoff/latch_bank.toml` signs off the drawn bank, 46.50 x
-58.07 um (2,700 um2). DRC and LVS are clean, and on the extracted bank the
+58.07 um (2,700 um2). DRC and LVS are clean. The kit's deck flags an N+ area
+under LU.b only when no part of it lies within 20 um of a substrate tie; the
+bank's longest NMOS row, the trip buffer's, also has a tie above its middle,
+so that every part of it is within 20 um of one. On the extracted bank the
 latch pattern read 120 bits with no error and no enable dip at all five
 corners. One conversion at tt and 150 mV on the extracted bank (`signoff sim
 bench/conversion.toml conversion --corner tt --samples 0 --at step_mv=150`)
