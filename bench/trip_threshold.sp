@@ -18,7 +18,12 @@ Xbias VDD 0 VDD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN_TAIL VBN_SS IMON bias
 * Bank with its count bus low and its read lines held high
 * Gear stopped at fs_hot with a timestep too small on IMON at the buffer's
 * regenerative edge, and the plain trapezoidal rule stopped at ff_hot on the
-* drawn bank at WEN_RST's 1 ns edge. The damped trapezoidal rule passes both.
+* drawn bank at WEN_RST's 1 ns edge. The damped trapezoidal rule passes both,
+* but it too stops on a timestep too small in about 1 of 20 corners and trim
+* codes, at the buffer's edge or WEN_RST's, on nodes of the reference; every
+* option set tried stops in some. The channel bench therefore runs a stopped
+* sweep once more at reltol 1e-5, which stopped at other corners and codes and
+* read within 0.64 mV of this rule where both ran (41 of 45 pairs).
 .option method=trap xmu=0.4
 
 .param t_sweep={vsup/2/500}

@@ -583,3 +583,18 @@ substrate tie (LU.b). The kit's deck that ``signoff run`` uses flags only an
 N+ area with no part within 20 um, so the bank passed its DRC. A third tie now
 sits on the row's VSS track above the middle of the second sink, where the
 channel holds no other wire, and the bank keeps its size.
+
+Trip threshold sweep stopping at tt and trim code 31
+----------------------------------------------------
+
+With the third tie in the bank (see "Latch bank NMOS more than 20 um from a
+tie"), whose extraction moved some wiring capacitances by under 0.01 fF, the
+threshold sweep at tt and trim code 31 stopped with a timestep too small on
+IMON at the buffer's edge; with the bank before the tie it read 872.6 mV. The
+sweep deck alone, run at the five corners and trim codes 0 to 31 in steps of
+4 with code 31, stopped in 2 of 45 runs, and each of seven other option sets
+(reltol 1e-5, a 0.5 us largest step, xmu 0.3, itl4 50 and 100, the channel
+deck's options, gear of order 2) stopped in 1 or 2, the reltol 1e-5 set at
+other corners and codes than the deck's. The channel bench now runs a stopped
+sweep once more at reltol 1e-5 and fails on a second stop. At tt and code 31
+that run read 872.4 mV.

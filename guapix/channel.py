@@ -17,6 +17,8 @@ from guapix.trim import TrimError
 DECK = bench.ROOT / "bench/channel.sp"
 TRIM_DECK = bench.ROOT / "bench/trim.sp"
 THRESHOLD_DECK = bench.ROOT / "bench/trip_threshold.sp"
+# the threshold sweep's second run, after a first that stopped on its timestep
+THRESHOLD_RETRY = ".option reltol=1e-5"
 IMAGE = bench.ROOT / "build/rtl/channel_schedule.vvp"
 LEVELS = [bench.ROOT / "spice/pixel.spice"]
 TRIP_BUFFER = bench.ROOT / "build/cells/trip_buffer.spice"
@@ -178,6 +180,20 @@ def simulate(name, plan, stop, params, setup, hold_bus=False):
     return bench.figures(bench.run(text, folder, name))
 
 
+def sweep(text, folder):
+    """Run the threshold sweep, once more at the tighter tolerance if it stopped on its timestep."""
+    try:
+        return bench.run(text, folder, "trip_threshold")
+    except bench.BenchError:
+        log = folder / "trip_threshold.log"
+        if not (log.exists() and "timestep too small" in log.read_text().lower()):
+            raise
+    if text.count("\n.end\n") != 1:
+        raise bench.BenchError("the threshold deck has no single .end line for the second run's option")
+    bench.log(f"the sweep stopped with a timestep too small; running it again with '{THRESHOLD_RETRY}'")
+    return bench.run(text.replace("\n.end\n", f"\n{THRESHOLD_RETRY}\n.end\n"), folder, "trip_threshold_tight")
+
+
 def trip_threshold(params, setup):
     """Return the trip buffer's static threshold in volts from a slow sweep of OUT2."""
     folder, header, netlist = setup
@@ -185,7 +201,7 @@ def trip_threshold(params, setup):
     nodes = latch_nodes(Path(netlist).read_text(), "xbank")
     bench.log(f"latches start low at {nodes[0]} to {nodes[-1]}")
     text = with_nodesets(text, nodes)
-    found = bench.figures(bench.run(text, folder, "trip_threshold"))
+    found = bench.figures(sweep(text, folder))
     require(found, ["trip_threshold_v", "vdd_run"], "trip threshold")
     threshold = found["trip_threshold_v"]
     if not 0 < threshold < found["vdd_run"]:

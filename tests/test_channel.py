@@ -108,11 +108,16 @@ def fake_run(output):
     return run
 
 
-def test_trip_threshold_read(tmp_path, monkeypatch):
+def bank_setup(tmp_path):
+    """A run folder whose netlist holds a bank with its 20 latch nodes."""
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt latch_bank VDD VSS\n"
                      + "".join(f"X{bit} xbit{bit}_x VSS VSS VSS sg13_lv_nmos\n" for bit in range(20)) + ".ends\n")
-    setup = (tmp_path, "header.spice", cells)
+    return (tmp_path, "header.spice", cells)
+
+
+def test_trip_threshold_read(tmp_path, monkeypatch):
+    setup = bank_setup(tmp_path)
     monkeypatch.setattr(bench, "run", fake_run("trip_threshold_v = 0.920619\nvdd_run = 1.2\n"))
     assert channel.trip_threshold({"trim_code": 16}, setup) == pytest.approx(0.920619)
     monkeypatch.setattr(bench, "run", fake_run("trip_threshold_v = \nvdd_run = 1.2\n"))
@@ -121,6 +126,56 @@ def test_trip_threshold_read(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "run", fake_run("trip_threshold_v = 1.25\nvdd_run = 1.2\n"))
     with pytest.raises(channel.MeasureError, match="outside"):
         channel.trip_threshold({}, setup)
+
+
+def stopping_run(first, then):
+    """A run that stops with the given log line on the first sweep and prints `then` on the second."""
+    calls = []
+
+    def run(text, folder, name):
+        calls.append((name, text))
+        if name == "trip_threshold":
+            (folder / f"{name}.log").write_text(first)
+            raise bench.BenchError(f"{name}: ngspice exited 1, see {name}.log")
+        return then
+    return run, calls
+
+
+def test_trip_threshold_stopped_sweep_runs_again_tighter(tmp_path, monkeypatch):
+    setup = bank_setup(tmp_path)
+    run, calls = stopping_run("doAnalyses: TRAN:  Timestep too small; time = 0.000548012\n",
+                              "trip_threshold_v = 0.872359\nvdd_run = 1.2\n")
+    monkeypatch.setattr(bench, "run", run)
+    assert channel.trip_threshold({"trim_code": 31}, setup) == pytest.approx(0.872359, abs=0, rel=1e-9)
+    assert [name for name, _ in calls] == ["trip_threshold", "trip_threshold_tight"]
+    first, second = calls[0][1], calls[1][1]
+    assert channel.THRESHOLD_RETRY not in first
+    assert second.endswith(f"\n{channel.THRESHOLD_RETRY}\n.end\n")
+    assert second.replace(f"{channel.THRESHOLD_RETRY}\n", "") == first
+
+
+def test_trip_threshold_other_failure_is_not_run_again(tmp_path, monkeypatch):
+    setup = bank_setup(tmp_path)
+    run, calls = stopping_run("Error: could not find include file bias.spice\n",
+                              "trip_threshold_v = 0.872359\nvdd_run = 1.2\n")
+    monkeypatch.setattr(bench, "run", run)
+    with pytest.raises(bench.BenchError, match="exited 1"):
+        channel.trip_threshold({}, setup)
+    assert [name for name, _ in calls] == ["trip_threshold"]
+
+
+def test_trip_threshold_second_stop_fails(tmp_path, monkeypatch):
+    setup = bank_setup(tmp_path)
+    calls = []
+
+    def run(text, folder, name):
+        calls.append(name)
+        (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+        raise bench.BenchError(f"{name}: ngspice exited 1, see {name}.log")
+    monkeypatch.setattr(bench, "run", run)
+    with pytest.raises(bench.BenchError, match="trip_threshold_tight"):
+        channel.trip_threshold({}, setup)
+    assert calls == ["trip_threshold", "trip_threshold_tight"]
 
 
 def test_range_frame_only_in_the_named_run(monkeypatch):

@@ -288,7 +288,9 @@ so FD's droop over the hold counts as error. The error against the step at
 the trips (cds_trip_error_lsb) and the ratio of the two steps (gain_ratio) are
 printed beside it. The kick margin is the trip buffer's threshold, from a slow
 sweep of OUT2 into the bank with WEN_RST high at the run's corner and trim
-code, less OUT2's peak from each WEN rise to the next bus edge.
+code, less OUT2's peak from each WEN rise to the next bus edge. A sweep that
+stops with a timestep too small runs once more at reltol 1e-5, and the bench's
+log says so; a second stop fails the run.
 
 ## Runs outside CI
 
